@@ -1,0 +1,1 @@
+"""opaleap: switched-capacitor leapfrog low-pass, product code."""

@@ -1,0 +1,209 @@
+"""Measurements on simulated waveforms: end-of-p2 samples, coherent DFT, averages.
+
+Every output figure is taken from one sample per clock period, after p2e falls and
+before p2 falls, which is the instant the following ADC samples. A continuous average
+of the output would read low, because the sampling load dips it at the start of p2.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform file or a signal that no figure can be taken from."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns the time axis and a dict of the named columns.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty waveform file")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first line is not a header that starts with time")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    columns = {}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name}")
+        columns[name] = data[:, header.index(name)]
+    return time, columns
+
+
+def crossings(time, value, level, falling):
+    """Times at which value crosses level, falling or rising, by linear interpolation."""
+    above = value > level
+    if falling:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def end_of_p2_times(time, p2e, p2, level):
+    """One instant a period, halfway between the fall of p2e and the fall of p2."""
+    p2_falls = crossings(time, p2, level, falling=True)
+    p2e_falls = crossings(time, p2e, level, falling=True)
+    if len(p2_falls) == 0:
+        raise MeasureError("p2 never falls")
+    instants = []
+    for fall in p2_falls:
+        earlier = p2e_falls[(p2e_falls < fall) & (p2e_falls > fall - 20e-9)]
+        if len(earlier) == 0:
+            raise MeasureError(f"p2 falls at {fall * 1e6:.4f} us with no p2e fall in the 20 ns before it")
+        instants.append(0.5 * (earlier[-1] + fall))
+    return np.array(instants)
+
+
+def sample(time, value, instants):
+    """Values at the given instants, by linear interpolation."""
+    if len(instants) and (instants[0] < time[0] or instants[-1] > time[-1]):
+        raise MeasureError("a sample instant lies outside the waveform")
+    return np.interp(instants, time, value)
+
+
+def coherent_amplitudes(samples, bins):
+    """Peak amplitudes at the given DFT bins of a record holding whole signal periods."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < 4:
+        raise MeasureError("too few samples for a DFT")
+    n = np.arange(count)
+    result = []
+    for k in bins:
+        if not 0 < k < count / 2:
+            raise MeasureError(f"bin {k} is outside 1 to {count // 2 - 1}")
+        term = np.sum(samples * np.exp(-2j * np.pi * k * n / count))
+        result.append(2 * abs(term) / count)
+    return np.array(result)
+
+
+def db(ratio):
+    if ratio <= 0:
+        raise MeasureError("a ratio of zero or less has no decibel value")
+    return 20 * math.log10(ratio)
+
+
+def worst(values, key=max):
+    """The worst of several figures, where the caller says which end is worse."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no figures to pick a worst from")
+    return key(values)
+
+
+def whole_period_average(time, value, start, period, count):
+    """Mean of value over count whole periods from start (trapezoidal)."""
+    stop = start + period * count
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the averaging window lies outside the waveform")
+    grid = np.linspace(start, stop, 200 * count + 1)
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def differential_samples(path, skip, count, vdd):
+    names = ["v(outp)", "v(outn)", "v(xdut.p2)", "v(xdut.p2e)"]
+    time, columns = read_wrdata(path, names)
+    instants = end_of_p2_times(time, columns["v(xdut.p2e)"], columns["v(xdut.p2)"], vdd / 2)
+    instants = instants[instants > skip]
+    if len(instants) < count:
+        raise MeasureError(f"{len(instants)} samples after {skip * 1e6:.2f} us, {count} wanted")
+    instants = instants[:count]
+    return sample(time, columns["v(outp)"] - columns["v(outn)"], instants)
+
+
+def response(path, vdd, skip=5e-6, count=100, amplitudes=(0.05, 0.05, 0.1)):
+    """Gain at 500 kHz and attenuation at 1.5 MHz, both relative to 100 kHz."""
+    out = differential_samples(path, skip, count, vdd)
+    y100, y500, y1500 = coherent_amplitudes(out, (1, 5, 15)) / np.array(amplitudes)
+    return {"gain_500k_db": db(y500 / y100), "atten_1m5_db": db(y100 / y1500)}
+
+
+def distortion(path, vdd, skip=5e-6, count=100):
+    """Third harmonic of a 200 kHz tone sampled over two whole periods."""
+    out = differential_samples(path, skip, count, vdd)
+    fundamental, third = coherent_amplitudes(out, (2, 6))
+    return {"hd3_dbc": db(third / fundamental), "fundamental_mv": fundamental * 1e3}
+
+
+def startup(path, vdd, target, band=0.01, supply_min=1.08):
+    """Time from the supply reaching supply_min until every OTA's output common mode
+    stays within band of target, from end-of-p2 samples."""
+    pairs = [("v(xdut.v1p)", "v(xdut.v1n)"), ("v(xdut.v2p)", "v(xdut.v2n)"), ("v(outp)", "v(outn)")]
+    names = ["v(vdd)", "v(xdut.p2)", "v(xdut.p2e)"] + [name for pair in pairs for name in pair]
+    time, columns = read_wrdata(path, names)
+    supply = columns["v(vdd)"]
+    reached = np.nonzero(supply >= supply_min - 1e-6)[0]
+    if len(reached) == 0:
+        raise MeasureError(f"the supply never reaches {supply_min} V")
+    supply_time = time[reached[0]]
+    instants = end_of_p2_times(time, columns["v(xdut.p2e)"], columns["v(xdut.p2)"], vdd / 2)
+    instants = instants[instants >= supply_time]
+    if len(instants) < 2:
+        raise MeasureError("fewer than two samples after the supply is up")
+    error = np.zeros(len(instants))
+    for positive, negative in pairs:
+        common = 0.5 * (sample(time, columns[positive], instants) + sample(time, columns[negative], instants))
+        error = np.maximum(error, np.abs(common - target))
+    outside = np.nonzero(error > band)[0]
+    if len(outside) and outside[-1] == len(instants) - 1:
+        raise MeasureError(f"an output common mode is still {error[-1] * 1e3:.1f} mV off at the end of the run")
+    settled = instants[outside[-1] + 1] if len(outside) else instants[0]
+    return {"settle_us": (settled - supply_time) * 1e6, "cm_error_mv": error[-1] * 1e3}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["response", "distortion", "startup"])
+    parser.add_argument("--file", help="waveform file (default: $SIGNOFF_DIR/BENCH.txt)")
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = args.file or os.path.join(folder, f"{args.bench}.txt")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vref = float(os.environ.get("SIGNOFF_VREF", "0.6"))
+    try:
+        if args.bench == "response":
+            figures = response(path, vdd)
+        elif args.bench == "distortion":
+            figures = distortion(path, vdd)
+        else:
+            figures = startup(path, vdd, vref)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

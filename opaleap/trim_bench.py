@@ -1,0 +1,102 @@
+"""Trim bench: untrimmed offset, LSB, reach and carry step, then the trimmed offset.
+
+Run by the sign-off tool once per mismatch sample. The first transient steps the
+trim pins 0, 63, 31, 32 and reads each code's output from end-of-p2 samples averaged
+over whole periods. The second runs the code that those figures predict, and a third
+runs its neighbour only where the residual exceeds half an LSB.
+"""
+
+import sys
+
+import numpy as np
+
+from opaleap import decks, measure
+
+PERIOD = 100e-9
+# settle after a code change, then average; the ladder's slowest envelope is 0.64 us
+FIRST_SETTLE = 6e-6
+STEP_SETTLE = 4e-6
+SMALL_SETTLE = 2.5e-6
+AVERAGE = 1e-6
+PRECISION = "\n.option reltol=1e-5\n"
+
+
+def segments(schedule):
+    """(code, start, settle) to (code, start of averaging, end of averaging)."""
+    windows, time = [], 0.0
+    for code, settle in schedule:
+        windows.append((code, time + settle, time + settle + AVERAGE))
+        time += settle + AVERAGE
+    return windows, time
+
+
+def transient(name, schedule, env):
+    windows, stop = segments(schedule)
+    starts = [(window[1] - settle, code) for window, (code, settle) in zip(windows, schedule)]
+    body = decks.FIXTURE + decks.code_sources(starts, env["vdd"])
+    body += PRECISION
+    body += (".save v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n.control\nset wr_singlescale\n"
+             f"set wr_vecnames\ntran 5n {stop:.9g}\nwrdata {name}.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n"
+             ".endc\n")
+    decks.run(name, body, env)
+    time, columns = measure.read_wrdata(env["folder"] / f"{name}.txt",
+                                        ["v(outp)", "v(outn)", "v(xdut.p2)", "v(xdut.p2e)"])
+    instants = measure.end_of_p2_times(time, columns["v(xdut.p2e)"], columns["v(xdut.p2)"], env["vdd"] / 2)
+    out = columns["v(outp)"] - columns["v(outn)"]
+    levels = {}
+    for code, begin, end in windows:
+        chosen = instants[(instants >= begin) & (instants < end)]
+        if len(chosen) < round(AVERAGE / PERIOD) - 1:
+            raise measure.MeasureError(f"{name}: {len(chosen)} samples for code {code}")
+        levels[code] = float(np.mean(measure.sample(time, out, chosen)))
+    return levels
+
+
+def end_code_figures(v0, v63, v31, v32):
+    """LSB, untrimmed offset, reach, headroom and carry step from four code outputs."""
+    lsb = (v63 - v0) / 63
+    if lsb <= 0:
+        raise measure.MeasureError(f"code 63 reads {v63 * 1e3:.3f} mV, not above code 0 at {v0 * 1e3:.3f} mV")
+    return {
+        "lsb": lsb,
+        "untrimmed": (v0 + v63) / 2,
+        "range": (v63 - v0) / 2,
+        "headroom": min(v63, -v0),
+        "dnl_31_32": (v32 - v31) / lsb,
+    }
+
+
+def predicted_code(untrimmed, lsb):
+    """Code whose output is nearest zero, on the line through the end codes."""
+    return int(min(63, max(0, round(31.5 - untrimmed / lsb))))
+
+
+def main():
+    try:
+        env = decks.environment()
+        first = transient("trim_codes", [(0, FIRST_SETTLE), (63, STEP_SETTLE), (31, STEP_SETTLE),
+                                         (32, SMALL_SETTLE)], env)
+        figures = end_code_figures(first[0], first[63], first[31], first[32])
+        code = predicted_code(figures["untrimmed"], figures["lsb"])
+        residual = transient("trim_code", [(code, FIRST_SETTLE)], env)[code]
+        if abs(residual) > figures["lsb"] / 2:
+            neighbour = code - 1 if residual > 0 else code + 1
+            if 0 <= neighbour <= 63:
+                other = transient("trim_neighbour", [(neighbour, FIRST_SETTLE)], env)[neighbour]
+                if abs(other) < abs(residual):
+                    code, residual = neighbour, other
+    except (decks.SimulationError, measure.MeasureError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print(f"untrimmed_mv = {figures['untrimmed'] * 1e3:.4f}")
+    print(f"lsb_mv = {figures['lsb'] * 1e3:.5f}")
+    print(f"range_mv = {figures['range'] * 1e3:.4f}")
+    print(f"headroom_mv = {figures['headroom'] * 1e3:.4f}")
+    print(f"dnl_31_32 = {figures['dnl_31_32']:.4f}")
+    print(f"code = {code}")
+    print(f"offset_trimmed_mv = {abs(residual) * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
