@@ -33,7 +33,9 @@ cln ln 0 2p
 
 * ten whole clock periods after the bias and cmfb have settled
 .save i(vdd)
-.tran 5n 4u
+* the switched-capacitor nodes have no dc path, so the run starts from a set state
+.ic v(outp)={vref} v(outn)={vref} v(xdut.v1p)={vref} v(xdut.v1n)={vref} v(xdut.v2p)={vref} v(xdut.v2n)={vref}
+.tran 5n 4u uic
 .meas tran supply_a avg i(vdd) from=3u to=4u
 .meas tran supply_mw param='-supply_a*vdd*1e3'
 .end

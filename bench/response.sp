@@ -42,10 +42,12 @@ cln ln 0 2p
 .model sample sw vt={vdd/2} vh=0.05 ron=100 roff=1e12
 
 .save v(outp) v(outn) v(xdut.p2) v(xdut.p2e)
+* the switched-capacitor nodes have no dc path, so the run starts from a set state
+.ic v(outp)={vref} v(outn)={vref} v(xdut.v1p)={vref} v(xdut.v1n)={vref} v(xdut.v2p)={vref} v(xdut.v2n)={vref}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 15u
+tran 1n 15u uic
 wrdata response.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)
 .endc
 .end
