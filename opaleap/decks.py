@@ -75,12 +75,13 @@ def top_level():
     return root / "ip" / "opaleap.spice"
 
 
-def run(name, body, env):
-    """Write NAME.sp with header, cells and body, run ngspice in the run folder."""
+def run(name, body, env, top=True):
+    """Write NAME.sp with header, cells (and the top level) and body, run ngspice in the run folder."""
     folder = env["folder"]
     deck = folder / f"{name}.sp"
+    top_line = f".include {top_level()}\n" if top else ""
     deck.write_text(f"opaleap {name}\n.include {env['header']}\n.include {env['netlist']}\n"
-                    f".include {top_level()}\n{body}.end\n")
+                    f"{top_line}{body}.end\n")
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,

@@ -18,10 +18,10 @@ class MeasureError(ValueError):
     """A waveform file or a signal that no figure can be taken from."""
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns the time axis and a dict of the named columns.
+    Returns the scale (time or frequency) and a dict of the named columns.
     """
     path = pathlib.Path(path)
     if not path.is_file():
@@ -30,8 +30,8 @@ def read_wrdata(path, names):
     if not lines:
         raise MeasureError(f"{path}: empty waveform file")
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: first line is not a header that starts with time")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: first line is not a header that starts with {scale}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -48,7 +48,7 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: a value is not finite")
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     columns = {}
     for name in names:
         if name not in header:
@@ -153,6 +153,31 @@ def distortion(path, vdd, skip=5e-6, count=100):
     out = differential_samples(path, skip, count, vdd)
     fundamental, third = coherent_amplitudes(out, (2, 6))
     return {"hd3_dbc": db(third / fundamental), "fundamental_mv": fundamental * 1e3}
+
+
+def phase_margin(frequency, loop):
+    """Phase margin, unity-gain frequency and lowest-frequency gain of a loop gain.
+
+    The loop gain is taken so that negative feedback is positive at low frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("a loop gain needs three or more rising frequencies")
+    if loop[0].real <= 0:
+        raise MeasureError(f"the loop gain at {frequency[0]:.3g} Hz is {loop[0]:.3g}, not negative feedback")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, below one")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("the loop gain never falls below one")
+    i = below[0]
+    phase = np.unwrap(np.angle(loop))
+    share = math.log(magnitude[i - 1]) / (math.log(magnitude[i - 1]) - math.log(magnitude[i]))
+    crossover = math.exp(math.log(frequency[i - 1]) + share * (math.log(frequency[i]) - math.log(frequency[i - 1])))
+    angle = phase[i - 1] + share * (phase[i] - phase[i - 1])
+    return 180 + math.degrees(angle), crossover, loop[0]
 
 
 def startup(path, vdd, target, band=0.01, supply_min=1.08):

@@ -165,3 +165,35 @@ def test_startup_time_is_the_first_sample_that_stays_in_band(tmp_path):
 def test_startup_never_settled_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="still"):
         measure.startup(startup_record(tmp_path, [0.55] * 10), VDD, 0.6)
+
+
+def two_pole(frequency, gain, first, second):
+    s = 2j * np.pi * np.asarray(frequency)
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.logspace(2, 10, 801)
+    loop = two_pole(frequency, 1000, 1e3, 1e6)
+    # |T| = 1 where f is about sqrt(1e9 * 1e6 ... ) solved below independently
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(middle, 1000, 1e3, 1e6)) > 1:
+            low = middle
+        else:
+            high = middle
+    expected = 180 - math.degrees(math.atan(low / 1e3) + math.atan(low / 1e6))
+    pm, crossover, dc = measure.phase_margin(frequency, loop)
+    assert crossover == pytest.approx(low, rel=2e-3)
+    assert pm == pytest.approx(expected, abs=0.2)
+    assert 50 < pm < 53
+
+
+def test_phase_margin_refuses_positive_feedback_and_low_gain():
+    frequency = np.logspace(2, 10, 801)
+    loop = two_pole(frequency, 1000, 1e3, 1e6)
+    with pytest.raises(measure.MeasureError, match="negative feedback"):
+        measure.phase_margin(frequency, -loop)
+    with pytest.raises(measure.MeasureError, match="below one"):
+        measure.phase_margin(frequency, loop / 2000)

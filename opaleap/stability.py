@@ -1,0 +1,125 @@
+"""Stability bench: loop gain of each integrator's differential loop and of each OTA's CMFB loop.
+
+Each integrator is held in its integrating phase with its own switch and capacitor
+network, its OTA's two halves and its real loads. The differential loop is broken at
+the OTA inputs, where the gates present far less admittance than the summing nodes,
+and the CMFB loop between the sense network and the control input of the core. Huge
+resistors give the floating summing and sense nodes their DC. They are small enough
+that gate and junction leakage moves no node by more than a few millivolts, and their
+admittance is negligible from the 100 kHz start of the sweep upward.
+"""
+
+import sys
+
+import numpy as np
+
+from opaleap import decks, measure
+
+BIAS = """\
+vdd vdd 0 {vdd}
+vss vss 0 0
+vref vref 0 {vref}
+iref vdd ibias {ibias}
+xbias ibias vref ib1 ib2 ib3 vcmi vdd vss bias
+"""
+
+# integrating phase held high, the other phase low
+PHASES = {
+    "p2": "vp1 p1 0 0\nvp1e p1e 0 0\nvp1b p1b 0 {vdd}\nvp1eb p1eb 0 {vdd}\n"
+          "vp2 p2 0 {vdd}\nvp2e p2e 0 {vdd}\nvp2b p2b 0 0\nvp2eb p2eb 0 0\n",
+    "p1": "vp1 p1 0 {vdd}\nvp1e p1e 0 {vdd}\nvp1b p1b 0 0\nvp1eb p1eb 0 0\n"
+          "vp2 p2 0 0\nvp2e p2e 0 0\nvp2b p2b 0 {vdd}\nvp2eb p2eb 0 {vdd}\n",
+}
+
+PHASE_PORTS = "p1 p1e p2 p2e p1b p1eb p2b p2eb"
+
+NETWORKS = {
+    "int1": ("p2", "ib1", f"xnet vcm vcm vcm vcm sa sb outp outn vref vcmi {PHASE_PORTS} vdd vss int1_net\n"
+             f"xdac 0 0 0 0 0 vdd sa sb vref vcmi {PHASE_PORTS} vdd vss trimdac\n"),
+    "int2": ("p1", "ib2", f"xnet vcm vcm vcm vcm sa sb outp outn vref vcmi {PHASE_PORTS} vdd vss int2_net\n"),
+    "int3": ("p2", "ib3", f"xnet vcm vcm sa sb outp outn vref vcmi {PHASE_PORTS} vdd vss int3_net\n"
+             "rlp outp lp 100\nrln outn ln 100\nclp lp 0 2p\ncln ln 0 2p\n"),
+}
+
+LOOP = """\
+vcmsrc vcm 0 {vref}
+
+* loop breaks, a series voltage and a shunt current injection at each
+vinja ia sa dc 0 ac {dm_a}
+vinjb ibx sb dc 0 ac {dm_b}
+vinjc ctl sense dc 0 ac {cm}
+iinja 0 ia dc 0 ac 0
+iinjb 0 ibx dc 0 ac 0
+iinjc 0 ctl dc 0 ac 0
+xcore ibx ia outp outn ctl vbref BIASNODE vdd vss ota_core
+xcmfb outp outn vref sense vbref p1 p2 p1b p2b vdd vss ota_cmfb
+
+* dc only: output common mode servo and a 1/3 divider for the summing nodes
+rfp outp sa 2e8
+rgp sa 0 1e8
+rfn outn sb 2e8
+rgn sb 0 1e8
+rsv sense servo 1e9
+bsv servo 0 v=v(vbref) - 100*(v(vref) - 0.5*(v(outp) + v(outn)))
+"""
+
+
+# Middlebrook's double injection: voltage ratio, then current ratio at the same break
+RATIOS = {
+    "dm": {"voltage": "-(v(sa) - v(sb)) / (v(ia) - v(ibx))",
+           "current": "0.5 * (i(vinja) - i(vinjb))",
+           "sources": (("vinja", 0.5), ("vinjb", -0.5)), "shunts": (("iinja", 0.5), ("iinjb", -0.5))},
+    "cm": {"voltage": "-v(sense) / v(ctl)",
+           "current": "i(vinjc)",
+           "sources": (("vinjc", 1),), "shunts": (("iinjc", 1),)},
+}
+
+
+def deck(name, loop):
+    phase, bias, network = NETWORKS[name]
+    ratio = RATIOS[loop]
+    injection = {"dm_a": 0, "dm_b": 0, "cm": 0}
+    injection.update({"dm_a": 0.5, "dm_b": -0.5} if loop == "dm" else {"cm": 1})
+    body = BIAS + PHASES[phase] + network + LOOP.replace("BIASNODE", bias).format(vref="{vref}", **injection)
+    swap = "".join(f"alter @{source}[acmag]=0\n" for source, _ in ratio["sources"])
+    swap += "".join(f"alter @{shunt}[acmag]={abs(value)}\nalter @{shunt}[acphase]={0 if value > 0 else 180}\n"
+                    for shunt, value in ratio["shunts"])
+    injected = ratio["shunts"][0][1]
+    body += (f".control\nac dec 40 100k 3g\nlet tv = {ratio['voltage']}\n{swap}ac dec 40 100k 3g\n"
+             f"let returned = {ratio['current']}\nlet ti = returned / ({injected} - returned)\n"
+             f"let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)\n"
+             f"let loop_re = real(loop)\nlet loop_im = imag(loop)\nset wr_singlescale\nset wr_vecnames\n"
+             f"wrdata {name}_{loop}.txt loop_re loop_im\n.endc\n")
+    return body
+
+
+def read_loop(path):
+    frequency, columns = measure.read_wrdata(path, ["loop_re", "loop_im"], scale="frequency")
+    return frequency, columns["loop_re"] + 1j * columns["loop_im"]
+
+
+def main():
+    try:
+        env = decks.environment()
+        margins = {}
+        for name in NETWORKS:
+            for loop in ("dm", "cm"):
+                decks.run(f"{name}_{loop}", deck(name, loop), env, top=False)
+                frequency, gain = read_loop(env["folder"] / f"{name}_{loop}.txt")
+                margins[name, loop] = measure.phase_margin(frequency, gain)
+    except (decks.SimulationError, measure.MeasureError) as error:
+        print(f"stability: {error}", file=sys.stderr)
+        return 1
+    for (name, loop), (pm, crossover, dc) in margins.items():
+        print(f"{name}_{loop}_pm_deg = {pm:.2f}")
+        print(f"{name}_{loop}_ugf_mhz = {crossover / 1e6:.3f}")
+        print(f"{name}_{loop}_dc_db = {measure.db(abs(dc)):.2f}")
+    dm = [margins[name, "dm"][0] for name in NETWORKS]
+    cm = [margins[name, "cm"][0] for name in NETWORKS]
+    print(f"pm_min_deg = {measure.worst(dm, key=min):.2f}")
+    print(f"cm_pm_min_deg = {measure.worst(cm, key=min):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
