@@ -38,7 +38,7 @@ xmgl2 g2 ib vdd vdd sg13_lv_pmos w=1u l=0.5u
 * vbref sits at the cmc the loads need over tt/ss/ff) and vbpc (PMOS cascode gate)
 xmb3  vbref vbn vss vss sg13_lv_nmos w=4u l=1u
 xmb4  vbpc  vbn vss vss sg13_lv_nmos w=4u l=1u
-xmbr  vbref vbref vdd vdd sg13_lv_pmos w=4.6u l=0.5u
+xmbr  vbref vbref vdd vdd sg13_lv_pmos w=5.2u l=0.5u
 xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=1.5u l=1u
 * wiring parasitics
 xcw1 vop vss cparasitic c=5f

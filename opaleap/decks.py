@@ -5,14 +5,18 @@ import pathlib
 import re
 import subprocess
 
+# the clock driver runs from the supply, so the clock follows a stepped supply
 FIXTURE = """\
-vdd vdd 0 {vdd}
+SUPPLY
 vss vss 0 0
 vref vref 0 {vref}
 iref vdd ibias {ibias}
 
-vclk clks 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
-rclk clks clk 200
+vtick tick 0 pulse(0 1 0 1n 1n 49n 100n)
+shigh vdd clk tick 0 driver
+slow clk 0 tick 0 driverb
+.model driver sw vt=0.5 vh=0.01 ron=200 roff=1e12
+.model driverb sw vt=0.5 vh=-0.01 ron=200 roff=1e12
 
 vcm cm 0 {vref}
 rsp cm inp 1k
@@ -27,7 +31,15 @@ srsn ln vref xdut.p1 0 sample
 clp lp 0 2p
 cln ln 0 2p
 .model sample sw vt={vdd/2} vh=0.05 ron=100 roff=1e12
+
+* the switched-capacitor nodes have no dc path, so every run starts from a set state
+.ic v(outp)={vref} v(outn)={vref} v(xdut.v1p)={vref} v(xdut.v1n)={vref} v(xdut.v2p)={vref} v(xdut.v2n)={vref}
 """
+
+
+def fixture(supply="vdd vdd 0 {vdd}"):
+    """The bench around the filter, with its supply source line."""
+    return FIXTURE.replace("SUPPLY", supply)
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"interrupted due to error|unknown subckt|could not find", re.I | re.M)

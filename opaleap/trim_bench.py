@@ -19,6 +19,9 @@ STEP_SETTLE = 4e-6
 SMALL_SETTLE = 2.5e-6
 AVERAGE = 1e-6
 PRECISION = "\n.option reltol=1e-5\n"
+# the code found at 27 C stays while supply and temperature move
+DRIFT_TEMPERATURES = (-20, 85)
+SUPPLY_RANGE = (1.08, 1.32)
 
 
 def segments(schedule):
@@ -30,26 +33,45 @@ def segments(schedule):
     return windows, time
 
 
-def transient(name, schedule, env):
-    windows, stop = segments(schedule)
-    starts = [(window[1] - settle, code) for window, (code, settle) in zip(windows, schedule)]
-    body = decks.FIXTURE + decks.code_sources(starts, env["vdd"])
-    body += PRECISION
+def transient(name, schedule, env, supply=None, temperature=None):
+    """Output of each segment of a run whose segments are (code, settle) or (code, settle, vdd)."""
+    windows, stop = segments([segment[:2] for segment in schedule])
+    starts = [(window[1] - segment[1], segment[0]) for window, segment in zip(windows, schedule)]
+    if supply is None:
+        body = decks.fixture()
+    else:
+        body = decks.fixture(supply_source([(window[1] - segment[1], segment[2])
+                                            for window, segment in zip(windows, schedule)]))
+    body += decks.code_sources(starts, env["vdd"]) + PRECISION
+    if temperature is not None:
+        body += f".temp {temperature}\n"
     body += (".save v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n.control\nset wr_singlescale\n"
-             f"set wr_vecnames\ntran 5n {stop:.9g}\nwrdata {name}.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n"
+             f"set wr_vecnames\ntran 5n {stop:.9g} uic\nwrdata {name}.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n"
              ".endc\n")
     decks.run(name, body, env)
     time, columns = measure.read_wrdata(env["folder"] / f"{name}.txt",
                                         ["v(outp)", "v(outn)", "v(xdut.p2)", "v(xdut.p2e)"])
     instants = measure.end_of_p2_times(time, columns["v(xdut.p2e)"], columns["v(xdut.p2)"], env["vdd"] / 2)
     out = columns["v(outp)"] - columns["v(outn)"]
-    levels = {}
+    levels = []
     for code, begin, end in windows:
         chosen = instants[(instants >= begin) & (instants < end)]
         if len(chosen) < round(AVERAGE / PERIOD) - 1:
             raise measure.MeasureError(f"{name}: {len(chosen)} samples for code {code}")
-        levels[code] = float(np.mean(measure.sample(time, out, chosen)))
+        levels.append(float(np.mean(measure.sample(time, out, chosen))))
     return levels
+
+
+def supply_source(steps, ramp=0.5e-6):
+    """PWL supply through (start time, volts) pairs, ramped between levels."""
+    points = []
+    for start, volts in steps:
+        if points:
+            points += [(start, points[-1][1]), (start + ramp, volts)]
+        else:
+            points.append((0.0, volts))
+    text = " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
+    return f"vdd vdd 0 pwl({text})"
 
 
 def end_code_figures(v0, v63, v31, v32):
@@ -76,15 +98,21 @@ def main():
         env = decks.environment()
         first = transient("trim_codes", [(0, FIRST_SETTLE), (63, STEP_SETTLE), (31, STEP_SETTLE),
                                          (32, SMALL_SETTLE)], env)
-        figures = end_code_figures(first[0], first[63], first[31], first[32])
+        figures = end_code_figures(*first)
         code = predicted_code(figures["untrimmed"], figures["lsb"])
-        residual = transient("trim_code", [(code, FIRST_SETTLE)], env)[code]
+        residual = transient("trim_code", [(code, FIRST_SETTLE)], env)[0]
         if abs(residual) > figures["lsb"] / 2:
             neighbour = code - 1 if residual > 0 else code + 1
             if 0 <= neighbour <= 63:
-                other = transient("trim_neighbour", [(neighbour, FIRST_SETTLE)], env)[neighbour]
+                other = transient("trim_neighbour", [(neighbour, FIRST_SETTLE)], env)[0]
                 if abs(other) < abs(residual):
                     code, residual = neighbour, other
+        drift = [abs(residual)]
+        for temperature in DRIFT_TEMPERATURES:
+            levels = transient(f"trim_drift_{temperature}", [(code, FIRST_SETTLE, SUPPLY_RANGE[0]),
+                                                             (code, STEP_SETTLE, SUPPLY_RANGE[1])],
+                               env, supply=True, temperature=temperature)
+            drift += [abs(value) for value in levels]
     except (decks.SimulationError, measure.MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -95,6 +123,7 @@ def main():
     print(f"dnl_31_32 = {figures['dnl_31_32']:.4f}")
     print(f"code = {code}")
     print(f"offset_trimmed_mv = {abs(residual) * 1e3:.4f}")
+    print(f"offset_drift_mv = {max(drift) * 1e3:.4f}")
     return 0
 
 
