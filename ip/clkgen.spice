@@ -1,82 +1,71 @@
 * gates, sized by each instance
-.subckt clkgen_inv a y vdd vss wn=1u wp=2u l=0.13u ngn=1 ngp=1
-xmn y a vss vss sg13_lv_nmos w={wn} l={l} ng={ngn} $ from the instance
-xmp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng={ngp} $ from the instance
+.subckt clkgen_inv a y vdd vss wn=1u wp=2u ng=1
+xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={ng} $ from the instance
+xmp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ng} $ from the instance
 .ends
 
-.subckt clkgen_nor a b y vdd vss
-xmna y a vss vss sg13_lv_nmos w=1u l=0.13u $ small fanout into the delay line
-xmnb y b vss vss sg13_lv_nmos w=1u l=0.13u $ small fanout into the delay line
-xmpa mid a vdd vdd sg13_lv_pmos w=4u l=0.13u $ two in series, 4x the nmos for balanced edges
-xmpb y b mid vdd sg13_lv_pmos w=4u l=0.13u $ two in series, 4x the nmos for balanced edges
+.subckt clkgen_nand a b y vdd vss wn=2u wp=2u
+xmna y a mid vss sg13_lv_nmos w={wn} l=0.13u $ from the instance, two in series
+xmnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u $ from the instance, two in series
+xmpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u $ from the instance
+xmpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u $ from the instance
 .ends
 
-.subckt clkgen_nand a b y vdd vss
-xmna y a mid vss sg13_lv_nmos w=2u l=0.13u $ two in series, twice the unit
-xmnb mid b vss vss sg13_lv_nmos w=2u l=0.13u $ two in series, twice the unit
-xmpa y a vdd vdd sg13_lv_pmos w=2u l=0.13u $ unit pmos
-xmpb y b vdd vdd sg13_lv_pmos w=2u l=0.13u $ unit pmos
+.subckt clkgen_nor a b y vdd vss wn=1u wp=4u
+xmna y a vss vss sg13_lv_nmos w={wn} l=0.13u $ from the instance
+xmnb y b vss vss sg13_lv_nmos w={wn} l=0.13u $ from the instance
+xmpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u $ from the instance, two in series
+xmpb y b mid vdd sg13_lv_pmos w={wp} l=0.13u $ from the instance, two in series
 .ends
 
-* always-on pass gate with the delay of one unit inverter
+* always-on transmission gate, a non-inverting delay of about one inverter
 .subckt clkgen_pass a y vdd vss
-xmn a vdd y vss sg13_lv_nmos w=1u l=0.13u $ matches the unit inverter in the true path
-xmp a vss y vdd sg13_lv_pmos w=2u l=0.13u $ matches the unit inverter in the true path
-.ends
-
-* non-inverting delay of four long-channel inverters
-.subckt clkgen_delay a y vdd vss l=0.5u
-xi1 a n1 vdd vss clkgen_inv wn=0.5u wp=1u l={l} $ length sets the delay
-xi2 n1 n2 vdd vss clkgen_inv wn=0.5u wp=1u l={l} $ length sets the delay
-xi3 n2 n3 vdd vss clkgen_inv wn=0.5u wp=1u l={l} $ length sets the delay
-xi4 n3 y vdd vss clkgen_inv wn=0.5u wp=1u l={l} $ length sets the delay
-.ends
-
-* line and complement from one inverted input
-.subckt clkgen_driver xb q qb vdd vss wn2=4u wp2=8u wn3=20u wp3=40u ngn3=4 ngp3=8
-xi1 xb t1 vdd vss clkgen_inv wn=1u wp=2u $ unit, one inversion against the pass gate
-xpass xb c1 vdd vss clkgen_pass $ keeps both paths at three stages
-xi2 t1 t2 vdd vss clkgen_inv wn={wn2} wp={wp2} $ fanout about 4 to the last stage
-xc2 c1 c2 vdd vss clkgen_inv wn={wn2} wp={wp2} $ same as the true path
-
-* weak cross-coupled pair pulls the two paths into step before the last stage
-xk1 t2 c2 vdd vss clkgen_inv wn=0.5u wp=1u $ a quarter of the stage it couples
-xk2 c2 t2 vdd vss clkgen_inv wn=0.5u wp=1u $ a quarter of the stage it couples
-
-xi3 t2 q vdd vss clkgen_inv wn={wn3} wp={wp3} ngn={ngn3} ngp={ngp3} $ sized for the line load
-xc3 c2 qb vdd vss clkgen_inv wn={wn3} wp={wp3} ngn={ngn3} ngp={ngp3} $ sized for the line load
+xmn a vdd y vss sg13_lv_nmos w=2u l=0.13u $ matches the inverter beside it into four gates
+xmp a vss y vdd sg13_lv_pmos w=4u l=0.13u $ matches the inverter beside it into four gates
 .ends
 
 .subckt clkgen clk p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss
 
 * clock input
-xin1 clk clkn vdd vss clkgen_inv wn=1u wp=2u $ unit, light load on the clock pin
-xin2 clkn clkp vdd vss clkgen_inv wn=1u wp=2u $ unit
+xin1 clk clkb vdd vss clkgen_inv wn=1u wp=2u $ unit, light load on the clock pin
+xin2 clkb clkt vdd vss clkgen_inv wn=2u wp=4u $ drives four gates and both delay resistors
+xin3 clkb clkbd vdd vss clkgen_pass $ brings clkb into step with clkt
 
-* non-overlap latch
-* each nor waits for the other phase's own loaded line, so a slow line stretches the gap instead
-* of closing it
-xnor1 clkn p2 a1 vdd vss clkgen_nor
-xnor2 clkp p1 a2 vdd vss clkgen_nor
+* lead delay
+* Both delays run from clkt side by side, so the gap is the difference of two RC delays of the
+* same kit devices and only one sensing inverter sits in the longest path.
+xrlead clkt leadrc vss rppd w=0.5u l=19u $ about 10 kohm, far above the driver's on resistance
+xclead leadrc vss cap_cmim w=5u l=5u $ clkgen bench lead margin 0.16 ns at fast_hot
+xlead1 leadrc leadb vdd vss clkgen_inv wn=6u wp=12u $ wide, so the slow ramp is sensed with little delay at slow_cold
+xlead2 leadb lead vdd vss clkgen_inv wn=2u wp=4u $ drives four gates
+xlead3 leadb leadbd vdd vss clkgen_pass $ brings leadb into step with lead
 
-* non-overlap delay
-xgap1 a1 d1 vdd vss clkgen_delay l=0.56u $ clkgen bench gap 1.22 ns at fast_hot, widest 3.24 ns at slow_cold
-xgap2 a2 d2 vdd vss clkgen_delay l=0.56u $ as xgap1
+* gap delay
+xrgap clkt gaprc vss rppd w=0.5u l=19u $ as xrlead
+xcgap gaprc vss cap_cmim w=13.4u l=13.4u $ clkgen bench gap 1.25 ns at fast_hot, widest 3.60 ns at slow_cold
+xgap1 gaprc gapb vdd vss clkgen_inv wn=6u wp=12u $ as xlead1
+xgap2 gapb gap vdd vss clkgen_inv wn=2u wp=4u $ drives four gates
+xgap3 gapb gapbd vdd vss clkgen_pass $ brings gapb into step with gap
 
-* late phase held after the early one falls
-xhold1 d1 g1 vdd vss clkgen_delay l=0.55u $ clkgen bench lead margin 0.25 ns at fast_hot
-xhold2 d2 g2 vdd vss clkgen_delay l=0.55u $ as xhold1
-xlate1 d1 g1 l1b vdd vss clkgen_nor
-xlate2 d2 g2 l2b vdd vss clkgen_nor
-
-* early phase rises only once the late line is up
-xearly1 d1 p1 e1b vdd vss clkgen_nand
-xearly2 d2 p2 e2b vdd vss clkgen_nand
+* phase gates
+* Each line and its complement come from dual gates on inputs in step, so both take two stages.
+xg1 lead gap p1n vdd vss clkgen_nand wn=4u wp=4u $ fanout about 3 into the line driver
+xg1b leadbd gapbd p1bn vdd vss clkgen_nor wn=2u wp=8u $ fanout about 3 into the line driver
+xg2 leadbd gapbd p2n vdd vss clkgen_nand wn=4u wp=4u $ as xg1
+xg2b lead gap p2bn vdd vss clkgen_nor wn=2u wp=8u $ as xg1b
+xg1e clkt gap p1en vdd vss clkgen_nand $ unit, light early driver
+xg1eb clkbd gapbd p1ebn vdd vss clkgen_nor $ unit, light early driver
+xg2e clkbd gapbd p2en vdd vss clkgen_nand $ unit, light early driver
+xg2eb clkt gap p2ebn vdd vss clkgen_nor $ unit, light early driver
 
 * line drivers
-xdrive1 l1b p1 p1b vdd vss clkgen_driver $ 20u/40u last stage for 140 um of 1 um gates and 0.2 pF
-xdrive2 l2b p2 p2b vdd vss clkgen_driver $ as xdrive1
-xdrive1e e1b p1e p1eb vdd vss clkgen_driver wn2=1u wp2=2u wn3=5u wp3=10u ngn3=1 ngp3=2 $ lighter early loads
-xdrive2e e2b p2e p2eb vdd vss clkgen_driver wn2=1u wp2=2u wn3=5u wp3=10u ngn3=1 ngp3=2 $ as xdrive1e
+xd1 p1n p1 vdd vss clkgen_inv wn=8u wp=16u ng=4 $ 140 um of 1 um gates and 0.2 pF, 0.4 ns edges
+xd1b p1bn p1b vdd vss clkgen_inv wn=9u wp=14u ng=4 $ the pmos load falls slower, so the nmos is wider
+xd2 p2n p2 vdd vss clkgen_inv wn=8u wp=16u ng=4 $ as xd1
+xd2b p2bn p2b vdd vss clkgen_inv wn=9u wp=14u ng=4 $ as xd1b
+xd1e p1en p1e vdd vss clkgen_inv wn=3u wp=6u ng=2 $ 80 um of short gates and 0.1 pF
+xd1eb p1ebn p1eb vdd vss clkgen_inv wn=2u wp=4u $ 10 um of 1 um gates and 0.05 pF
+xd2e p2en p2e vdd vss clkgen_inv wn=3u wp=6u ng=2 $ as xd1e
+xd2eb p2ebn p2eb vdd vss clkgen_inv wn=2u wp=4u $ as xd1eb
 
 .ends
