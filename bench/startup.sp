@@ -8,10 +8,10 @@ vref vref 0 {vref}
 biref vdd ibias i={ibias}*min(max(v(vdd)/1.08, 0), 1)
 
 vtick tick 0 pulse(0 1 0 1n 1n 49n 100n)
+vtickb tickb 0 pulse(1 0 0 1n 1n 49n 100n)
 shigh vdd clk tick 0 driver
-slow clk 0 tick 0 driverb
+slow clk 0 tickb 0 driver
 .model driver sw vt=0.5 vh=0.01 ron=200 roff=1e12
-.model driverb sw vt=0.5 vh=-0.01 ron=200 roff=1e12
 
 vcm cm 0 {vref}
 rsp cm inp 1k

@@ -69,9 +69,14 @@ def crossings(time, value, level, falling):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def end_of_p2_times(time, p2e, p2, level):
-    """One instant a period, halfway between the fall of p2e and the fall of p2."""
+def end_of_p2_times(time, p2e, p2, level, after=None):
+    """One instant a period, halfway between the fall of p2e and the fall of p2.
+
+    Falls of p2 before after (a time) are passed over, for runs whose supply ramps.
+    """
     p2_falls = crossings(time, p2, level, falling=True)
+    if after is not None:
+        p2_falls = p2_falls[p2_falls > after]
     p2e_falls = crossings(time, p2e, level, falling=True)
     if len(p2_falls) == 0:
         raise MeasureError("p2 never falls")
@@ -191,8 +196,7 @@ def startup(path, vdd, target, band=0.01, supply_min=1.08):
     if len(reached) == 0:
         raise MeasureError(f"the supply never reaches {supply_min} V")
     supply_time = time[reached[0]]
-    instants = end_of_p2_times(time, columns["v(xdut.p2e)"], columns["v(xdut.p2)"], vdd / 2)
-    instants = instants[instants >= supply_time]
+    instants = end_of_p2_times(time, columns["v(xdut.p2e)"], columns["v(xdut.p2)"], vdd / 2, after=supply_time)
     if len(instants) < 2:
         raise MeasureError("fewer than two samples after the supply is up")
     error = np.zeros(len(instants))

@@ -3,7 +3,8 @@
 Run by the sign-off tool once per mismatch sample. The first transient steps the
 trim pins 0, 63, 31, 32 and reads each code's output from end-of-p2 samples averaged
 over whole periods. The second runs the code that those figures predict, and a third
-runs its neighbour only where the residual exceeds half an LSB.
+runs its neighbour only where the residual exceeds half an LSB. Two more runs, at -20
+and 85 C, hold that code while the supply steps from 1.08 to 1.32 V.
 """
 
 import sys
@@ -14,11 +15,13 @@ from opaleap import decks, measure
 
 PERIOD = 100e-9
 # settle after a code change, then average; the ladder's slowest envelope is 0.64 us
-FIRST_SETTLE = 6e-6
+FIRST_SETTLE = 5e-6
 STEP_SETTLE = 4e-6
 SMALL_SETTLE = 2.5e-6
-AVERAGE = 1e-6
-PRECISION = "\n.option reltol=1e-5\n"
+AVERAGE = 0.5e-6
+# time step and tolerance, checked once against half the step and a tenth of the tolerance
+STEP = "10n"
+PRECISION = ""
 # the code found at 27 C stays while supply and temperature move
 DRIFT_TEMPERATURES = (-20, 85)
 SUPPLY_RANGE = (1.08, 1.32)
@@ -46,7 +49,7 @@ def transient(name, schedule, env, supply=None, temperature=None):
     if temperature is not None:
         body += f".temp {temperature}\n"
     body += (".save v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n.control\nset wr_singlescale\n"
-             f"set wr_vecnames\ntran 5n {stop:.9g} uic\nwrdata {name}.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n"
+             f"set wr_vecnames\ntran {STEP} {stop:.9g} uic\nwrdata {name}.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n"
              ".endc\n")
     decks.run(name, body, env)
     time, columns = measure.read_wrdata(env["folder"] / f"{name}.txt",

@@ -1,0 +1,171 @@
+Design notes
+============
+
+Each design failure met while building opaleap is kept here with its cause and fix,
+together with the measurements that set sizes and run lengths.
+
+Switch length (sweep at ss, -20 C, 1.08 V)
+------------------------------------------
+
+A DC sweep of transmission-gate conductance over 0.35 to 0.85 V was run on the kit's
+mos_ss models at -20 C and 1.08 V, with 1 um of NMOS and 1 um of PMOS width, and the
+threshold voltages were read from the same operating points. The smallest overdrive of
+the better device over the sweep is the figure of merit, because a gate with neither
+device above threshold settles slowly and nonlinearly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - worst overdrive (mV)
+     - at (V)
+     - conductance at 0.55 V (uS per um)
+     - lowest conductance (uS per um)
+   * - 0.13
+     - below 0
+     - 0.55
+     - 8.4
+     - 4
+   * - 0.3
+     - 51
+     - 0.53
+     - 61
+     - 40
+   * - 0.5
+     - 80
+     - 0.55
+     - 72
+     - 38
+   * - 0.7
+     - 91
+     - 0.55
+     -
+     -
+   * - 1.0
+     - 102
+     - 0.56
+     - 57
+     - 29
+   * - 2.0
+     - 119
+     - 0.57
+     -
+     -
+
+L = 1 um is the shortest length that keeps one device at least 100 mV above threshold
+over the whole swing, so every transmission gate at the signal common mode uses it. The
+input gate of int1 is 20 um a side, which gives at least 580 uS over the swing at
+slow_cold, so the 2 pF input cap behind the 1 kohm source settles with a 5.4 ns time
+constant. The switch bench keeps the conductance of that gate at 0.55 V, and its lowest
+value over the swing, as figures at every corner.
+
+Ladder synthesis
+----------------
+
+ip/ladder_caps.py sizes the capacitors from the z-domain network in opaleap/ladder.py.
+Each termination is split in half between the integrating phase and the other phase,
+which gives -2.85 dB at 500 kHz before recentring. Every coefficient is then scaled by
+0.978 to put the ideal response at -3.15 dB (28.1 dB at 1.5 MHz). The network was run
+once in ngspice with the transistor switch and capacitor networks of int1, int2 and
+int3, ideal amplifiers and ideal phases, and gave -3.161 dB and 28.15 dB against the
+model's -3.150 dB and 28.14 dB, which confirms the branch signs and phases.
+
+Trim DAC
+--------
+
+The bridge node first dipped to 0.013 V in the gap after p2 falls. Channel charge from
+0.5 um wide NMOS halves of the bottom-plate switches was dumped onto the released plates
+and coupled into the bridge. Narrowing that NMOS to 0.15 um (L = 1 um) raised the
+minimum to 0.12 to 0.13 V at every corner.
+
+A bridge sized from the cap areas alone gave a 31 to 32 step of 1.057 LSB, because the
+low section was 0.8 % weak. Sizing it to (8 units plus the 1.95 fF node parasitic) / 7
+brought the step to 1.003 LSB at tt. One percent of bridge weight moves the step by
+about 7 % of an LSB, so the bridge must be sized again from the extracted parasitic once
+the DAC is drawn.
+
+Simulation time
+---------------
+
+The first whole netlist (about 240 PSP transistors) was timed at the typical corner in
+a 14 us response transient. With the first clock generator it ran at 120 s per
+simulated us with gear integration and reltol = 1e-4, and at 72 s/us with reltol =
+1e-3. The same netlist with ideal phase sources ran about five times faster, so the
+clock generator set the cost. Every sequential transition inside it (each stage of its
+delay chains, keepers and equalising gates) forces a burst of small steps on the whole
+circuit. The clock generator was redrawn with two RC delays and two-stage drivers (66
+transistors instead of about 124), which cut the whole filter to 90 s/us at reltol =
+1e-4 with gear. Trapezoidal integration at reltol = 1e-3 then gave 26 s/us (3 us runs
+at typical, one at a time with three others on the machine). Its sampled output
+differed from a gear run with a 1 ns step limit by 21 uV on a 17 mV signal, while gear
+with a 10 ns limit differed by 215 uV, so the project runs trapezoidal integration at
+reltol = 1e-3 with a 10 ns step limit in the long benches.
+
+Bench lengths follow from this figure. The response and distortion benches discard
+the first 5 us (bias and CMFB start-up from a set state, and the ladder's own
+transient) and take 100 end-of-p2 samples (10 us), so they cost about 7 minutes of one
+core each. The trim bench spends about 25 us a mismatch sample in its code transients
+and 20 us more in the two drift runs.
+
+Operating point
+---------------
+
+The DC operating point of the whole filter does not converge, because the summing
+nodes, sampling plates and CMFB caps have no DC path, and ngspice then falls back to a
+transient operating point that fails with 'timestep too small'. Every bench of the
+whole filter therefore starts with uic from a set state: every node at 0 V but the
+integrator outputs, which start at vref. The bias, the clock generator and the CMFB
+start by themselves within about 1 us.
+
+Output common mode
+------------------
+
+The Castello CMFB holds the output common mode at vcm plus the difference between the
+control voltage that the PMOS loads need and the replica voltage vbref. In place, with
+the switch networks' charge at the outputs, the first replica (4.6 um) left every output
+11 mV high at typical, outside the 10 mV band of the start-up row. The replica was
+widened to 5.2 um, which overshot to 19 mV low, and then set to 4.7 um. The offset is
+that sensitive to the replica because a few millivolts of replica error move the
+loads' current by a few percent against the high output resistance.
+
+Stability bench
+---------------
+
+The first loop gains, taken with a series voltage injection alone, crossed unity twice
+and rose again above 300 MHz, because the gates of the CMFB control devices (about
+0.3 pF) are not small against the sense caps (0.43 pF), so the voltage ratio alone is
+not the loop gain there. The bench now takes Middlebrook's double injection (a voltage
+and a current ratio at the same break), which gave clean single crossings. The first
+DC servo of the sense node also had the wrong sign, which let the operating point of
+int2 settle with its outputs at the rail, and 1e12 ohm servo resistors let gate
+leakage move the summing nodes by 0.35 V. Smaller resistors (1e8 and 1e9 ohm) and a
+sweep from 100 kHz fixed both.
+
+Clock generator
+---------------
+
+The DC solution of the first clock generator did not converge at slow_cold with its
+real loads, so its bench ramps the supply from 0 V. Brace parameters are not evaluated
+inside a .control block, and the first bench lost its vdd/2 and 10-90 % measures until
+the supply was read as vecmax(v(vdd)). A 20 ps print step made every run slow, because
+the largest time step follows it. In the redrawn generator the complement inputs first
+reached the gates one inverter late (0.18 ns of skew), which always-on transmission
+gates removed, and a gap delay run in series after the lead delay gave less than 1 ns
+at fast_hot while nearly 4 ns at slow_cold, fixed by running both RC delays side by
+side from the clock.
+
+OTA
+---
+
+With plain NMOS cascodes the gain was only about 45 dB, because the 200 uA NMOS
+folding sinks have about 10 kohm of output resistance whatever their length. Each NMOS
+cascode now has a small common-source booster on its gate (regulated cascode). The
+first cut also used m= on the kit devices, which gives every copy one mismatch draw;
+the devices now use fingers (ng=) with the whole width.
+
+Start-up bench
+--------------
+
+The first start-up bench drove the clock through two switches of one polarity, so the
+clock never toggled and p2 stayed high. The pull-down switch now has its own inverted
+control.
