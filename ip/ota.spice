@@ -28,17 +28,25 @@ xml1  pn cmc vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10
 xml2  pp cmc vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10
 * bias branch: PMOS mirror of the ib diode, 10 uA into the sink reference diode
 xmb1  vbn  ib vdd vdd sg13_lv_pmos w=4u l=0.5u
-xmbn  vbn vbn vss vss sg13_lv_nmos w=4u l=1u
+* sink reference as a twentieth of a folding branch with its own booster, so the
+* reference sink sits at the folding nodes' low drain voltage at every corner
+xmbn  fr vbn vss vss sg13_lv_nmos w=4u l=1u
+xmbc  vbn gr fr vss sg13_lv_nmos w=2u l=0.5u
+xmgr  gr fr vss vss sg13_lv_nmos w=4u l=1u
+xmglr gr ib vdd vdd sg13_lv_pmos w=1u l=0.5u
 * regulated NMOS cascodes: common-source boosters hold the folding nodes at their Vgs
 xmg1  g1 fn vss vss sg13_lv_nmos w=4u l=1u
 xmg2  g2 fp vss vss sg13_lv_nmos w=4u l=1u
 xmgl1 g1 ib vdd vdd sg13_lv_pmos w=1u l=0.5u
 xmgl2 g2 ib vdd vdd sg13_lv_pmos w=1u l=0.5u
-* NMOS sinks from vbn (~10 uA each) into PMOS diodes: vbref (replica of the loads, W trimmed so that
-* vbref sits at the cmc the loads need over tt/ss/ff) and vbpc (PMOS cascode gate)
-xmb3  vbref vbn vss vss sg13_lv_nmos w=4u l=1u
+* NMOS sinks from vbn (10 uA each) into the cmfb reference and the PMOS cascode gate
+xmb3  f3 vbn vss vss sg13_lv_nmos w=4u l=1u
+xmb3c vbref gr f3 vss sg13_lv_nmos w=2u l=0.5u
 xmb4  vbpc  vbn vss vss sg13_lv_nmos w=4u l=1u
-xmbr  vbref vbref vdd vdd sg13_lv_pmos w=5.2u l=0.5u
+* cmfb reference from a tenth-size load and cascode in a cascode diode, so the replica
+* load sees the drain voltage of the real loads and vbref tracks them at every corner
+xmbr  yr vbref vdd vdd sg13_lv_pmos w=4.3u l=0.5u
+xmbrc vbref vbpc yr vdd sg13_lv_pmos w=12u l=0.5u ng=2
 xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=1.5u l=1u
 * wiring parasitics
 xcw1 vop vss cparasitic c=5f

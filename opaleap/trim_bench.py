@@ -7,6 +7,7 @@ runs its neighbour only where the residual exceeds half an LSB. Two more runs, a
 and 85 C, hold that code while the supply steps from 1.08 to 1.32 V.
 """
 
+import argparse
 import sys
 
 import numpy as np
@@ -96,7 +97,11 @@ def predicted_code(untrimmed, lsb):
     return int(min(63, max(0, round(31.5 - untrimmed / lsb))))
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--drift", choices=["yes", "no"], default="yes",
+                        help="run the two drift transients of the stretch row")
+    args = parser.parse_args(argv)
     try:
         env = decks.environment()
         first = transient("trim_codes", [(0, FIRST_SETTLE), (63, STEP_SETTLE), (31, STEP_SETTLE),
@@ -111,7 +116,7 @@ def main():
                 if abs(other) < abs(residual):
                     code, residual = neighbour, other
         drift = [abs(residual)]
-        for temperature in DRIFT_TEMPERATURES:
+        for temperature in DRIFT_TEMPERATURES if args.drift == "yes" else ():
             levels = transient(f"trim_drift_{temperature}", [(code, FIRST_SETTLE, SUPPLY_RANGE[0]),
                                                              (code, STEP_SETTLE, SUPPLY_RANGE[1])],
                                env, supply=True, temperature=temperature)
@@ -126,7 +131,8 @@ def main():
     print(f"dnl_31_32 = {figures['dnl_31_32']:.4f}")
     print(f"code = {code}")
     print(f"offset_trimmed_mv = {abs(residual) * 1e3:.4f}")
-    print(f"offset_drift_mv = {max(drift) * 1e3:.4f}")
+    if args.drift == "yes":
+        print(f"offset_drift_mv = {max(drift) * 1e3:.4f}")
     return 0
 
 

@@ -48,4 +48,4 @@ def test_code_sources_step_every_bit():
 def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert trim_bench.main() == 1
+    assert trim_bench.main([]) == 1
