@@ -20,9 +20,6 @@ FIRST_SETTLE = 5e-6
 STEP_SETTLE = 4e-6
 SMALL_SETTLE = 2.5e-6
 AVERAGE = 0.5e-6
-# time step and tolerance, checked once against half the step and a tenth of the tolerance
-STEP = "10n"
-PRECISION = ""
 # the code found at 27 C stays while supply and temperature move
 DRIFT_TEMPERATURES = (-20, 85)
 SUPPLY_RANGE = (1.08, 1.32)
@@ -37,7 +34,7 @@ def segments(schedule):
     return windows, time
 
 
-def transient(name, schedule, env, supply=None, temperature=None):
+def transient(name, schedule, env, supply=None, temperature=None, step="10n", reltol=None):
     """Output of each segment of a run whose segments are (code, settle) or (code, settle, vdd)."""
     windows, stop = segments([segment[:2] for segment in schedule])
     starts = [(window[1] - segment[1], segment[0]) for window, segment in zip(windows, schedule)]
@@ -46,11 +43,13 @@ def transient(name, schedule, env, supply=None, temperature=None):
     else:
         body = decks.fixture(supply_source([(window[1] - segment[1], segment[2])
                                             for window, segment in zip(windows, schedule)]))
-    body += decks.code_sources(starts, env["vdd"]) + PRECISION
+    body += decks.code_sources(starts, env["vdd"])
+    if reltol:
+        body += f".option reltol={reltol}\n"
     if temperature is not None:
         body += f".temp {temperature}\n"
     body += (".save v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n.control\nset wr_singlescale\n"
-             f"set wr_vecnames\ntran {STEP} {stop:.9g} uic\nwrdata {name}.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n"
+             f"set wr_vecnames\ntran {step} {stop:.9g} uic\nwrdata {name}.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n"
              ".endc\n")
     decks.run(name, body, env)
     time, columns = measure.read_wrdata(env["folder"] / f"{name}.txt",
@@ -101,25 +100,28 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--drift", choices=["yes", "no"], default="yes",
                         help="run the two drift transients of the stretch row")
+    parser.add_argument("--step", default="10n", help="largest time step")
+    parser.add_argument("--reltol", help="tolerance in place of the configuration's")
     args = parser.parse_args(argv)
+    accuracy = {"step": args.step, "reltol": args.reltol}
     try:
         env = decks.environment()
         first = transient("trim_codes", [(0, FIRST_SETTLE), (63, STEP_SETTLE), (31, STEP_SETTLE),
-                                         (32, SMALL_SETTLE)], env)
+                                         (32, SMALL_SETTLE)], env, **accuracy)
         figures = end_code_figures(*first)
         code = predicted_code(figures["untrimmed"], figures["lsb"])
-        residual = transient("trim_code", [(code, FIRST_SETTLE)], env)[0]
+        residual = transient("trim_code", [(code, FIRST_SETTLE)], env, **accuracy)[0]
         if abs(residual) > figures["lsb"] / 2:
             neighbour = code - 1 if residual > 0 else code + 1
             if 0 <= neighbour <= 63:
-                other = transient("trim_neighbour", [(neighbour, FIRST_SETTLE)], env)[0]
+                other = transient("trim_neighbour", [(neighbour, FIRST_SETTLE)], env, **accuracy)[0]
                 if abs(other) < abs(residual):
                     code, residual = neighbour, other
         drift = [abs(residual)]
         for temperature in DRIFT_TEMPERATURES if args.drift == "yes" else ():
             levels = transient(f"trim_drift_{temperature}", [(code, FIRST_SETTLE, SUPPLY_RANGE[0]),
                                                              (code, STEP_SETTLE, SUPPLY_RANGE[1])],
-                               env, supply=True, temperature=temperature)
+                               env, supply=True, temperature=temperature, **accuracy)
             drift += [abs(value) for value in levels]
     except (decks.SimulationError, measure.MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
