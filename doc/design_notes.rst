@@ -121,12 +121,42 @@ Output common mode
 ------------------
 
 The Castello CMFB holds the output common mode at vcm plus the difference between the
-control voltage that the PMOS loads need and the replica voltage vbref. In place, with
-the switch networks' charge at the outputs, the first replica (4.6 um) left every output
-11 mV high at typical, outside the 10 mV band of the start-up row. The replica was
-widened to 5.2 um, which overshot to 19 mV low, and then set to 4.7 um. The offset is
-that sensitive to the replica because a few millivolts of replica error move the
-loads' current by a few percent against the high output resistance.
+control voltage that the PMOS loads need and the reference vbref. The start-up row
+needs every output within 10 mV of vref, and the record of attempts in place (start-up
+bench, end-of-p2 samples, tt, slow_cold and fast_hot) is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - reference
+     - output common mode error (mV), tt / slow_cold / fast_hot
+   * - PMOS diode 4.6 um (first cut)
+     - +11 at tt (first clock generator)
+   * - PMOS diode 5.2 um
+     - -19 at tt
+   * - PMOS diode 4.7 um
+     - -8 / -20 / +7
+   * - tenth-size load and cascode in a cascode diode, 4 um
+     - +19 / +5 / +33
+   * - the same, with a regulated sink reference, 4 um
+     - +7.5 / +7.7 / +7.5
+   * - the same, 4.3 um
+     - -15 / -15 / -16
+   * - the same, 4.1 um
+     - -10.3 / -10.0 / -10.5
+
+The spread over the corners came from the folding sinks, not from the load replica.
+The boosters of the regulated cascodes hold the folding nodes at about 0.19 V, where
+the 80 um sinks are close to triode, while their reference diode sat at a full gate
+voltage, so the sink current, and with it the load current that vbref has to match,
+moved from corner to corner (cmc sat 30 mV above vbref at fast_hot). The sink
+reference is now a twentieth of a folding branch with its own booster, and the CMFB
+reference is a tenth-size load under a tenth-size cascode, so both replicas see the
+drain voltages of the real devices. That made the error the same at every corner. The
+replica is kept at 4 um, exactly a tenth of the loads with the same finger width,
+which left 7.5 to 7.7 mV against the 10 mV band; widths that break the finger ratio
+moved the error unevenly (4.1 um gave -10 mV, 4.3 um -15 mV), so the remaining offset
+is left for a later change of the reference current rather than of its geometry.
 
 Stability bench
 ---------------
@@ -169,3 +199,19 @@ Start-up bench
 The first start-up bench drove the clock through two switches of one polarity, so the
 clock never toggled and p2 stayed high. The pull-down switch now has its own inverted
 control.
+
+Trim bench
+----------
+
+Two mismatch samples of the trim bench at tt (``signoff sim signoff/opaleap.toml trim
+--corner tt --samples 2``) took 773 s side by side, about 13 minutes a sample, so the
+20 samples of CI take about 40 minutes of the 8 cores and set the CI time. The figures
+were an untrimmed offset of 1.0 and 3.4 mV, an LSB of 0.9733 and 0.9740 mV, a reach of
+30.66 and 30.68 mV, carry steps of 1.07 and 1.14 LSB and trimmed offsets of 0.13 and
+0.47 mV (schematic). The drift transients of the stretch row double that time and run
+in ``make drift`` instead.
+
+The run lengths come from the ladder's slowest envelope (0.64 us): 5 us after the
+start, 4 us after a step of 31 or 63 codes, 2.5 us after a one-code step, then 0.5 us
+(5 end-of-p2 samples) of averaging. ``make trim-check`` runs the bench once with half
+the time step and a tenth of the tolerance.

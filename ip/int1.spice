@@ -8,6 +8,8 @@ xota sn sp v1p v1n vref ib p1 p2 p1b p2b vdd vss ota
 
 * switch and capacitor network, summing node sp drives v1p through its cint
 .subckt int1_net vip vin fbp fbn sp sn v1p v1n vref vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss
+* transmission gates are 1 um long, so one device stays 100 mV above threshold at slow_cold,
+* and about 10 um wide per pF they move; the nmos at vcmi and the summing nodes are minimum length
 
 * integrating caps, top plate on the summing node
 xcip sp v1p cap_cmim w=58.92u l=58.92u

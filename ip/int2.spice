@@ -8,6 +8,8 @@ xota sn sp v2p v2n vref ib p1 p2 p1b p2b vdd vss ota
 
 * switch and capacitor network, summing node sp drives v2p through its cint
 .subckt int2_net ap an bp bn sp sn v2p v2n vref vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss
+* transmission gates are 1 um long, so one device stays 100 mV above threshold at slow_cold,
+* and about 10 um wide per pF they move; the nmos at vcmi and the summing nodes are minimum length
 
 * integrating caps, 4.5 pF a side for the kT/C budget
 xcip sp v2p cap_cmim w=54.72u l=54.72u

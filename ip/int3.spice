@@ -8,6 +8,8 @@ xota sn sp v3p v3n vref ib p1 p2 p1b p2b vdd vss ota
 
 * switch and capacitor network, summing node sp drives v3p through its cint
 .subckt int3_net ap an sp sn v3p v3n vref vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss
+* transmission gates are 1 um long, so one device stays 100 mV above threshold at slow_cold,
+* and about 10 um wide per pF they move; the nmos at vcmi and the summing nodes are minimum length
 
 * integrating caps, 2.8 pF a side for the kT/C budget
 xcip sp v3p cap_cmim w=43.15u l=43.15u

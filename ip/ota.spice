@@ -45,7 +45,7 @@ xmb3c vbref gr f3 vss sg13_lv_nmos w=2u l=0.5u
 xmb4  vbpc  vbn vss vss sg13_lv_nmos w=4u l=1u
 * cmfb reference from a tenth-size load and cascode in a cascode diode, so the replica
 * load sees the drain voltage of the real loads and vbref tracks them at every corner
-xmbr  yr vbref vdd vdd sg13_lv_pmos w=4.3u l=0.5u
+xmbr  yr vbref vdd vdd sg13_lv_pmos w=4u l=0.5u
 xmbrc vbref vbpc yr vdd sg13_lv_pmos w=12u l=0.5u ng=2
 xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=1.5u l=1u
 * wiring parasitics
