@@ -38,7 +38,7 @@ Every figure below is from the schematic (transistor netlists with the kit's jun
 areas and estimated wire loads), simulated in ngspice through `signoff sim` on
 2026-12-24. Nothing has been drawn or extracted yet, and the model does not exist yet.
 The run of each figure is named in the last column; the sign-off run of CI repeats
-them all and writes its table to spec/table.md.
+them all and writes its report under build/signoff/opaleap/.
 
 | figure | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
