@@ -214,4 +214,7 @@ in ``make drift`` instead.
 The run lengths come from the ladder's slowest envelope (0.64 us): 5 us after the
 start, 4 us after a step of 31 or 63 codes, 2.5 us after a one-code step, then 0.5 us
 (5 end-of-p2 samples) of averaging. ``make trim-check`` runs the bench once with half
-the time step and a tenth of the tolerance.
+the time step (5 ns) and a tenth of the tolerance (reltol = 1e-4). On the same two
+samples it moved the untrimmed offsets by 0.3 and 15 uV, the LSB by 0.02 and 0.04 uV,
+the trimmed offsets by 17 uV and 0.1 uV, and the carry steps by 0.007 and 0.008 LSB,
+all small against the limits, so CI runs the bench at a 10 ns step and reltol = 1e-3.
