@@ -3,8 +3,8 @@
 Run by the sign-off tool once per mismatch sample. The first transient steps the
 trim pins 0, 63, 31, 32 and reads each code's output from end-of-p2 samples averaged
 over whole periods. The second runs the code that those figures predict, and a third
-runs its neighbour only where the residual exceeds half an LSB. Two more runs, at -20
-and 85 C, hold that code while the supply steps from 1.08 to 1.32 V.
+runs its neighbour only where the residual exceeds half an LSB. With --drift yes, two
+more runs, at -20 and 85 C, hold that code while the supply steps from 1.08 to 1.32 V.
 """
 
 import argparse
@@ -37,13 +37,12 @@ def segments(schedule):
 def transient(name, schedule, env, supply=None, temperature=None, step="10n", reltol=None):
     """Output of each segment of a run whose segments are (code, settle) or (code, settle, vdd)."""
     windows, stop = segments([segment[:2] for segment in schedule])
-    starts = [(window[1] - segment[1], segment[0]) for window, segment in zip(windows, schedule)]
+    starts = [window[1] - segment[1] for window, segment in zip(windows, schedule)]
     if supply is None:
         body = decks.fixture()
     else:
-        body = decks.fixture(supply_source([(window[1] - segment[1], segment[2])
-                                            for window, segment in zip(windows, schedule)]))
-    body += decks.code_sources(starts, env["vdd"])
+        body = decks.fixture(supply_source([(start, segment[2]) for start, segment in zip(starts, schedule)]))
+    body += decks.code_sources([(start, segment[0]) for start, segment in zip(starts, schedule)], env["vdd"])
     if reltol:
         body += f".option reltol={reltol}\n"
     if temperature is not None:

@@ -35,28 +35,29 @@ the blocks.
 ## Results
 
 Every figure below is from the schematic (transistor netlists with the kit's junction
-areas and estimated wire loads), simulated in ngspice through `signoff sim` on
+areas and estimated wire loads), from one run of `.ci/run` (`signoff run
+signoff/opaleap.toml`, 20 mismatch samples for the trim rows) on a clean clone on
 2026-12-24. Nothing has been drawn or extracted yet, and the model does not exist yet.
-The run of each figure is named in the last column; the sign-off run of CI repeats
-them all and writes its report under build/signoff/opaleap/.
+Each CI run repeats them and writes its report under build/signoff/opaleap/.
 
-| figure | limit | tt | slow_cold | fast_hot | run |
-|---|---|---|---|---|---|
-| gain at 500 kHz rel. 100 kHz | -3.5 to -2.5 dB | -3.18 | -3.23 | -3.03 | response, three corners |
-| attenuation at 1.5 MHz rel. 100 kHz | at least 26 dB | 28.18 | 28.28 | 27.99 | response, three corners |
-| HD3, 0.4 Vppd at 200 kHz | at most -50 dBc (stretch -60) | -87.3 | -67.2 | -61.4 | distortion, three corners |
-| supply power | at most 4 mW at tt | 1.98 | 1.70 | 2.27 | power, three corners |
-| trimmed offset | at most 1.5 mV | 0.13 to 0.47 | | | trim, 2 samples at tt |
-| trim LSB | at most 1.0 mV | 0.973 to 0.974 | | | trim, 2 samples at tt |
-| trim reach | at least 30 mV | 30.66 to 30.68 | | | trim, 2 samples at tt |
-| headroom of the untrimmed offset | at least 0 mV | 27.3 to 29.6 | | | trim, 2 samples at tt |
-| 31 to 32 carry step | 0.5 to 1.5 LSB | 1.07 to 1.14 | | | trim, 2 samples at tt |
-| smallest integrator loop phase margin | at least 60 deg | 95.7 | 89.1 | 91.7 | stability, three corners |
-| smallest CMFB loop phase margin | at least 45 deg | 85.3 | 86.1 | 85.4 | stability, three corners |
-| start-up to output common mode within 10 mV | at most 20 us | 0.50 | 2.90 | 0.58 | startup, three corners |
-| output common mode error after start-up | 10 mV band | 7.6 | 7.7 | 7.5 | startup, three corners |
-| input-referred noise, 1 kHz to 500 kHz | at most 150 uVrms | not built | | | |
-| model against transistors at 500 kHz | at most 0.3 dB | not built | | | |
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| gain at 500 kHz rel. 100 kHz | -3.5 to -2.5 dB | -3.18 | -3.23 | -3.06 |
+| attenuation at 1.5 MHz rel. 100 kHz | at least 26 dB | 28.18 | 28.28 | 28.03 |
+| HD3, 0.4 Vppd at 200 kHz | at most -50 dBc (stretch -60) | -87.9 | -66.5 | -64.2 |
+| supply power | at most 4 mW at tt | 1.98 | | |
+| trimmed offset, 20 samples | at most 1.5 mV | 0.012 to 0.484 | | |
+| trim LSB, 20 samples | at most 1.0 mV | 0.972 to 0.977 | | |
+| trim reach, 20 samples | at least 30 mV | 30.63 to 30.77 | | |
+| headroom of the untrimmed offset, 20 samples | at least 0 mV | 22.7 to 30.7 | | |
+| 31 to 32 carry step, 20 samples | 0.5 to 1.5 LSB | 0.91 to 1.24 | | |
+| smallest integrator loop phase margin | at least 60 deg | 95.7 | 89.1 | 91.7 |
+| smallest CMFB loop phase margin | at least 45 deg | 85.3 | 86.1 | 85.4 |
+| start-up to output common mode within 10 mV | at most 20 us | 0.50 | 2.90 | 0.58 |
+| output common mode error at the end of the start-up run | 10 mV band | 7.6 | 7.7 | 7.5 |
+| trimmed offset over supply and temperature (stretch) | at most 3 mV | not run in CI | | |
+| input-referred noise, 1 kHz to 500 kHz | at most 150 uVrms | not built | | |
+| model against transistors at 500 kHz | at most 0.3 dB | not built | | |
 
 The rows not met or not built yet, and every part of the specification still to come
 (the model, the noise and agreement benches, the production trim procedure, the drawn
