@@ -211,10 +211,67 @@ were an untrimmed offset of 1.0 and 3.4 mV, an LSB of 0.9733 and 0.9740 mV, a re
 0.47 mV (schematic). The drift transients of the stretch row double that time and run
 in ``make drift`` instead.
 
-The run lengths come from the ladder's slowest envelope (0.64 us): 5 us after the
+The first run lengths came from the ladder's slowest envelope (0.64 us): 5 us after the
 start, 4 us after a step of 31 or 63 codes, 2.5 us after a one-code step, then 0.5 us
 (5 end-of-p2 samples) of averaging. ``make trim-check`` runs the bench once with half
 the time step (5 ns) and a tenth of the tolerance (reltol = 1e-4). On the same two
 samples it moved the untrimmed offsets by 0.3 and 15 uV, the LSB by 0.02 and 0.04 uV,
 the trimmed offsets by 17 uV and 0.1 uV, and the carry steps by 0.007 and 0.008 LSB,
 all small against the limits, so CI runs the bench at a 10 ns step and reltol = 1e-3.
+
+Those lengths took 28.5 us of simulated time a sample, which set the CPU time of CI.
+They were then set from settling measured at tt (``signoff sim signoff/opaleap.toml
+trim --corner tt --samples 0``, schematic, end-of-p2 samples of every period). A step of
+31 mV overshoots by 8 % and rings at the cutoff with the 0.64 us envelope, and it is
+inside 0.1 mV after 3.3 us. A one-code step is inside 0.1 mV after 1 us, and a run that
+starts at its trimmed code is inside 0.05 mV after 2 us. The codes are now stepped 0,
+31, 32, 63, so no step spans the whole reach, with 4, 3.5, 1.5 and 3.5 us of settling,
+and the code and neighbour runs settle for 3 us. A sample now takes 21.5 us at most.
+At tt without mismatch the two schedules gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 5, 4, 4, 2.5 and 5 us
+     - 4, 3.5, 1.5, 3.5 and 3 us
+   * - untrimmed offset (mV)
+     - 0.058
+     - -0.006
+   * - LSB (mV)
+     - 0.97464
+     - 0.97459
+   * - reach (mV)
+     - 30.701
+     - 30.700
+   * - carry step (LSB)
+     - 1.053
+     - 1.043
+   * - trimmed offset (mV)
+     - 0.492
+     - 0.487
+   * - CPU time of the sample
+     - about 5 min
+     - 4.25 min
+
+Every change is under 0.07 mV, against margins of 0.7 mV on the reach and 1 mV on the
+trimmed offset.
+
+Loop gain of the drawn int1
+---------------------------
+
+The extracted netlist of int1 is flat, so no source can be put in series between its
+summing nodes and the OTA gates. The int1_loop bench therefore drives the summing pair
+(sp, sn) and the output pair (v1p, v1n) of int1 in turn with a differential AC current,
+with the phases held, and takes the two-port impedance matrix of the pairs. The OTA's
+transconductance is the only part of that two-port that is not reciprocal, so the
+admittance matrix splits into a reciprocal part and g = y21 - y12, and the loop gain is
+g times the transfer impedance of the reciprocal part (opaleap/measure.py,
+return_ratio). The bench holds int1 in each phase, because in p1 the feedback factor is
+close to one while the output drives the sampling branch of int2.
+
+On the schematic at tt the two-port gave 100.97 deg at 36.3 MHz in p2, and the
+stability bench, which breaks the loop at the OTA inputs with Middlebrook's double
+injection, gave 101.14 deg at 36.8 MHz for the same loop. The small difference comes
+from the loads that int1_loop adds (the DAC on the summing nodes and int2's network on
+the outputs). In p1 the two-port gave 100.79 deg at 71.9 MHz.

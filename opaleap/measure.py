@@ -185,6 +185,49 @@ def phase_margin(frequency, loop):
     return 180 + math.degrees(angle), crossover, loop[0]
 
 
+def return_ratio(z11, z12, z21, z22):
+    """Loop gain of a two-port whose only non-reciprocal part is one forward transconductance.
+
+    Column j of Z is the response of ports 1 and 2 to a unit current into port j. The
+    admittance matrix splits into its reciprocal part and g = y21 - y12 at row 2, column 1,
+    and the loop gain is g times the transfer impedance of the reciprocal part, so that
+    det(Y) = det(Y_reciprocal) (1 + T).
+    """
+    z = np.array([[z11, z12], [z21, z22]], dtype=complex)
+    if z.ndim == 1:
+        z = z[:, :, None]
+    z = np.moveaxis(z, 2, 0)
+    determinant = z[:, 0, 0] * z[:, 1, 1] - z[:, 0, 1] * z[:, 1, 0]
+    if np.any(np.abs(determinant) == 0) or not np.all(np.isfinite(determinant)):
+        raise MeasureError("the two-port impedance matrix is singular")
+    y = np.linalg.inv(z)
+    forward = y[:, 1, 0] - y[:, 0, 1]
+    reciprocal = y.copy()
+    reciprocal[:, 1, 0] = y[:, 0, 1]
+    transfer = np.linalg.inv(reciprocal)[:, 0, 1]
+    return forward * transfer
+
+
+def two_port_loop(path):
+    """Frequency and loop gain from a wrdata file of the four impedances."""
+    names = [f"z{index}_{part}" for index in ("11", "12", "21", "22") for part in ("re", "im")]
+    frequency, columns = read_wrdata(path, names, scale="frequency")
+    impedance = {index: columns[f"z{index}_re"] + 1j * columns[f"z{index}_im"] for index in ("11", "12", "21", "22")}
+    return frequency, return_ratio(impedance["11"], impedance["12"], impedance["21"], impedance["22"])
+
+
+def int1_loop(folder):
+    """Phase margin of int1's differential loop, held in each phase, and the smaller one."""
+    figures = {}
+    for phase in ("p2", "p1"):
+        frequency, loop = two_port_loop(pathlib.Path(folder) / f"int1_loop_{phase}.txt")
+        margin, crossover, _ = phase_margin(frequency, loop)
+        figures[f"pm_{phase}_deg"] = margin
+        figures[f"ugf_{phase}_mhz"] = crossover / 1e6
+    figures["pm_deg"] = worst([figures["pm_p2_deg"], figures["pm_p1_deg"]], key=min)
+    return figures
+
+
 def startup(path, vdd, target, band=0.01, supply_min=1.08):
     """Time from the supply reaching supply_min until every OTA's output common mode
     stays within band of target, from end-of-p2 samples."""
@@ -212,7 +255,7 @@ def startup(path, vdd, target, band=0.01, supply_min=1.08):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["response", "distortion", "startup"])
+    parser.add_argument("bench", choices=["response", "distortion", "startup", "int1_loop"])
     parser.add_argument("--file", help="waveform file (default: $SIGNOFF_DIR/BENCH.txt)")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -224,6 +267,8 @@ def main(argv=None):
             figures = response(path, vdd)
         elif args.bench == "distortion":
             figures = distortion(path, vdd)
+        elif args.bench == "int1_loop":
+            figures = int1_loop(folder)
         else:
             figures = startup(path, vdd, vref)
     except MeasureError as error:

@@ -1,7 +1,7 @@
 """Trim bench: untrimmed offset, LSB, reach and carry step, then the trimmed offset.
 
 Run by the sign-off tool once per mismatch sample. The first transient steps the
-trim pins 0, 63, 31, 32 and reads each code's output from end-of-p2 samples averaged
+trim pins 0, 31, 32, 63 and reads each code's output from end-of-p2 samples averaged
 over whole periods. The second runs the code that those figures predict, and a third
 runs its neighbour only where the residual exceeds half an LSB. With --drift yes, two
 more runs, at -20 and 85 C, hold that code while the supply steps from 1.08 to 1.32 V.
@@ -15,10 +15,13 @@ import numpy as np
 from opaleap import decks, measure
 
 PERIOD = 100e-9
-# settle after a code change, then average; the ladder's slowest envelope is 0.64 us
-FIRST_SETTLE = 5e-6
-STEP_SETTLE = 4e-6
-SMALL_SETTLE = 2.5e-6
+# settle after a code change, then average. The lengths come from a run at tt, where a step
+# of half the reach (31 mV) rang down to 0.1 mV in 3.3 us (the ladder's slowest envelope is
+# 0.64 us), a one-code step in 1 us, and a run started at its trimmed code in 2 us.
+FIRST_SETTLE = 4e-6
+STEP_SETTLE = 3.5e-6
+SMALL_SETTLE = 1.5e-6
+CODE_SETTLE = 3e-6
 AVERAGE = 0.5e-6
 # the code found at 27 C stays while supply and temperature move
 DRIFT_TEMPERATURES = (-20, 85)
@@ -105,15 +108,16 @@ def main(argv=None):
     accuracy = {"step": args.step, "reltol": args.reltol}
     try:
         env = decks.environment()
-        first = transient("trim_codes", [(0, FIRST_SETTLE), (63, STEP_SETTLE), (31, STEP_SETTLE),
-                                         (32, SMALL_SETTLE)], env, **accuracy)
-        figures = end_code_figures(*first)
+        # no step spans the whole reach, so every step settles like half of it
+        v0, v31, v32, v63 = transient("trim_codes", [(0, FIRST_SETTLE), (31, STEP_SETTLE), (32, SMALL_SETTLE),
+                                                     (63, STEP_SETTLE)], env, **accuracy)
+        figures = end_code_figures(v0, v63, v31, v32)
         code = predicted_code(figures["untrimmed"], figures["lsb"])
-        residual = transient("trim_code", [(code, FIRST_SETTLE)], env, **accuracy)[0]
+        residual = transient("trim_code", [(code, CODE_SETTLE)], env, **accuracy)[0]
         if abs(residual) > figures["lsb"] / 2:
             neighbour = code - 1 if residual > 0 else code + 1
             if 0 <= neighbour <= 63:
-                other = transient("trim_neighbour", [(neighbour, FIRST_SETTLE)], env, **accuracy)[0]
+                other = transient("trim_neighbour", [(neighbour, CODE_SETTLE)], env, **accuracy)[0]
                 if abs(other) < abs(residual):
                     code, residual = neighbour, other
         drift = [abs(residual)]

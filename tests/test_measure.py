@@ -197,3 +197,46 @@ def test_phase_margin_refuses_positive_feedback_and_low_gain():
         measure.phase_margin(frequency, -loop)
     with pytest.raises(measure.MeasureError, match="below one"):
         measure.phase_margin(frequency, loop / 2000)
+
+
+def capacitive_integrator(frequency, gm=1e-3, output_conductance=0.0, cf=5e-12, ca=3e-12, cb=2e-12):
+    """Impedance matrix of a transconductor with capacitive feedback, summing node first."""
+    s = 2j * np.pi * np.asarray(frequency)
+    y = np.array([[s * (cf + ca), -s * cf], [gm - s * cf, s * (cf + cb) + output_conductance]])
+    z = np.linalg.inv(np.moveaxis(y, 2, 0))
+    return z[:, 0, 0], z[:, 0, 1], z[:, 1, 0], z[:, 1, 1]
+
+
+def test_return_ratio_of_capacitive_integrator():
+    frequency = np.array([1e5, 1e6, 1e7])
+    gm, cf, ca, cb = 1e-3, 5e-12, 3e-12, 2e-12
+    loop = measure.return_ratio(*capacitive_integrator(frequency, gm, 0.0, cf, ca, cb))
+    expected = gm * cf / (2j * np.pi * frequency * (cf * ca + cf * cb + ca * cb))
+    assert np.allclose(loop, expected, rtol=1e-9)
+
+
+def test_return_ratio_margin_of_single_pole_loop():
+    frequency = np.logspace(4, 9, 400)
+    loop = measure.return_ratio(*capacitive_integrator(frequency, output_conductance=1e-6))
+    margin, crossover, _ = measure.phase_margin(frequency, loop)
+    # gm beta / (2 pi C_eff): 1e-3 * 5/8 / (2 pi * (2p + 15/8 p))
+    assert abs(crossover - 1e-3 * 5 / 8 / (2 * np.pi * 3.875e-12)) < 0.01 * crossover
+    assert 89 < margin < 90.5
+
+
+def test_return_ratio_sign_of_positive_feedback():
+    frequency = np.logspace(4, 9, 50)
+    loop = measure.return_ratio(*capacitive_integrator(frequency, gm=-1e-3, output_conductance=1e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, loop)
+
+
+def test_return_ratio_singular_matrix_fails():
+    zero = np.zeros(3, dtype=complex)
+    with pytest.raises(measure.MeasureError):
+        measure.return_ratio(zero, zero, zero, zero)
+
+
+def test_int1_loop_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.int1_loop(tmp_path)
