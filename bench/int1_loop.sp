@@ -42,14 +42,17 @@ vlon lon 0 {vref}
 * trim dac on the summing nodes, code 32
 xdac 0 0 0 0 0 vdd sp sn vref vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss trimdac
 
-* dc paths only: the summing nodes at a third of the outputs, and a slow servo of the
-* output common mode on the cmfb control node, which a differential drive leaves still
+* dc paths only: the summing nodes at a third of the outputs, and a servo of the output
+* common mode on the cmfb control node, filtered to dc and referred to a fixed level
+* because vbref follows the control node
 rfp v1p sp 2e8
 rgp sp 0 1e8
 rfn v1n sn 2e8
 rgn sn 0 1e8
 rsv xdut.xota.cmc servo 1e9
-bsv servo 0 v=v(xdut.xota.vbref) - 100*(v(vref) - 0.5*(v(v1p) + v(v1n)))
+csv servo 0 1
+bsv drive 0 v=0.7 - 1000*(v(vref) - 0.5*(v(v1p) + v(v1n)))
+rsd drive servo 1e9
 
 * differential current drives, summing pair first
 iap 0 sp dc 0 ac 0.5
