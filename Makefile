@@ -3,7 +3,7 @@ CONFIG := signoff/opaleap.toml
 CORNER ?= tt
 BENCH ?= response
 
-.PHONY: run sim test unit signoff caps clean drift trim-check
+.PHONY: run sim test unit rules signoff caps clean drift trim-check crossings layout extract layout-png
 
 # response bench at one corner, figures printed
 run:
@@ -12,13 +12,34 @@ run:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: unit signoff
+test: extract unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# LU.b and wide-metal spacing measured on the drawn int1, which make layout writes
+rules:
+	@test -f build/layout/int1.gds || { echo "build/layout/int1.gds is missing, make layout draws it" >&2; exit 1; }
+	$(PYTHON) -m layout.rules build/layout/int1.gds --cell int1
+
+# every configuration in signoff/, the drawn int1 first
 signoff:
+	signoff run signoff/int1.toml
 	signoff run $(CONFIG)
+
+# drawn int1, and the ota netlist that its LVS compares, which has no wire loads once drawn
+layout:
+	$(PYTHON) layout/int1.py --out build/layout/int1.gds
+	grep -v ' cparasitic ' ip/ota.spice > build/layout/ota_drawn.spice
+
+# Magic's extraction of the drawn int1, with its parallel fingers and capacitor units merged
+# for simulation; every wiring capacitor is kept
+extract: layout
+	signoff extract signoff/int1.toml int1 -D simulated=
+	$(PYTHON) -m layout.reduce build/extracted/int1.spice build/layout/int1_sim.spice
+
+layout-png: layout
+	$(PYTHON) layout/png.py build/layout/int1.gds doc/int1_layout.png --width 400
 
 # capacitor table of the ladder, from the z-domain synthesis
 caps:
@@ -30,6 +51,22 @@ clean:
 # drift transients of the stretch row, 20 samples, outside CI
 drift:
 	signoff sim $(CONFIG) trim -D drift=yes --out build/signoff/drift
+
+# each block's shortest bench, and the whole filter once, at the crossings of the ranges;
+# outside CI, run with make -j3 crossings
+CROSSINGS := ff_hot_low_bcs ss_cold_high_wcs tt_wcs ff_hot_low_wcs ss_cold_low_bcs
+CROSSING_BENCHES := switch clkgen ota trimdac startup response distortion
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
+
+crossings: $(CROSSING_RUNS)
+	@grep -h '^row ' $(CROSSING_RUNS) | sort | uniq > build/crossings/rows.txt
+	@cat build/crossings/rows.txt
+
+# a run that fails keeps its log, so its miss is recorded too
+build/crossings/%.log:
+	@mkdir -p $(dir $@)
+	-signoff sim crossings/crossings.toml $(notdir $(basename $@)) --corner $(notdir $(patsubst %/,%,$(dir $@))) \
+		--samples 0 --out $(basename $@) > $@ 2>&1
 
 # trim bench once with half the time step and a tenth of the tolerance
 trim-check:

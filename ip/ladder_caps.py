@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Print the ladder's capacitor table, sized as square cap_cmim devices.
 
-Writes ip/ladder_caps.txt, which the integrator netlists copy their sizes from.
+Writes ip/ladder_caps.txt, which the integrator netlists copy their sizes from. The
+drawn int1 is an array of equal units, so its counts are printed too.
 """
 
 import math
@@ -16,6 +17,10 @@ AREA_F_PER_UM2 = 1.5e-15
 PERIMETER_F_PER_UM = 40e-18
 GRID_UM = 0.01
 
+# drawn int1: unit counts keep every ratio to cint within this bound
+INT1_PARTS = ["cint", "cin", "cfb", "cdamp_now", "cdamp_late"]
+INT1_RATIO_TOLERANCE = 0.003
+
 
 def square_side_um(farads):
     """Side of a square MIM whose area plus perimeter capacitance is farads."""
@@ -26,6 +31,20 @@ def square_side_um(farads):
 
 def mim_farads(side):
     return AREA_F_PER_UM2 * side * side + 4 * PERIMETER_F_PER_UM * side
+
+
+def int1_units(caps):
+    """Smallest cint count whose rounded counts keep every ratio within the tolerance."""
+    targets = [caps["int1." + name] for name in INT1_PARTS]
+    for count in range(1, 1000):
+        counts = [round(count * value / targets[0]) for value in targets]
+        errors = [
+            (counts[i] / counts[0]) / (targets[i] / targets[0]) - 1 for i in range(len(targets))
+        ]
+        if all(abs(error) <= INT1_RATIO_TOLERANCE for error in errors):
+            side = square_side_um(targets[0] / count)
+            return side, counts, errors
+    raise ValueError("no unit count meets the ratio tolerance")
 
 
 def main():
@@ -44,6 +63,18 @@ def main():
     for name, farads in result["caps"].items():
         side = square_side_um(farads)
         lines.append(f"{name:16s} {farads * 1e15:10.1f} {side:9.2f} {mim_farads(side) * 1e15:10.1f}")
+    side, counts, errors = int1_units(result["caps"])
+    unit = mim_farads(side)
+    lines += [
+        f"# int1 drawn as {side:.2f} um units of {unit * 1e15:.2f} fF (area and perimeter);",
+        "# ratio error against cint; schematic_side_um is one square of the same MIM area",
+        "# name            units   drawn_fF  ratio_err_pct  schematic_side_um",
+    ]
+    for name, count, error in zip(INT1_PARTS, counts, errors):
+        lines.append(
+            f"unit.int1.{name:11s} {count:5d} {count * unit * 1e15:10.1f} {error * 100:14.3f}"
+            f" {side * math.sqrt(count):18.2f}"
+        )
     text = "\n".join(lines) + "\n"
     pathlib.Path(__file__).with_name("ladder_caps.txt").write_text(text)
     sys.stdout.write(text)
