@@ -54,6 +54,10 @@ csv servo 0 1
 bsv drive 0 v=0.7 - 1000*(v(vref) - 0.5*(v(v1p) + v(v1n)))
 rsd drive servo 1e9
 
+* a teraohm from every node to ground; without it the operating point of some extractions
+* at slow_cold fell back to a transient, which can't settle the filtered servo
+.option rshunt=1e12
+
 * differential current drives, summing pair first
 iap 0 sp dc 0 ac 0.5
 ian 0 sn dc 0 ac 0.5 180

@@ -37,7 +37,7 @@ LAYERS = {
 TRACK_PITCH = 0.45
 CHANNEL_PITCH = 0.7
 WIRE = 0.2
-BUS_PITCH = 0.8
+BUS_PITCH = 0.6
 CUT = 0.19
 
 # capacitor tiles: island strap beside the plate, then TopMetal1 spacing to the next plate
@@ -46,14 +46,16 @@ ISLAND_GAP = 0.25
 ISLAND_WIDTH = 0.62
 TILE_EXTRA_X = 3.36
 TILE_EXTRA_Y = 1.51
-EXIT_WIDTH = 1.0
 TOP_EXIT_WIDTH = 1.64
 CHANNEL_TRACK_PITCH = 1.0
 
 # mos rows
 DEVICE_GAP = 0.5
 ROW_GAP = 1.0
-ROW_WIDTH = 165.0
+ROW_WIDTH = 225.0
+
+# summing nodes and outputs stay near the array on short tracks of their own, not on the buses
+LOCAL_NETS = ("sp", "sn", "v1p", "v1n")
 
 # matched pairs drawn as single fingers in ABBA order with a dummy at each end
 MATCHED_ROWS = [
@@ -66,18 +68,22 @@ MATCHED_ROWS = [
     ("xota.xcore.xmm1", "xota.xcore.xmm2"),
 ]
 
-# capacitor array: columns of stacked units, each column one part and side, dummy columns at
-# both ends. The order keeps every centroid within a pitch or two of the middle and never puts
-# cint beside the other side; column_plan refuses unit counts that it does not hold.
+# capacitor array: columns of stacked units, each column one part and side, given as
+# part:units:side:first_row. Every part's p and n columns share one centroid exactly, and no cint
+# column stands beside the other side's cint. A ring of dummy units surrounds the array.
 ARRAY_ROWS = 31
 COLUMN_PITCH = 7.0
 COLUMN_ORDER = (
-    "cfb:14:n cint:31:n cint:31:n cin:31:n cin:31:p cint:31:p cint:31:p cfb:31:p cint:31:p cint:17:p "
-    "cin:16:p cint:31:p cdamp_late:31:p cdamp_now:31:p cdamp_now:31:n cdamp_late:31:n cint:31:n "
-    "cin:16:n cint:17:n cint:31:n cfb:31:n cint:31:n cint:31:n cin:31:n cin:31:p cint:31:p "
-    "cint:31:p cfb:14:p"
+    "cin:17:p:8 cint:31:p:0 cin:31:n:0 cint:31:p:0 cdamp_now:3:p:13 cint:20:p:5 cfb:25:p:4 cint:31:n:0 "
+    "cin:30:p:0 cint:31:n:0 cdamp_late:21:p:6 cint:31:n:0 cdamp_late:19:n:6 cint:31:n:0 cfb:25:n:4 "
+    "cdamp_now:8:n:10 cdamp_now:23:n:5 cdamp_now:28:p:2 cint:28:p:1 cfb:20:n:4 cint:31:p:0 "
+    "cdamp_late:12:n:10 cint:26:n:2 cin:18:n:5 cint:22:n:4 cin:29:n:2 cint:31:n:0 cdamp_late:10:p:9 "
+    "cint:31:p:0 cfb:20:p:4 cint:31:p:0 cin:31:p:0"
 )
-CENTROID_LIMIT = 2.0
+# the bottom dummy row sits lower, below the top-plate landings of the columns
+RING_GAP = 3.6
+EXIT_GAP = 0.24
+EXIT_WIDTH = 0.3
 CAP_PARTS = [
     ("cint", "xnet.xcip", "xnet.xcin"),
     ("cin", "xnet.xsinp", "xnet.xsinn"),
@@ -234,68 +240,78 @@ class Canvas:
 # capacitor array
 
 def column_plan(counts):
-    """Columns as (part, side, units), dummies at both ends, checked against the unit counts."""
-    columns = [("dummy", 0, ARRAY_ROWS)]
+    """Columns as (part, side, units, first row), checked against the unit counts."""
+    columns = []
     for word in COLUMN_ORDER.split():
-        part, units, side = word.split(":")
-        columns.append((part, "pn".index(side), int(units)))
-    columns.append(("dummy", 0, ARRAY_ROWS))
+        part, units, side, first = word.split(":")
+        if int(first) + int(units) > ARRAY_ROWS:
+            raise ValueError(f"{word} does not fit in {ARRAY_ROWS} rows")
+        columns.append((part, "pn".index(side), int(units), int(first)))
     for part, _, _ in CAP_PARTS:
         for side in (0, 1):
-            drawn = sum(units for name, own, units in columns if name == part and own == side)
+            drawn = sum(units for name, own, units, _ in columns if name == part and own == side)
             if drawn != counts[part]:
                 raise ValueError(f"{part} side {side}: the column order holds {drawn} units, not {counts[part]}")
     return columns
 
 
 def check_centroids(columns):
-    """Every part's centroid within CENTROID_LIMIT pitches of the array centre, in x and y."""
-    middle_x = (len(columns) - 1) / 2
-    middle_y = (ARRAY_ROWS - 1) / 2
+    """The p and n units of every part have exactly one centroid, and the two cints never touch."""
     sums = {}
-    for index, (part, side, units) in enumerate(columns):
-        if part == "dummy":
-            continue
-        first = (ARRAY_ROWS - units) // 2
-        total = sums.setdefault((part, side), [0.0, 0.0, 0])
-        total[0] += units * (index - middle_x)
-        total[1] += sum(row - middle_y for row in range(first, first + units))
-        total[2] += units
-    for key, (sum_x, sum_y, count) in sorted(sums.items()):
-        if abs(sum_x / count) > CENTROID_LIMIT or abs(sum_y / count) > CENTROID_LIMIT:
-            raise ValueError(f"{key} is off the centroid by ({sum_x / count:.2f}, {sum_y / count:.2f})")
+    for index, (part, side, units, first) in enumerate(columns):
+        total = sums.setdefault((part, side), [0, 0])
+        total[0] += units * index
+        total[1] += sum(range(first, first + units))
+    for part, _, _ in CAP_PARTS:
+        if sums[(part, 0)] != sums[(part, 1)]:
+            raise ValueError(f"{part}: p and n centroids differ, {sums[(part, 0)]} against {sums[(part, 1)]}")
+    for index, (left, right) in enumerate(zip(columns, columns[1:])):
+        if left[0] == right[0] == "cint" and left[1] != right[1]:
+            raise ValueError(f"columns {index} and {index + 1} put cint beside the other side's cint")
 
 
-def draw_column(canvas, side, x, y0, top, bottom, units, base):
+def draw_column(canvas, side, x, places, top, bottom, exit_y, flip=False):
     """Stacked units joined by one Metal5 strip below and one TopMetal1 strip above.
 
-    Both leave the array at its lower edge, Metal5 at the left and TopMetal1 at the right of
-    the column, so no top-plate metal lies beside a plate and no wire runs under one.
+    Both plates leave on Metal5 wires in the gaps beside the column, the bottom plate at the
+    left and the top plate at the right after a TopVia1 landing under the column, so they pass
+    the bottom dummy row without crossing a plate. A flipped column leaves the other way round.
     """
-    pitch_y = side + TILE_EXTRA_Y
-    first = (ARRAY_ROWS - units) // 2
-    low = y0 + first * pitch_y
-    high = low + (units - 1) * pitch_y + side
+    def box(layer, x0, y0, x1, y1):
+        if flip:
+            x0, x1 = 2 * x + side - x0, 2 * x + side - x1
+        canvas.box(layer, x0, y0, x1, y1)
+
+    def mirrored(value):
+        return 2 * x + side - value if flip else value
+
     unit = canvas.pcell("cmim", w=f"{side}u", l=f"{side}u")
-    for row in range(units):
-        canvas.place(unit, x, low + row * pitch_y)
-    canvas.box("Metal5", x - PLATE_MARGIN, low - PLATE_MARGIN, x + side + PLATE_MARGIN, high + PLATE_MARGIN)
-    canvas.box("TopMetal1", x + 0.155, low + 0.155, x + side - 0.155, high - 0.155)
+    for y in places:
+        canvas.place(unit, x, y)
+    low, high = places[0], places[-1] + side
+    box("Metal5", x - PLATE_MARGIN, low - PLATE_MARGIN, x + side + PLATE_MARGIN, high + PLATE_MARGIN)
+    box("TopMetal1", x + 0.155, low + 0.155, x + side - 0.155, high - 0.155)
 
     # bottom plate out at the left
-    bottom_x = x - PLATE_MARGIN + EXIT_WIDTH / 2
-    canvas.box("Metal5", x - PLATE_MARGIN, base - 1.6, x - PLATE_MARGIN + EXIT_WIDTH, low)
-    canvas.square("Via4", bottom_x, base - 1.2, CUT)
-    canvas.square("Metal4", bottom_x, base - 1.2, 0.38)
+    left_x = x - PLATE_MARGIN - EXIT_GAP - EXIT_WIDTH / 2
+    box("Metal5", left_x - EXIT_WIDTH / 2, exit_y - 0.2, left_x + EXIT_WIDTH / 2, low - 0.2)
+    box("Metal5", left_x - EXIT_WIDTH / 2, low - PLATE_MARGIN, x, low - 0.2)
 
-    # top plate out at the right, down through TopVia1 onto a Metal5 island
+    # top plate down through TopVia1 onto a Metal5 landing, then out at the right
     top_x = x + side - 0.155 - TOP_EXIT_WIDTH / 2
-    canvas.box("TopMetal1", top_x - TOP_EXIT_WIDTH / 2, base - 2.9, top_x + TOP_EXIT_WIDTH / 2, low + 0.155)
-    canvas.box("Metal5", top_x - ISLAND_WIDTH / 2, base - 3.4, top_x + ISLAND_WIDTH / 2, base - 1.8)
-    canvas.square("TopVia1", top_x, base - 2.2, 0.42)
-    canvas.square("Via4", top_x, base - 3.1, CUT)
-    canvas.square("Metal4", top_x, base - 3.1, 0.38)
-    return [(bottom, bottom_x, base - 1.2), (top, top_x, base - 3.1)]
+    right_x = x + side + PLATE_MARGIN + EXIT_GAP + EXIT_WIDTH / 2
+    box("TopMetal1", top_x - TOP_EXIT_WIDTH / 2, low - 2.0, top_x + TOP_EXIT_WIDTH / 2, low + 0.155)
+    canvas.square("TopVia1", mirrored(top_x), low - 1.3, 0.42)
+    box("Metal5", top_x - ISLAND_WIDTH / 2, low - 1.7, right_x + EXIT_WIDTH / 2, low - 0.9)
+    box("Metal5", right_x - EXIT_WIDTH / 2, exit_y - 0.2, right_x + EXIT_WIDTH / 2, low - 0.9)
+
+    drops = []
+    for net, drop_x in ((bottom, mirrored(left_x)), (top, mirrored(right_x))):
+        canvas.square("Metal5", drop_x, exit_y, 0.4)
+        canvas.square("Via4", drop_x, exit_y, CUT)
+        canvas.square("Metal4", drop_x, exit_y, 0.38)
+        drops.append((net, drop_x, exit_y))
+    return drops
 
 
 def draw_cap_array(canvas, devices, side, counts, y0):
@@ -307,24 +323,64 @@ def draw_cap_array(canvas, devices, side, counts, y0):
         nets[(name, 1)] = devices[negative]["nets"]
 
     # channel tracks below the array: top plates and bottom plates in separate groups with vss
-    # between them, so no part gains plate-to-plate capacitance that cint lacks
+    # between them, so no part gains plate-to-plate capacitance that cint lacks. The summing
+    # nodes sit between vss and a free slot that keeps their outputs off cint's wiring.
     tops = [[nets[(name, side)][0] for name, _, _ in CAP_PARTS] for side in (0, 1)]
     bottoms = [[nets[(name, side)][1] for name, _, _ in CAP_PARTS] for side in (0, 1)]
-    order = tops[0] + ["vss"] + bottoms[0] + ["vss"] + bottoms[1][::-1] + ["vss"] + tops[1][::-1]
-    base = y0 + 4.2 + len(order) * CHANNEL_TRACK_PITCH
-    first_track = base - 4.2
-    tracks = {net: first_track - index * CHANNEL_TRACK_PITCH for index, net in enumerate(order)}
-    array_y = base + PLATE_MARGIN + 2.0
+    order = (tops[0][1:] + ["vss", tops[0][0], "", bottoms[0][0], "vss"] + bottoms[0][1:] + ["vss"]
+             + bottoms[1][:0:-1] + ["vss", bottoms[1][0], "", tops[1][0], "vss"] + tops[1][:0:-1])
+    first_track = y0 + (len(order) - 1) * CHANNEL_TRACK_PITCH
+    tracks = {}
+    for index, net in enumerate(order):
+        track_y = first_track - index * CHANNEL_TRACK_PITCH
+        tracks.setdefault(net, track_y)
+        if net == "vss":
+            canvas.track(net, track_y, 0.0)
 
-    for index, (part, own, units) in enumerate(columns):
-        top, bottom = ("vss", "vss") if part == "dummy" else nets[(part, own)]
+    # rows: the bottom dummy row, the array, the top dummy row
+    pitch_y = side + TILE_EXTRA_Y
+    exit_y = first_track + 1.0
+    ring_low = exit_y + 2.2
+    array_y = ring_low + side + RING_GAP
+    ring_high = array_y + ARRAY_ROWS * pitch_y
+    count = len(columns) + 2
+    left = PLATE_MARGIN
+    right = PLATE_MARGIN + (count - 1) * COLUMN_PITCH + side
+    unit = canvas.pcell("cmim", w=f"{side}u", l=f"{side}u")
+
+    # dummy ring: end columns on their own strips, the top row on one Metal5 and one TopMetal1
+    # strip, the bottom row on plates of its own tied up to one TopMetal1 strip
+    canvas.box("Metal5", left - PLATE_MARGIN, ring_high - PLATE_MARGIN, right + PLATE_MARGIN,
+               ring_high + side + PLATE_MARGIN)
+    canvas.box("TopMetal1", left + 0.155, ring_high + 0.155, right - 0.155, ring_high + side - 0.155)
+    canvas.box("TopMetal1", left + 0.155, ring_low - 1.7, right - 0.155, ring_low + side - 0.155)
+    for index in range(1, count - 1):
         x = PLATE_MARGIN + index * COLUMN_PITCH
-        for net, drop_x, drop_y in draw_column(canvas, side, x, array_y, top, bottom, units, base):
+        canvas.place(unit, x, ring_high)
+        canvas.place(unit, x, ring_low)
+        canvas.box("Metal5", x - PLATE_MARGIN, ring_low - 1.4, x + side + PLATE_MARGIN, ring_low + side + PLATE_MARGIN)
+        canvas.square("TopVia1", x + side / 2, ring_low - 1.0, 0.42)
+
+    # a column after one of the same part and side turns round, so the two top plates share a gap;
+    # a top plate beside its own part's bottom plate adds to the part what cint lacks
+    plan = [("dummy", 0, None, None)] + columns + [("dummy", 0, None, None)]
+    flips = [False] * len(plan)
+    for index in range(1, len(plan) - 1):
+        if plan[index + 1][:2] == plan[index][:2] and not flips[index]:
+            flips[index + 1] = True
+    for index, (part, own, units, first) in enumerate(plan):
+        x = PLATE_MARGIN + index * COLUMN_PITCH
+        if part == "dummy":
+            top, bottom = "vss", "vss"
+            places = [ring_low] + [array_y + row * pitch_y for row in range(ARRAY_ROWS + 1)]
+        else:
+            top, bottom = nets[(part, own)]
+            places = [array_y + row * pitch_y for row in range(first, first + units)]
+        for net, drop_x, drop_y in draw_column(canvas, side, x, places, top, bottom, exit_y, flips[index]):
             canvas.box("Metal4", drop_x - WIRE / 2, tracks[net] - 0.145, drop_x + WIRE / 2, drop_y)
             canvas.square("Via3", drop_x, tracks[net], CUT)
             canvas.track(net, tracks[net], drop_x)
-    right = PLATE_MARGIN + len(columns) * COLUMN_PITCH
-    return right, array_y + ARRAY_ROWS * (side + TILE_EXTRA_Y)
+    return right + PLATE_MARGIN + 1.2, ring_high + side + PLATE_MARGIN
 
 
 def island_gap(side):
@@ -372,15 +428,16 @@ def row_track_positions(canvas, x, y, side, tops, bottoms):
     return positions
 
 
-def draw_cap_row(canvas, devices, names, side, y0):
+def draw_cap_row(canvas, devices, names, side, x_right, y0):
     pitch_x = tile_pitch(side)
+    x0 = x_right - len(names) * pitch_x
     tops = {devices[name]["nets"][0] for name in names}
     bottoms = {devices[name]["nets"][1] for name in names}
-    tracks = row_track_positions(canvas, 0.0, y0, side, tops, bottoms)
+    tracks = row_track_positions(canvas, x0, y0, side, tops, bottoms)
     for index, name in enumerate(names):
         top, bottom = devices[name]["nets"]
-        cap_tile(canvas, side, index * pitch_x, y0, top, bottom, tracks)
-    return len(names) * pitch_x, y0 + side + TILE_EXTRA_Y
+        cap_tile(canvas, side, x0 + index * pitch_x, y0, top, bottom, tracks)
+    return y0 + side + TILE_EXTRA_Y
 
 
 # mos rows
@@ -438,8 +495,9 @@ def device_width(canvas, device):
 def draw_mos_row(canvas, devices, kind, rail, x_right, y0):
     """One row ending at x_right: S/D tracks below, the tap, the devices, gate tracks above."""
     x0 = x_right - 2.0 - sum(device_width(canvas, device) + DEVICE_GAP for device in devices)
+    # summing nodes take the tracks nearest the devices, where their straps cross the fewest tracks
     sd_nets = sorted({net for device in devices for net in (device.source, device.drain)} | {rail},
-                     key=canvas.order)
+                     key=lambda net: (net in LOCAL_NETS[:2], canvas.order(net)))
     gate_nets = sorted({device.gate for device in devices}, key=canvas.order)
     for device in devices:
         if device.kind != kind or device.bulk != rail:
@@ -486,32 +544,83 @@ def plan_rows(mos, netlist_order):
 
     def add(devices, kind, rail):
         width = sum(device.fingers * (device.l + 0.38) + 0.44 + DEVICE_GAP for device in devices)
+        group = devices[0].name.startswith("xnet.")
         for row in rows:
-            if row["kind"] == kind and row["rail"] == rail and row["width"] + width <= ROW_WIDTH:
+            fits = row["width"] + width <= ROW_WIDTH
+            if (row["kind"], row["rail"], row["group"]) == (kind, rail, group) and fits:
                 row["devices"] += devices
                 row["width"] += width
                 return
-        rows.append({"kind": kind, "rail": rail, "devices": list(devices), "width": width})
+        rows.append({"kind": kind, "rail": rail, "group": group, "devices": list(devices), "width": width})
 
     used = set()
     for first, second in MATCHED_ROWS:
         a, b = mos[first], mos[second]
         for order in matched_rows(a, b, a.bulk):
-            rows.append({"kind": a.kind, "rail": a.bulk, "devices": order, "width": ROW_WIDTH})
+            add(order, a.kind, a.bulk)
         used |= {first, second}
     rest = [mos[name] for name in netlist_order if name in mos and name not in used]
     rest.sort(key=lambda device: (device.name.startswith("xnet."), device.l < 0.2))
     for device in rest:
         add([device], device.kind, device.bulk)
 
-    # rows holding the network's switches sit next to the array
-    rows.sort(key=lambda row: any(device.name.startswith("xnet.") for device in row["devices"]))
+    # rows holding the network's switches sit next to the array, the input pair below them, then
+    # the rows on the outputs
+    def nearness(row):
+        if any(device.name.startswith("xnet.") for device in row["devices"]):
+            return 3
+        nets = {net for device in row["devices"] for net in (device.source, device.drain, device.gate)}
+        if nets & {"sp", "sn"}:
+            return 2
+        return 1 if nets & set(LOCAL_NETS) else 0
+
+    rows.sort(key=nearness)
     return [(row["kind"], row["rail"], row["devices"]) for row in rows]
 
 
 # buses and labels
 
+def metal4_boxes(canvas):
+    index = canvas.layers["Metal4"]
+    return [(box.left * 0.001, box.bottom * 0.001, box.right * 0.001, box.top * 0.001)
+            for box in (shape.bbox() for shape in canvas.top.shapes(index).each())]
+
+
+def draw_local(canvas, net):
+    """Tracks of one net joined by a Metal4 riser, each track only as long as it needs to be."""
+    rows = sorted(canvas.tracks.items())
+    own = [(y, min(xs), max(xs)) for (name, y), xs in rows if name == net]
+    low = min(y for y, _, _ in own)
+    high = max(y for y, _, _ in own)
+    narrow = [(x1 - x0, x0, x1) for _, x0, x1 in own]
+    left = max(x0 for _, x0, _ in narrow)
+    right = min(x1 for _, _, x1 in narrow)
+    if left > right:
+        _, left, right = min(narrow)
+    middle = (left + right) / 2
+    blocked = [box for box in metal4_boxes(canvas) if box[1] < high + 0.5 and box[3] > low - 0.5]
+    for step in range(4000):
+        x = middle + (step // 2) * 0.05 * (1 if step % 2 else -1)
+        if all(x + WIRE / 2 + 0.3 < box[0] or x - WIRE / 2 - 0.3 > box[2] for box in blocked):
+            break
+    else:
+        raise ValueError(f"no free Metal4 column for {net}")
+    for y, x0, x1 in own:
+        canvas.box("Metal3", min(x0, x) - 0.145, y - WIRE / 2, max(x1, x) + 0.145, y + WIRE / 2)
+        canvas.square("Via3", x, y, CUT)
+    canvas.box("Metal4", x - WIRE / 2, low - 0.145, x + WIRE / 2, high + 0.145)
+    for key in [key for key in canvas.tracks if key[0] == net]:
+        del canvas.tracks[key]
+    return x, high
+
+
 def draw_buses(canvas, x0, ports):
+    for net in LOCAL_NETS:
+        x, high = draw_local(canvas, net)
+        if net in ports:
+            text = db.Text(net, db.Trans(db.Point(nm(x), nm(high))))
+            canvas.top.shapes(canvas.layers["Metal4.text"]).insert(text)
+    ports = [net for net in ports if net not in LOCAL_NETS]
     nets = sorted({net for net, _ in canvas.tracks} | set(ports), key=canvas.order)
     bus_x = {net: x0 + index * BUS_PITCH for index, net in enumerate(nets)}
     spans = {}
@@ -545,21 +654,18 @@ def build(output):
     for net in ports:
         canvas.ranks.setdefault(net, 4)
 
-    # mos rows at the bottom, read from the netlists as they stand
-    mos = mos_devices(devices)
+    # cmfb capacitors at the bottom, then the mos rows read from the netlists as they stand, then
+    # the ladder's array
     right = PLATE_MARGIN + (len(COLUMN_ORDER.split()) + 2) * COLUMN_PITCH
-    y = 0.0
-    for kind, rail, row in plan_rows(mos, list(devices)):
-        _, y = draw_mos_row(canvas, row, kind, rail, right, y)
-        y += ROW_GAP
-
-    # cmfb capacitors, then the ladder's array
     cmfb = [name for name, device in devices.items()
             if device["model"] == "cap_cmim" and name.startswith("xota.")]
     cmfb_side = number(devices[cmfb[0]]["params"]["w"])
-    row_right, y = draw_cap_row(canvas, devices, cmfb, cmfb_side, y + 2.0)
-    right = max(right, row_right)
-    array_right, _ = draw_cap_array(canvas, devices, side, counts, y + 2.0)
+    y = draw_cap_row(canvas, devices, cmfb, cmfb_side, right, PLATE_MARGIN) + ROW_GAP
+    mos = mos_devices(devices)
+    for kind, rail, row in plan_rows(mos, list(devices)):
+        _, y = draw_mos_row(canvas, row, kind, rail, right, y)
+        y += ROW_GAP
+    array_right, _ = draw_cap_array(canvas, devices, side, counts, y + 1.0)
     right = max(right, array_right)
 
     draw_buses(canvas, right + 2.0, ports)

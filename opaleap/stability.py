@@ -98,6 +98,7 @@ rsv CONTROL servo 1e9
 csv servo 0 1
 bsv drive 0 v=0.7 - 1000*(v(vref) - 0.5*(v(outp) + v(outn)))
 rsd drive servo 1e9
+.option rshunt=1e12
 
 * current drives of the two ports
 iaplus 0 APLUS dc 0 ac 0
