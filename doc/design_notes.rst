@@ -268,10 +268,77 @@ transconductance is the only part of that two-port that is not reciprocal, so th
 admittance matrix splits into a reciprocal part and g = y21 - y12, and the loop gain is
 g times the transfer impedance of the reciprocal part (opaleap/measure.py,
 return_ratio). The bench holds int1 in each phase, because in p1 the feedback factor is
-close to one while the output drives the sampling branch of int2.
+close to one while the output drives the sampling branch of int2. The stability bench
+takes int1's two loops the same way, the common-mode loop from the CMFB control node
+against the output common mode, while int2 and int3 keep the loop breaks inside the OTA.
 
-On the schematic at tt the two-port gave 100.97 deg at 36.3 MHz in p2, and the
-stability bench, which breaks the loop at the OTA inputs with Middlebrook's double
-injection, gave 101.14 deg at 36.8 MHz for the same loop. The small difference comes
-from the loads that int1_loop adds (the DAC on the summing nodes and int2's network on
-the outputs). In p1 the two-port gave 100.79 deg at 71.9 MHz.
+On the schematic at tt the two-port and the break with Middlebrook's double injection
+agree on the same loops:
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop of int1, held in p2
+     - two-port
+     - double injection at a break
+   * - differential
+     - 100.9 deg at 36.7 MHz
+     - 101.1 deg at 36.8 MHz
+   * - common mode
+     - 84.1 deg at 29.9 MHz
+     - 84.8 deg at 29.4 MHz
+
+The first DC servo of the output common mode was referred to vbref. Once the CMFB took
+vbref as a buffered copy of its control node, that servo had almost no gain of its own,
+ngspice's operating point fell back to a transient, and the summing nodes were left at
+0.66 V instead of 0.2 V, which starved the input pair and read the loop gain 5 to 8 dB
+low. The servo is now referred to a fixed 0.7 V, filtered to DC so that it adds no second
+active path to the two-port, and int1 takes its 10 uA from a source in the stability
+bench, because the bias block's cascoded sink into the OTA's diode also defeated the
+operating point there.
+
+Drawn int1
+----------
+
+layout/int1.py draws int1 from the kit's PCells and typed-out straight wires. The
+capacitors are an array of cap_cmim units in columns, one part and one side a column,
+with a ring of dummy units (both plates on vss) around it. Every part's p and n units
+share one centroid exactly, and no cint column stands beside the other side's cint. Top
+plates leave through TopVia1 and bottom plates on Metal5 into a Metal3 channel below the
+array, with vss shields between the groups, and the switch rows and the OTA sit directly
+under the channel. The OTA's matched pairs are single fingers interdigitated with end
+dummies. ip/ladder_caps.py chooses the smallest unit counts that keep every ratio
+within 0.3 % (cint 203, cin 78, cfb 45, each damping half 31 units a side). LVS merges
+parallel units, so ip/int1.spice keeps one device per capacitor, a square of the units'
+total MIM area. LVS refuses the OTA's cparasitic wire loads, so ``make layout`` also
+writes the OTA without them for int1's schematic, while int2 and int3 keep them.
+
+The first floorplan interleaved the parts in a two-dimensional array, with every net on
+a full-width track that also ran under the plates. Its extraction put 1.2 pF of wiring
+on each summing node and 1.4 pF on each output, against the schematic's 20 and 30 fF,
+and 64 fF from sp to v1n (1.2 % of cint, a 0.16 dB shift at 500 kHz), because each
+top-plate strip faced the next column's bottom plate. The loop crossover of int1 fell
+from 36.6 to 13.9 MHz in p2, where the integrator then settles only to about 2 % in its
+phase. The column array, with no track under a plate, brought the summing nodes to
+190 fF, the outputs to 350 to 360 fF and the cross-coupling to under 1 fF. Two columns
+of one part side by side first put a top-plate wire beside the same part's bottom plate
+(cdamp_now n at +0.60 %), so the second of such a pair is mirrored. The crossover of the
+drawn int1 is now 26.6 to 35.0 MHz in p2 and 49 to 86 MHz in p1, with 90.6 to 104.8 deg
+of margin over the three corners.
+
+The drawn units carry about 0.5 fF each of plate-to-plate wiring (0.48 to 0.51 fF in the
+extraction, 2 % of a unit). With 4.09 um units sized from the targets alone, the drawn cin
+was 2.3 % large, and the trim LSB of the whole filter fell to 0.957 mV at tt against the
+0.952 mV floor of the reach row, 0.975 mV on the schematic. The unit is now sized to the
+target less that wiring (4.05 um).
+
+Magic writes every finger and every capacitor unit as a device of its own (1,275 devices
+for int1, against about 90 instances in the schematic), and each cap_cmim carries an
+internal node behind its 55 mohm series resistor. The whole filter with that netlist ran
+2.4 times slower than the schematic (a 1.5 us response run took 76 s against 31 s side
+by side). ``make extract`` therefore merges the parallel fingers of one model and length
+into one device with their total width, finger count and junction geometry, and the
+parallel units of a capacitor into one device with the same area and perimeter
+(layout/reduce.py), keeping every wiring capacitor. The merged netlist ran the same
+response in 36 s, and signoff simulates it as int1's extraction after matching it to the
+schematic.

@@ -11,17 +11,17 @@ xota sn sp v1p v1n vref ib p1 p2 p1b p2b vdd vss ota
 * transmission gates are 1 um long, so one device stays 100 mV above threshold at slow_cold,
 * and about 10 um wide per pF they move; the nmos at vcmi and the summing nodes are minimum length
 
-* Every cap is drawn as an array of 4.09 um units (counts in ip/ladder_caps.txt). Each line below
+* Every cap is drawn as an array of 4.05 um units (counts in ip/ladder_caps.txt). Each line below
 * is one square of the units' MIM area, which LVS compares after merging the units, so it lacks
 * their extra perimeter and the extraction's plate parasitics.
 
 * integrating caps, top plate on the summing node
-xcip sp v1p cap_cmim w=58.27u l=58.27u
-xcin sn v1n cap_cmim w=58.27u l=58.27u
+xcip sp v1p cap_cmim w=57.70u l=57.70u
+xcin sn v1n cap_cmim w=57.70u l=57.70u
 
 * input branch, sampled in p1 and dumped in p2 (2 k1 / a1)
-xsinp tip bip cap_cmim w=36.12u l=36.12u
-xsinn tin bin cap_cmim w=36.12u l=36.12u
+xsinp tip bip cap_cmim w=35.77u l=35.77u
+xsinn tin bin cap_cmim w=35.77u l=35.77u
 * 20u: 2 pF behind the 1 kohm source settles in 5.4 ns at the slow_cold conductance floor
 xminp vip p1 bip vss sg13_lv_nmos w=20u l=1u ng=4
 xmipp vip p1b bip vdd sg13_lv_pmos w=20u l=1u ng=4
@@ -39,8 +39,8 @@ xmtsp tip p2e sp vss sg13_lv_nmos w=4u l=0.13u
 xmtsn tin p2e sn vss sg13_lv_nmos w=4u l=0.13u
 
 * v2 feedback, non-delayed in p2 (k1 a2 / a1)
-xsfbp tfp bfp cap_cmim w=27.44u l=27.44u
-xsfbn tfn bfn cap_cmim w=27.44u l=27.44u
+xsfbp tfp bfp cap_cmim w=27.17u l=27.17u
+xsfbn tfn bfn cap_cmim w=27.17u l=27.17u
 xmfsnp fbp p2 bfp vss sg13_lv_nmos w=12u l=1u ng=2
 xmfspp fbp p2b bfp vdd sg13_lv_pmos w=12u l=1u ng=2
 xmfsnn fbn p2 bfn vss sg13_lv_nmos w=12u l=1u ng=2
@@ -55,8 +55,8 @@ xmftsp tfp p2e sp vss sg13_lv_nmos w=2u l=0.13u
 xmftsn tfn p2e sn vss sg13_lv_nmos w=2u l=0.13u
 
 * source termination, half in p2 from the own output (non-delayed)
-xsdnp tnp bnp cap_cmim w=22.77u l=22.77u
-xsdnn tnn bnn cap_cmim w=22.77u l=22.77u
+xsdnp tnp bnp cap_cmim w=22.55u l=22.55u
+xsdnn tnn bnn cap_cmim w=22.55u l=22.55u
 xmnsnp v1p p2 bnp vss sg13_lv_nmos w=8u l=1u ng=2
 xmnspp v1p p2b bnp vdd sg13_lv_pmos w=8u l=1u ng=2
 xmnsnn v1n p2 bnn vss sg13_lv_nmos w=8u l=1u ng=2
@@ -71,8 +71,8 @@ xmntsp tnp p2e sp vss sg13_lv_nmos w=2u l=0.13u
 xmntsn tnn p2e sn vss sg13_lv_nmos w=2u l=0.13u
 
 * source termination, other half sampled in p1 from the opposite output (delayed)
-xsdlp tlp blp cap_cmim w=22.77u l=22.77u
-xsdln tln bln cap_cmim w=22.77u l=22.77u
+xsdlp tlp blp cap_cmim w=22.55u l=22.55u
+xsdln tln bln cap_cmim w=22.55u l=22.55u
 xmlsnp v1n p1 blp vss sg13_lv_nmos w=8u l=1u ng=2
 xmlspp v1n p1b blp vdd sg13_lv_pmos w=8u l=1u ng=2
 xmlsnn v1p p1 bln vss sg13_lv_nmos w=8u l=1u ng=2

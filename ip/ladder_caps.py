@@ -20,6 +20,9 @@ GRID_UM = 0.01
 # drawn int1: unit counts keep every ratio to cint within this bound
 INT1_PARTS = ["cint", "cin", "cfb", "cdamp_now", "cdamp_late"]
 INT1_RATIO_TOLERANCE = 0.003
+# plate-to-plate wiring that each unit of the drawn array adds, from Magic's extraction
+# (0.48 to 0.51 fF); left out, it made cin 2.3 % large and the trim lsb 1.8 % small
+INT1_WIRING_F_PER_UNIT = 0.5e-15
 
 
 def square_side_um(farads):
@@ -42,7 +45,7 @@ def int1_units(caps):
             (counts[i] / counts[0]) / (targets[i] / targets[0]) - 1 for i in range(len(targets))
         ]
         if all(abs(error) <= INT1_RATIO_TOLERANCE for error in errors):
-            side = square_side_um(targets[0] / count)
+            side = square_side_um(targets[0] / count - INT1_WIRING_F_PER_UNIT)
             return side, counts, errors
     raise ValueError("no unit count meets the ratio tolerance")
 
@@ -64,9 +67,9 @@ def main():
         side = square_side_um(farads)
         lines.append(f"{name:16s} {farads * 1e15:10.1f} {side:9.2f} {mim_farads(side) * 1e15:10.1f}")
     side, counts, errors = int1_units(result["caps"])
-    unit = mim_farads(side)
+    unit = mim_farads(side) + INT1_WIRING_F_PER_UNIT
     lines += [
-        f"# int1 drawn as {side:.2f} um units of {unit * 1e15:.2f} fF (area and perimeter);",
+        f"# int1 drawn as {side:.2f} um units of {unit * 1e15:.2f} fF (area, perimeter and wiring);",
         "# ratio error against cint; schematic_side_um is one square of the same MIM area",
         "# name            units   drawn_fF  ratio_err_pct  schematic_side_um",
     ]
