@@ -28,8 +28,8 @@ LAYER_NAMES = {
 
 LU_B_MAX_UM = 20.0
 
-# the disc that grows the ties has this many vertices inscribed in its circle,
-# so a distance reads at most 0.03 % high and never low
+# the disc that grows the ties has this many vertices on its circle, so a distance
+# reads at most 0.03 % high
 DISC_VERTICES = 128
 
 

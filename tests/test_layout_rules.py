@@ -93,6 +93,24 @@ def test_lu_b_ignores_nwell(tmp_path):
     assert passed
 
 
+def test_lu_b_through_hierarchy(tmp_path):
+    # the N+ areas sit in a child cell placed twice, the tie in the top cell
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell("top")
+    child = layout.create_cell("device")
+    child.shapes(layout.layer(*LAYERS["activ"])).insert(db.DBox(0, 0, 2, 1))
+    for offset in (0, 30):
+        top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(offset, 0))))
+    for key, x1, y1, x2, y2 in ptap(-4, 0) + metal_pair("metal1", 0, 40, 0.2, 2, 0.2):
+        top.shapes(layout.layer(*LAYERS[key])).insert(db.DBox(x1, y1, x2, y2))
+    path = str(tmp_path / "hierarchy.gds")
+    layout.write(path)
+    value, passed = figures(path)["lu_b"]
+    assert value == pytest.approx(35.0, abs=0.05)
+    assert not passed
+
+
 def test_lu_b_no_tie(tmp_path):
     path = draw(tmp_path / "untied.gds", [nmos(0, 0)] + metal_pair("metal1", 0, 40, 0.2, 2, 0.2))
     value, passed = figures(path)["lu_b"]
