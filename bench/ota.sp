@@ -1,31 +1,37 @@
-* opaleap ota sign-off bench: open-loop gain, loop gain, int3-like settling, CMFB, supply current
-* (signoff supplies models, corner, vdd, vref, ibias and the cells)
+opaleap ota, open loop and with the int3 and int1 loads
 .param vcmi=0.2
 .param ib3=13.3e-6
-* int3-like load (per side)
+
+* int3 load per side
 .param cf3=3.24p cs3=1.75p cl3=2.3p
-* int1-like load (per side)
+
+* int1 load per side
 .param cf1=5.84p cs1=4.24p cl1=0.5p
-* input-capacitance replica for the broken loop (input pair cgg)
+
+* input pair gate capacitance for the broken loop
 .param cinr=0.25p
-* step on Cs giving a 0.2 V differential output step
+
+* charge step on cs for a 0.2 V differential output step
 .param vstep3='0.1*cf3/cs3'
 .param vstep1='0.1*cf1/cs1'
 
+* Every dc servo below acts through a 1 F low pass, so it holds the operating point against the
+* offset of a mismatch sample and is frozen in the ac sweep and in the transients.
+
 vcm vcm 0 {vref}
 vci vci 0 {vcmi}
-* static phases: p2 (Cs in parallel with Cc) on
+
+* static phases, p2 on (cs across cc)
 vp1 p1 0 0
 vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
-*** 1) open loop, ib = ibias: gain, supply current
+* open loop, ib = ibias
 vddol vddol 0 {vdd}
 iibol ibol 0 {ibias}
 eolp olip vci olacp 0 1
 eoln olin vci olacn 0 1
-* DC feedback through a 1 F low pass keeps the output centred
 efb olfb 0 olop olon 1
 rfb olfb olfbl 1e9
 cfb olfbl 0 1
@@ -34,15 +40,18 @@ eacn olacn 0 value={-v(olacp) + v(olfbl)}
 xol olip olin olop olon vcm ibol p1 p2 p1b p2b vddol 0 ota
 xcwol1 olop 0 cparasitic c=5f
 xcwol2 olon 0 cparasitic c=5f
-rsvol xol.cmc olsv 1e9
 esvol olsv 0 vol='0.6 + 1e4*((v(olop)+v(olon))/2 - v(vcm))'
+rsvol olsv olsvl 1e9
+csvol olsvl 0 1
+rsvolc xol.cmc olsvl 1e9
 
-*** 2) loop gain, int3-like, loop broken at the OTA inputs
+* loop gain with the int3 load, broken at the ota inputs
 vddlg vddlg 0 {vdd}
 iiblg iblg 0 {ib3}
-vtp lgip vci dc 0 ac 0.5
-vtn lgin vci dc 0 ac -0.5
-* DC: slow loop around the inputs is not needed (inputs driven); centre the output by a slow servo on the test sources
+elgp lgsp vci lgfbl 0 -0.5
+elgn lgsn vci lgfbl 0 0.5
+vtp lgip lgsp dc 0 ac 0.5
+vtn lgin lgsn dc 0 ac -0.5
 xlg lgip lgin lgop lgon vcm iblg p1 p2 p1b p2b vddlg 0 ota
 cl3p lgop 0 {cl3}
 cl3n lgon 0 {cl3}
@@ -54,10 +63,15 @@ cinp lgrp 0 {cinr}
 cinn lgrn 0 {cinr}
 rlgp lgrp vci 1e9
 rlgn lgrn vci 1e9
-rsvlg xlg.cmc lgsv 1e9
+elgfb lgfb 0 lgop lgon 1
+rlgfb lgfb lgfbl 1e9
+clgfb lgfbl 0 1
 esvlg lgsv 0 vol='0.6 + 1e4*((v(lgop)+v(lgon))/2 - v(vcm))'
+rsvlg lgsv lgsvl 1e9
+csvlg lgsvl 0 1
+rsvlgc xlg.cmc lgsvl 1e9
 
-*** 3) closed loop int3-like, step on Cs, ib = 13.3 uA
+* int3 step, ib = 13.3 uA
 vddc3 vddc3 0 {vdd}
 iibc3 ibc3 0 {ib3}
 xc3 c3ip c3in c3op c3on vcm ibc3 p1 p2 p1b p2b vddc3 0 ota
@@ -69,13 +83,19 @@ ccs3p c3in c3sp {cs3}
 ccs3n c3ip c3sn {cs3}
 vs3p c3sp 0 pwl(0 0 10n 0 10.1n {vstep3})
 vs3n c3sn 0 pwl(0 0 10n 0 10.1n {-vstep3})
-* DC of the summing nodes: 1e7 to vcmi (the loop holds them at vcmi, so no current flows)
-rc3p c3ip vci 1e7
-rc3n c3in vci 1e7
-rsvc3 xc3.cmc c3sv 1e9
+ec3p c3hp vci c3fbl 0 -0.5
+ec3n c3hn vci c3fbl 0 0.5
+rc3p c3ip c3hp 1e8
+rc3n c3in c3hn 1e8
+ec3fb c3fb 0 c3op c3on 1e3
+rc3fb c3fb c3fbl 1e9
+cc3fb c3fbl 0 1
 esvc3 c3sv 0 vol='0.6 + 1e4*((v(c3op)+v(c3on))/2 - v(vcm))'
+rsvc3 c3sv c3svl 1e9
+csvc3 c3svl 0 1
+rsvc3c xc3.cmc c3svl 1e9
 
-*** 4) closed loop int1-like, ib = ibias
+* int1 step, ib = ibias
 vddc1 vddc1 0 {vdd}
 iibc1 ibc1 0 {ibias}
 xc1 c1ip c1in c1op c1on vcm ibc1 p1 p2 p1b p2b vddc1 0 ota
@@ -87,12 +107,19 @@ ccs1p c1in c1sp {cs1}
 ccs1n c1ip c1sn {cs1}
 vs1p c1sp 0 pwl(0 0 10n 0 10.1n {vstep1})
 vs1n c1sn 0 pwl(0 0 10n 0 10.1n {-vstep1})
-rc1p c1ip vci 1e7
-rc1n c1in vci 1e7
-rsvc1 xc1.cmc c1sv 1e9
+ec1p c1hp vci c1fbl 0 -0.5
+ec1n c1hn vci c1fbl 0 0.5
+rc1p c1ip c1hp 1e8
+rc1n c1in c1hn 1e8
+ec1fb c1fb 0 c1op c1on 1e3
+rc1fb c1fb c1fbl 1e9
+cc1fb c1fbl 0 1
 esvc1 c1sv 0 vol='0.6 + 1e4*((v(c1op)+v(c1on))/2 - v(vcm))'
+rsvc1 c1sv c1svl 1e9
+csvc1 c1svl 0 1
+rsvc1c xc1.cmc c1svl 1e9
 
-*** 5) SC CMFB running at 10 MHz, no servo, int3-like load in unity feedback of the summing nodes
+* cmfb clocked at 10 MHz with the int3 load, ib = ibias
 vddck vddck 0 {vdd}
 iibck ibck 0 {ibias}
 vk1 k1 0 pulse({vdd} 0 45n 0.5n 0.5n 54.5n 100n)
@@ -106,11 +133,20 @@ ccfkp ckop ckin {cf3}
 ccfkn ckon ckip {cf3}
 ccskp ckin 0 {cs3}
 ccskn ckip 0 {cs3}
-rckp ckip vci 1e7
-rckn ckin vci 1e7
-* operating point with the output CM 10 mV high; the SC CMFB then takes over (the 1e9 servo is frozen in the transient)
-rsvck xck.cmc cksv 1e9
+eckp ckhp vci ckfbl 0 -0.5
+eckn ckhn vci ckfbl 0 0.5
+rckp ckip ckhp 1e8
+rckn ckin ckhn 1e8
+eckfb ckfb 0 ckop ckon 1e3
+rckfb ckfb ckfbl 1e9
+cckfb ckfbl 0 1
+
+* The control node has no dc path of its own, so the operating point is found with the output
+* common mode 10 mV high. The cmfb alone then has 2 us to pull it in.
 esvck cksv 0 vol='0.6 + 1e4*((v(ckop)+v(ckon))/2 - v(vcm) - 0.01)'
+rsvck cksv cksvl 1e9
+csvck cksvl 0 1
+rsvckc xck.cmc cksvl 1e9
 
 .control
 set noaskquit
@@ -119,11 +155,8 @@ let supply_ua = -i(vddol)*1e6
 echo "supply_ua = $&supply_ua"
 let supply3_ua = -i(vddc3)*1e6
 echo "supply3_ua = $&supply3_ua"
-let vocm_ol = (v(olop)+v(olon))/2
-echo "vocm_servo_v = $&vocm_ol"
 
 ac dec 20 1 10g
-let aol = (v(olop)-v(olon))/(v(olacp)*2)
 let adb = vdb(olop,olon) - vdb(olacp) - 6.0206
 meas ac a0_m find adb at=10
 let a0_db = a0_m
@@ -138,6 +171,7 @@ echo "a0_db = $&a0_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 
+* 0.1 % settling of both steps
 tran 0.1n 100n 0 0.1n
 let vd3 = v(c3op)-v(c3on)
 let vd1 = v(c1op)-v(c1on)
@@ -157,15 +191,17 @@ let step3_v = step3
 echo "step3_v = $&step3_v"
 echo "settle_ns = $&settle_ns"
 echo "settle1_ns = $&settle1_ns"
-let cm3=(v(c3op)+v(c3on))/2
-let cmk=(v(ckop)+v(ckon))/2
+
+* output common mode at the end of p2, read as the sampling load does
 tran 2n 2u
-let cmk=(v(ckop)+v(ckon))/2 - v(vcm)
-meas tran cmk_end avg cmk from=1.8u to=2u
-meas tran cmk_mid avg cmk from=1.3u to=1.5u
-let cm_err_mv = cmk_end*1e3
-let cm_drift_mv = (cmk_end-cmk_mid)*1e3
+let cmk = (v(ckop)+v(ckon))/2 - v(vcm)
+meas tran cmk_end find cmk at=1994n
+meas tran cmk_mid find cmk at=1494n
+let cm_err_mv = abs(cmk_end)*1e3
+let cm_err_signed_mv = cmk_end*1e3
+let cm_drift_mv = abs(cmk_end - cmk_mid)*1e3
 echo "cm_err_mv = $&cm_err_mv"
+echo "cm_err_signed_mv = $&cm_err_signed_mv"
 echo "cm_drift_mv = $&cm_drift_mv"
 .endc
 .end
