@@ -155,8 +155,98 @@ reference is a tenth-size load under a tenth-size cascode, so both replicas see 
 drain voltages of the real devices. That made the error the same at every corner. The
 replica is kept at 4 um, exactly a tenth of the loads with the same finger width,
 which left 7.5 to 7.7 mV against the 10 mV band; widths that break the finger ratio
-moved the error unevenly (4.1 um gave -10 mV, 4.3 um -15 mV), so the remaining offset
-is left for a later change of the reference current rather than of its geometry.
+moved the error unevenly (4.1 um gave -10 mV, 4.3 um -15 mV). The replica was later
+replaced, as the next section describes.
+
+Output common mode under mismatch
+---------------------------------
+
+With vbref from a replica, the output common mode moved one for one with the replica's
+mismatch. A DC mismatch run (60 fixed seeds, tt, one device group at a time) gave a
+sigma of 4.4 mV in all, 95 % of it from xmbn (2.5 mV), xmb3 (2.5 mV), xmbr (1.6 mV) and
+xmb1 (1.6 mV), and the start-up bench at tt with 8 samples found no start-up time in 5
+of them. Replica devices of twenty times the area would still have left 1.4 mV from the
+folding sinks and loads. vbref is now a unity-gain buffer of cmc (xmf1, xmf2, xmm1, xmm2,
+tail xmb3), so the output settles at vcm plus the buffer's offset, whatever current the
+loads need. The mirror is sized so that both pair drains sit at cmc, which centres the
+systematic offset within 0.6 mV at every corner. The buffer offset has a sigma of 0.68 mV
+at tt, slow_cold, fast_hot and both crossings of headroom (100 seeds each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - ota bench, CMFB alone, end of p2
+     - replica
+     - buffered cmc
+   * - nominal, tt / slow_cold / fast_hot (mV)
+     - -5.5 / -5.9 / -4.9
+     - -0.3 / -0.4 / -0.6
+   * - 8 samples a corner (mV)
+     - -16.9 to +2.6 at tt
+     - magnitude at most 1.8 over 24
+   * - 8 samples at ff, 85 C, 1.08 V and ss, -20 C, 1.32 V (mV)
+     - not run
+     - at most 1.43 and 1.55
+
+The project row ota_cm_error holds that figure to 5 mV, half the start-up band, over 8
+samples at every corner. In the start-up bench the final error is 2.0 mV at tt (1.8 mV at
+slow_cold, 2.5 mV at fast_hot, schematic int1). About 2 mV of it belongs to int2 and
+appears when p2e falls, so it comes from the filter's switching and not from the CMFB.
+Over 8 samples at tt the start-up time was 0.70 to 0.80 us, and the shift from nominal
+had a sigma of 1.0 mV over the 24 OTAs (run on the buffer with a 16u/2u mirror, before
+the mirror's final 2.6 um length).
+
+OTA bench under mismatch
+------------------------
+
+The ota bench held the summing nodes at vcmi through 1e7 ohm with no DC path across the
+feedback capacitor, so a mismatch sample's offset times the open-loop gain parked the
+output at 0.33 to 0.53 V before the step, and settle_ns spread to 75 ns over 8 samples at
+tt. Its cm_err_mv followed the bench's own 1e9 ohm servo. Every DC servo of the bench now
+acts through a 1 F low pass, so it sets the operating point and is frozen in the AC sweep
+and the transients. The step and CMFB sections use frozen differential servos, and the
+CMFB section reads the common mode at the end of p2. The landed OTA then settled in 31.8
+to 32.9 ns over the same 8 samples, and moving the servo's start point from +10 to
++30 mV moves cm_err_mv by 5 uV.
+
+OTA headroom at low supply
+--------------------------
+
+At ff, 85 C and 1.08 V a strong-inversion diode set the cascode gate. It left the PMOS
+loads 0.29 V and the cascodes 0.19 V against a 0.168 V vdsat. The gain was 57.4 dB, and
+on the signal peaks (outputs at 0.71 V) the cascodes fell to 0.08 V, which gave an HD3 of
+-59 dBc. The cascode gate now sits one cascode vgs below the triode device xmbpl, which
+gives the loads their vdsat plus 0.05 to 0.08 V (0.19 V at slow_cold, 0.26 V at
+fast_hot), and the wider loads (80u) and cascodes (320u) lower both vdsat. At that
+crossing the cascodes now keep 0.112 to 0.144 V over the swing, and HD3 is -82.7 dBc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - a0 (dB)
+     - tt
+     - slow_cold
+     - fast_hot
+     - ff, 85 C, 1.08 V
+     - ss, -20 C, 1.32 V
+   * - before
+     - 64.3
+     - 60.3
+     - 64.7
+     - 57.4
+     - 66.7
+   * - after
+     - 66.6
+     - 63.5
+     - 66.0
+     - 62.4
+     - 68.3
+
+At ff, 85 C, 1.08 V the gain against differential output (0.1, 0.2 and 0.3 V) went from
+54.5, 47.5 and 40.9 dB to 61.8, 58.8 and 51.2 dB, so the planned 0.6 V plus or minus
+0.25 V a side still does not keep 60 dB there. Settling with the int3 load moved from
+32.4 to 33.4 ns at tt (36.2 ns at ff, 85 C, 1.08 V). The supply current is 466 uA an OTA
+at tt.
 
 Stability bench
 ---------------
@@ -342,3 +432,43 @@ parallel units of a capacitor into one device with the same area and perimeter
 (layout/reduce.py), keeping every wiring capacitor. The merged netlist ran the same
 response in 36 s, and signoff simulates it as int1's extraction after matching it to the
 schematic.
+
+Switch bench
+------------
+
+The switch bench first closed p1 alone and left the summing nodes floating, so its
+operating point fell back to a transient one that had not settled, and the slow_cold
+conductance read 10 % high (1576 against 1424 uS, which the input gate simulated alone
+gives). The bench now closes p1e with p1, as the real p1 phase does, and holds the
+summing nodes at vcmi and the outputs at vref, and its operating point converges by gmin
+stepping.
+
+Response at ss, -20 C, 1.32 V
+-----------------------------
+
+The response bench at ss, -20 C, 1.32 V (wcs passives) once stopped at 14.95 us with
+'timestep too small' and 'trouble with node ibias'. That node name does not locate the
+cause, because ngspice names the first free node of its own order, and with the bias
+source moved after the filter in the deck the same run stopped at the same instant
+naming clk. The bias block was quiet at the last step (ibias at 0.3745 V, ripple
+60 uV, the same every period, and 5.45 kohm of input impedance with 9 to 26 % of peaking
+near 15 to 20 MHz at every corner), while the clock generator's gap path was switching
+at the p1 to p2 edge. Three attempts were recorded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result
+   * - 1 pF on ibias, with and without 1 pF on vcas
+     - finishes (-3.17 dB, 28.17 dB)
+   * - gear integration in place of trapezoidal
+     - finishes in all four runs, about 50 % slower
+   * - the unchanged design at 1.29, 1.30, 1.31 and 1.315 V, at -10 C, and with a 1 fF
+       change of two unrelated 40 fF wire loads
+     - finishes
+
+Because a 1 fF change elsewhere also lets the run finish, none of these shows a fix, and
+no capacitor or integration method was changed on that evidence. With the drawn int1
+the run finishes (-3.196 dB, 28.22 dB). The case stays listed in signoff/pending as a
+rare numerical stop of trapezoidal integration at a clock edge.

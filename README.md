@@ -66,24 +66,28 @@ reasons in signoff/pending.
 
 ## Set-up
 
-    make run     # response bench at the typical corner, prints its figures
-    make test    # unit tests, then the whole sign-off run
+    make run       # response bench at the typical corner, prints its figures
+    make test      # draws and extracts int1, unit tests, rule measurement, the whole sign-off
+    make crossings # each block's shortest bench at the crossings of the ranges (outside CI)
 
 `signoff` is a tool the project needs: it is installed on the project's machines
 (`signoff help`) and judges every figure against the locked limits in
-signoff/opaleap.limits.toml. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending with its reason. ngspice 45 with the kit's OSDI models, Python 3 with
+signoff/opaleap.limits.toml and signoff/int1.limits.toml. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in signoff/pending with its reason. ngspice 45 with the kit's
+OSDI models, Magic and netgen (through signoff), KLayout's Python module, Python 3 with
 NumPy and pytest, and make are needed as well. `.ci/run` installs what is missing and
-runs `make test`.
+runs `make test`, then prints signoff/pending, its wall time and its CPU time.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block (ota, int1, int2, int3, bias, clkgen, trimdac) and the top level opaleap.spice; ladder_caps.py writes ladder_caps.txt |
+| layout/ | the script that draws int1 from the kit's PCells, the merge of its extraction for simulation, the project's own LU.b and wide-metal spacing measurement, the PNG writer |
 | bench/ | plain ngspice testbenches |
 | opaleap/ | product code: measurements, ladder synthesis, the command benches |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
-| tests/ | unit tests of the product code |
+| signoff/ | sign-off configurations (opaleap.toml of kind models, int1.toml of kind analog), the locked limits and the pending list |
+| crossings/ | the configuration of the crossings run, outside CI |
+| doc/ | design review, design notes, the drawn int1 (int1_layout.png, written by make layout-png) |
+| tests/ | unit tests; tests/faults holds the planted faults |
