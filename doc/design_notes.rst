@@ -472,3 +472,114 @@ Because a 1 fF change elsewhere also lets the run finish, none of these shows a 
 no capacitor or integration method was changed on that evidence. With the drawn int1
 the run finishes (-3.196 dB, 28.22 dB). The case stays listed in signoff/pending as a
 rare numerical stop of trapezoidal integration at a clock edge.
+
+Crossings
+---------
+
+``make -j6 crossings`` ran each block's shortest bench and the whole filter's response,
+distortion and start-up benches once at five crossings of the ranges, at commit 6d70677
+with int1 drawn and simulated from its merged extraction and every other block a
+schematic (no mismatch). Every row of the project and of the specification held. The
+crossings are ff, 85 C, 1.08 V with bcs passives (A), ss, -20 C, 1.32 V with wcs (B), tt
+MOS at 27 C and 1.2 V with wcs (C), ff, 85 C, 1.08 V with wcs (D) and ss, -20 C, 1.08 V
+with bcs (E).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure and limit
+     - A
+     - B
+     - C
+     - D
+     - E
+   * - ota.a0_db (dB), at least 60
+     - 62.39
+     - 68.33
+     - 66.58
+     - 62.39
+     - 63.52
+   * - ota.settle_ns (ns), at most 40
+     - 36.15
+     - 30.88
+     - 34.09
+     - 37.75
+     - 33.07
+   * - ota.cm_err_mv (mV), at most 5
+     - 0.11
+     - 0.40
+     - 0.31
+     - 0.06
+     - 0.42
+   * - startup.settle_us (us), at most 20
+     - 0.70
+     - 0.78
+     - 0.70
+     - 0.70
+     - 1.00
+   * - startup.cm_error_mv (mV), band 10
+     - 1.07
+     - 1.64
+     - 2.11
+     - 1.52
+     - 1.31
+   * - response.gain_500k_db (dB), -3.5 to -2.5
+     - -3.214
+     - -3.195
+     - -3.212
+     - -3.247
+     - -3.217
+   * - response.atten_1m5_db (dB), at least 26
+     - 28.25
+     - 28.22
+     - 28.26
+     - 28.34
+     - 28.25
+   * - distortion.hd3_dbc (dBc), at most -50 (stretch -60)
+     - -74.8
+     - -109.2
+     - -90.9
+     - -73.4
+     - -74.0
+   * - switch.g_0v55_us (uS), at least 500
+     - 1933
+     - 3855
+     - 2714
+     - 1933
+     - 1424
+   * - switch.g_min_us (uS), at least 500
+     - 910
+     - 1265
+     - 982
+     - 910
+     - 556
+   * - clkgen.nonoverlap_ns (ns), 1 to 4
+     - 1.39 to 2.34
+     - 2.00 to 3.06
+     - 1.99 to 3.09
+     - 2.01 to 3.11
+     - 1.68 to 2.75
+   * - clkgen.lead_margin_ns (ns), at least 0
+     - 0.24
+     - 0.42
+     - 0.42
+     - 0.40
+     - 0.25
+   * - clkgen.edge_ns (ns), at most 1
+     - 0.55
+     - 0.71
+     - 0.72
+     - 0.71
+     - 0.61
+   * - trimdac.lsb_mv (mV), 0.9524 to 1.0
+     - 0.980
+     - 0.972
+     - 0.972
+     - 0.971
+     - 0.981
+   * - trimdac.bridge_min_v (V), at least 0
+     - 0.144
+     - 0.110
+     - 0.127
+     - 0.141
+     - 0.127
