@@ -53,6 +53,16 @@ def parameters(fields, number):
     return found
 
 
+def device_parameters(fields, position, nodes, model, number):
+    """Parameters of a device line, which must have its nodes and a w and an l."""
+    if position != nodes + 1:
+        raise NetlistError(f"line {number}: {model} with {position - 1} nodes")
+    device = parameters(fields[position + 1:], number)
+    if "w" not in device or "l" not in device:
+        raise NetlistError(f"line {number}: {model} without w and l")
+    return device
+
+
 def merged_capacitor(units):
     """Width and length of one rectangle with the units' total area and perimeter."""
     area = sum(unit["w"] * unit["l"] for unit in units)
@@ -84,26 +94,15 @@ def reduce(text, cell):
             continue
         if inside and fields and lowered[0].startswith("x"):
             model = next((name for name in lowered if name in MOS + ("cap_cmim",)), None)
-            if model == "cap_cmim":
-                position = lowered.index(model)
-                if position != 3:
-                    raise NetlistError(f"line {number}: cap_cmim with {position - 1} nodes")
-                units = parameters(fields[4:], number)
-                if "w" not in units or "l" not in units:
-                    raise NetlistError(f"line {number}: cap_cmim without w and l")
-                groups.setdefault(("cap", fields[1], fields[2]), []).append(units)
-                before += 1
-                continue
-            if model in MOS:
-                position = lowered.index(model)
-                if position != 5:
-                    raise NetlistError(f"line {number}: {model} with {position - 1} nodes")
-                device = parameters(fields[6:], number)
-                if "w" not in device or "l" not in device:
-                    raise NetlistError(f"line {number}: {model} without w and l")
-                drain, gate, source, bulk = fields[1:5]
-                ends = tuple(sorted((drain, source)))
-                key = ("mos", model, ends[0], gate, ends[1], bulk, round(device["l"] * 1e9))
+            if model is not None:
+                nodes = 2 if model == "cap_cmim" else 4
+                device = device_parameters(fields, lowered.index(model), nodes, model, number)
+                if model == "cap_cmim":
+                    key = ("cap", fields[1], fields[2])
+                else:
+                    drain, gate, source, bulk = fields[1:5]
+                    ends = tuple(sorted((drain, source)))
+                    key = ("mos", model, ends[0], gate, ends[1], bulk, round(device["l"] * 1e9))
                 groups.setdefault(key, []).append(device)
                 before += 1
                 continue
