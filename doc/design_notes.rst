@@ -189,7 +189,8 @@ at tt, slow_cold, fast_hot and both crossings of headroom (100 seeds each).
      - at most 1.43 and 1.55
 
 The project row ota_cm_error holds that figure to 5 mV, half the start-up band, over 8
-samples at every corner. In the start-up bench the final error is 2.0 mV at tt (1.8 mV at
+samples, which signoff runs at tt. The samples at the other corners and crossings above
+come from ``signoff sim`` runs with ``--samples 8`` outside CI. In the start-up bench the final error is 2.0 mV at tt (1.8 mV at
 slow_cold, 2.5 mV at fast_hot, schematic int1). About 2 mV of it belongs to int2 and
 appears when p2e falls, so it comes from the filter's switching and not from the CMFB.
 Over 8 samples at tt the start-up time was 0.70 to 0.80 us, and the shift from nominal

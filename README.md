@@ -34,35 +34,42 @@ the blocks.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with the kit's junction
-areas and estimated wire loads), from one run of `.ci/run` (`signoff run
-signoff/opaleap.toml`, 20 mismatch samples for the trim rows) on a clean clone on
-2026-12-24. Nothing has been drawn or extracted yet, and the model does not exist yet.
-Each CI run repeats them and writes its report under build/signoff/opaleap/.
+int1 is drawn (doc/int1_layout.png) by layout/int1.py from the kit's PCells, with zero
+DRC errors and an LVS match, 102,890 um2. Every whole-filter figure below simulates int1
+from its C-only extraction (Magic's, with parallel fingers and capacitor units merged)
+and every other block as its schematic, with the kit's junction areas and estimated
+wire loads. The figures are from one run of `.ci/run` on a clean clone on 2026-12-24 at
+commit 61a6adb (`signoff run` of signoff/int1.toml and signoff/opaleap.toml, 20
+mismatch samples for the trim rows and 8 for the OTA's common-mode row). The commits
+after it change only documentation, the CPU-time line of `.ci/run` and the structure of
+layout/reduce.py, whose output is byte for byte the same. Each CI run repeats them and
+writes its report under build/signoff/.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain at 500 kHz rel. 100 kHz | -3.5 to -2.5 dB | -3.18 | -3.23 | -3.06 |
-| attenuation at 1.5 MHz rel. 100 kHz | at least 26 dB | 28.18 | 28.28 | 28.03 |
-| HD3, 0.4 Vppd at 200 kHz | at most -50 dBc (stretch -60) | -87.9 | -66.5 | -64.2 |
+| gain at 500 kHz rel. 100 kHz | -3.5 to -2.5 dB | -3.20 | -3.26 | -3.13 |
+| attenuation at 1.5 MHz rel. 100 kHz | at least 26 dB | 28.23 | 28.36 | 28.14 |
+| HD3, 0.4 Vppd at 200 kHz | at most -50 dBc (stretch -60) | -93.9 | -67.8 | -86.2 |
 | supply power | at most 4 mW at tt | 1.98 | | |
-| trimmed offset, 20 samples | at most 1.5 mV | 0.012 to 0.484 | | |
-| trim LSB, 20 samples | at most 1.0 mV | 0.972 to 0.977 | | |
-| trim reach, 20 samples | at least 30 mV | 30.63 to 30.77 | | |
-| headroom of the untrimmed offset, 20 samples | at least 0 mV | 22.7 to 30.7 | | |
-| 31 to 32 carry step, 20 samples | 0.5 to 1.5 LSB | 0.91 to 1.24 | | |
-| smallest integrator loop phase margin | at least 60 deg | 95.7 | 89.1 | 91.7 |
-| smallest CMFB loop phase margin | at least 45 deg | 85.3 | 86.1 | 85.4 |
-| start-up to output common mode within 10 mV | at most 20 us | 0.50 | 2.90 | 0.58 |
-| output common mode error at the end of the start-up run | 10 mV band | 7.6 | 7.7 | 7.5 |
+| trimmed offset, 20 samples | at most 1.5 mV | 0.039 to 0.484 | | |
+| trim LSB, 20 samples | at most 1.0 mV | 0.972 to 0.976 | | |
+| trim reach, 20 samples | at least 30 mV | 30.61 to 30.75 | | |
+| headroom of the untrimmed offset, 20 samples | at least 0 mV | 20.4 to 30.7 | | |
+| 31 to 32 carry step, 20 samples | 0.5 to 1.5 LSB | 0.91 to 1.20 | | |
+| smallest integrator loop phase margin | at least 60 deg | 95.5 | 99.1 | 91.6 |
+| smallest CMFB loop phase margin | at least 45 deg | 81.9 | 81.8 | 82.1 |
+| int1 alone, loop phase margin (extracted) | at least 60 deg | 96.4 | 104.8 | 90.5 |
+| start-up to output common mode within 10 mV | at most 20 us | 0.70 | 1.10 | 0.78 |
+| OTA output common-mode error, 8 samples | at most 5 mV | 0.08 to 1.54 | | |
 | trimmed offset over supply and temperature (stretch) | at most 3 mV | not run in CI | | |
 | input-referred noise, 1 kHz to 500 kHz | at most 150 uVrms | not built | | |
 | model against transistors at 500 kHz | at most 0.3 dB | not built | | |
 
-The rows not met or not built yet, and every part of the specification still to come
-(the model, the noise and agreement benches, the production trim procedure, the drawn
-int1, the planted faults, the datasheet and the crossing runs), are listed with their
-reasons in signoff/pending.
+The same netlist held every row at five crossings of the ranges (ff, 85 C, 1.08 V and
+ss, -20 C, 1.32 V among them), as the table in doc/design_notes.rst records. The rows
+not met or not built yet, and every part of the specification still to come (the
+model, the noise and agreement benches, the production trim procedure, the second
+circuit fault, the datasheet), are listed with their reasons in signoff/pending.
 
 ## Set-up
 
