@@ -193,9 +193,9 @@ samples, which signoff runs at tt. The samples at the other corners and crossing
 come from ``signoff sim`` runs with ``--samples 8`` outside CI. In the start-up bench the final error is 2.0 mV at tt (1.8 mV at
 slow_cold, 2.5 mV at fast_hot, schematic int1). About 2 mV of it belongs to int2 and
 appears when p2e falls, so it comes from the filter's switching and not from the CMFB.
-Over 8 samples at tt the start-up time was 0.70 to 0.80 us, and the shift from nominal
-had a sigma of 1.0 mV over the 24 OTAs (run on the buffer with a 16u/2u mirror, before
-the mirror's final 2.6 um length).
+With the final netlist and the drawn int1, 8 samples of the start-up bench at tt
+(``signoff sim signoff/opaleap.toml startup --corner tt --samples 8``) gave start-up
+times of 0.70 to 0.80 us and a final error of 1.08 to 3.78 mV against the 10 mV band.
 
 OTA bench under mismatch
 ------------------------
@@ -422,6 +422,36 @@ extraction, 2 % of a unit). With 4.09 um units sized from the targets alone, the
 was 2.3 % large, and the trim LSB of the whole filter fell to 0.957 mV at tt against the
 0.952 mV floor of the reach row, 0.975 mV on the schematic. The unit is now sized to the
 target less that wiring (4.05 um).
+
+Smaller failures met while drawing int1, each with its fix:
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause and fix
+   * - 702 fF from sp to v1n and 12.9 pF of wiring in the first draft
+     - channel tracks were ordered by net name, which put sp beside v1n in every row;
+       nets are now ordered by class with vss tracks between the groups
+   * - no exact shared centroid found for parts of odd count
+     - both sides had one parity; one pair of units is traded first
+   * - DRC errors in the first run
+     - a pSD notch between a PCell's pSD and the row's (the row box now covers
+       0.3 um more), Metal4 under minimum area on single-track buses (minimum bus
+       length), M5.f beside the 12 um CMFB plates (0.6 um gap)
+   * - CMFB capacitor top plates open in LVS
+     - the TopMetal1 stub missed the PCell's plate; it now starts at the plate centre
+   * - the layout script stopped reading ip/ota.spice
+     - the netlist gained inline $ comments; the parser strips them
+   * - cfb p at -0.32 % against cint
+     - sp and v1p channel tracks side by side added 8 fF to cint; an empty slot now
+       separates them
+   * - no operating point in int1_loop at slow_cold on two LVS-clean extractions
+     - Newton's gmin and source stepping failed, and the transient fallback can't
+       settle the servo's 1 F filter, so both outputs latched near 1.04 V; a 1e12 ohm
+       shunt from every node to ground (.option rshunt) lets the operating point
+       converge on every extraction since, and being reciprocal it leaves the
+       two-port's loop gain unchanged
 
 Magic writes every finger and every capacitor unit as a device of its own (1,275 devices
 for int1, against about 90 instances in the schematic), and each cap_cmim carries an

@@ -15,12 +15,9 @@ common mode for the common-mode loop, each driven in turn by a current (see
 measure.return_ratio).
 """
 
-import re
-
 import pathlib
+import re
 import sys
-
-import numpy as np
 
 from opaleap import decks, measure
 
