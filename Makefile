@@ -3,7 +3,7 @@ CONFIG := signoff/opaleap.toml
 CORNER ?= tt
 BENCH ?= response
 
-.PHONY: run sim test unit rules signoff caps clean drift trim-check crossings layout extract layout-png
+.PHONY: run sim test unit rules signoff caps clean drift trim-check crossings layout extract layout-png records
 
 # response bench at one corner, figures printed
 run:
@@ -71,3 +71,14 @@ build/crossings/%.log:
 # trim bench once with half the time step and a tenth of the tolerance
 trim-check:
 	signoff sim $(CONFIG) trim --samples 2 -D trim_step=5n -D trim_reltol=1e-4 --out build/signoff/trim_check
+
+# model records too long for a testbench: response, gain spread over 300 capacitor samples and
+# the trim transfer, from the netlist, corner and block runs of one agreement run at tt
+RECORD_RUN ?= build/records/agreement_tt
+records:
+	signoff sim $(CONFIG) agreement --corner tt --out $(RECORD_RUN)
+	for record in response spread trim; do \
+		$(PYTHON) -m opaleap.model $$record --netlist $(RECORD_RUN)/spec/agreement/tt/cells.spice \
+			--header $(RECORD_RUN)/spec/agreement/tt/header.spice \
+			--parameters $(RECORD_RUN)/spec/agreement/tt/blocks.json --out build/records/$$record.csv || exit 1; \
+	done

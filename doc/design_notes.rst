@@ -614,3 +614,123 @@ with bcs (E).
      - 0.127
      - 0.141
      - 0.127
+
+Ladder model
+------------
+
+opaleap/model.py reads every branch and integrating capacitor from the netlist that is
+simulated (the merged extraction of int1 and the schematics of int2 and int3), at the
+capacitor section that the corner's header loads. Each OTA's DC gain, loop crossover and
+slew rate come from block runs in place (bench/blocks.py). The DC gain is three times
+the loop gain at 1 Hz, where the fixture's dc resistors alone feed back a third of the
+output. The agreement bench ran at the three corners on 2026-12-24 (int1 extracted, other
+blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model, dB
+     - transistors, dB
+     - difference, dB
+     - OTA gain in place, dB
+   * - tt
+     - -3.177
+     - -3.201
+     - 0.024
+     - 64.9 to 66.0
+   * - slow_cold
+     - -3.184
+     - -3.261
+     - 0.077
+     - 61.6 to 63.4
+   * - fast_hot
+     - -3.180
+     - -3.129
+     - 0.052
+     - 62.9 to 63.7
+
+With the capacitors of each corner, the model keeps the gain rows (500 kHz gain within
+-3.5 to -2.5 dB and 26 dB at 1.5 MHz) down to 38.0 dB of OTA gain at every corner, so
+the project's ota_gain row of 60 dB leaves 22 dB of margin. The capacitor spread over
+300 fixed-seed samples of the kit's cap_cmim mismatch (`make records`, tt) moves the
+500 kHz gain by 0.0028 dB (one sigma, -3.184 to -3.169 dB). The model's trim transfer
+gives an LSB of 0.975 mV and a 31 to 32 step of 0.89 LSB, against 0.972 to 0.976 mV and
+0.91 to 1.20 LSB from the trim bench.
+
+Noise of the OTAs
+-----------------
+
+The noise bench (model estimate from .noise in place and sampled kT/C, 2026-12-24) gives
+174.8 uVrms at tt, 158.9 at slow_cold and 206.1 at fast_hot, against at most 150. The
+kT/C part is 79.6 to 91.6 uVrms, inside its allotment of 95. The OTA part (155.6 to
+184.6 uVrms) is over its allotment of 100 by about a factor of two in power. A summary
+of .noise contributions of int1 in its integrating phase (tt, integrated to 10 GHz)
+shows why: the input pair, the folding sinks and the PMOS loads each give about 58 uVrms
+at the output, the cascodes 34 and the boosters' loads 20, and the input branch's dump
+switches 21 each, so the OTA's noise factor is near three. The sampled noise of an OTA
+is kT/C of its load times that factor over its feedback factor, and does not fall with
+more current at the same load.
+
+The estimate counts every branch's kT/C in both phases and also the in-place .noise,
+which holds the dump switches' thermal noise, so those switches are counted twice. In
+int1 the two input-branch dump switches give about 3 % of the integrating phase's noise
+power. In the holding phase each output drives the capacitance of the branches that read
+it.
+
+Three attempts were run at fast_hot on a scratch copy of the design, each on top of the
+one before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - noise, uVrms
+     - effect
+   * - a 2 pF differential MIM load on int2's output, which slows its loop from 79 to
+       26 MHz (int1 sets the settling at 27 MHz)
+     - 189.5
+     - int2's part falls with its bandwidth
+   * - the OTA tail from 200 to 300 uA (30:1 mirror), so the input pair carries more
+       of the folding current than the loads
+     - 179.3
+     - noise factor down, power up by about 0.4 mW
+   * - folding sinks 2 um long in place of 1 um
+     - 183.3
+     - worse, the sinks' output resistance fell
+
+No attempt reaches 150 uVrms, and none was carried into the design, because each changes
+the OTA that int1's layout holds and every row would need rerunning. Meeting the row
+needs a lower noise factor at the same current (degenerated sinks and loads, which the
+1.08 V headroom does not leave room for) or about twice the capacitance with twice the
+OTA current, which fits in the 4 mW limit but doubles the MIM area and the trim DAC.
+The row stays in signoff/pending with its figure.
+
+Drift of the trimmed offset
+---------------------------
+
+``make drift`` ran the trim bench with its drift transients on 2026-12-24 (20 samples,
+int1 extracted, other blocks schematic). Each drift run reads back the temperature that
+ngspice used from a behavioural source of ``temper``, because the header sets 27 C and
+the deck's own .temp comes after it. The runs reported -20 C and 85 C. With the code
+held at its 27 C value and the supply stepped from 1.08 to 1.32 V, the largest trimmed
+offset was 1.134 mV (sample 12) and the smallest 0.081 mV, inside the stretch limit of
+3 mV. The other trim figures of that run equal those of CI.
+
+Trim procedure
+--------------
+
+opaleap/trim.py tests its search on a synthetic device whose output follows the ladder's
+step response, iterated from the ideal network. That response overshoots by 8.3 %
+(8 % on the transistors) and has a DC group delay of 0.60 us, so 20 periods after a
+step it reads 2.7 % above its final value instead of short of it. The test that expected
+it short stays in tests/test_trim.py as a listed miss. A search that reads without the
+50-period discard still ends one code off on that device (48 in place of 47).
+
+Second circuit fault
+--------------------
+
+tests/faults/int3_termination_copied.patch draws the delayed half of int3's load
+termination with int1's source-termination size (22.55 um squares in place of
+16.85 um), as a copy from int1_net would leave it. The model moves the 500 kHz gain
+from -3.16 dB to -3.77 dB, so the row gain_500k must fail at every corner.

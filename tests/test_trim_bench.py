@@ -1,6 +1,11 @@
+import math
+
+import numpy as np
 import pytest
 
-from opaleap import decks, measure, trim_bench
+from bench import trim as trim_bench
+from bench import decks
+from opaleap import measure, trim
 
 
 def test_end_code_figures_known_answer():
@@ -28,13 +33,33 @@ def test_reversed_end_codes_fail():
         trim_bench.end_code_figures(0.03, -0.03, 0, 0.001)
 
 
-def test_predicted_code_cancels_the_offset():
+def line(offset, lsb):
+    return offset - 31.5 * lsb, offset + 31.5 * lsb
+
+
+def test_searched_code_cancels_the_offset():
     lsb = 0.976e-3
     for code in (0, 7, 31, 32, 50, 63):
         offset = -(code - 31.5) * lsb
-        assert trim_bench.predicted_code(offset, lsb) == code
-    assert trim_bench.predicted_code(0.5, lsb) == 0
-    assert trim_bench.predicted_code(-0.5, lsb) == 63
+        assert trim_bench.searched_code(*line(offset, lsb)) == code
+    assert trim_bench.searched_code(*line(0.5, lsb)) == 0
+    assert trim_bench.searched_code(*line(-0.5, lsb)) == 63
+
+
+def test_searched_code_is_the_nearest_code_on_the_line():
+    random = np.random.default_rng(5)
+    for lsb in (0.9524e-3, 0.976e-3, 1.0e-3):
+        for offset in random.uniform(-40e-3, 40e-3, 300):
+            ideal = 31.5 - offset / lsb
+            if abs(ideal - math.floor(ideal) - 0.5) < 1e-6:
+                continue
+            expected = int(min(63, max(0, round(ideal))))
+            assert trim_bench.searched_code(*line(offset, lsb)) == expected
+
+
+def test_searched_code_rejects_a_broken_line():
+    with pytest.raises(trim.TrimError):
+        trim_bench.searched_code(0.7, 0.8)
 
 
 def test_code_sources_step_every_bit():

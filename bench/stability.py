@@ -19,7 +19,8 @@ import pathlib
 import re
 import sys
 
-from opaleap import decks, measure
+from bench import decks
+from opaleap import measure
 
 BIAS = """\
 vdd vdd 0 {vdd}
@@ -122,7 +123,10 @@ def control_node(netlist):
     return "xdut.xota_cmc" if re.search(r"\bxota_cmc\b", body.group(1)) else "xdut.xota.cmc"
 
 
-def whole_deck(name, loop, control):
+SWEEP = "dec 40 100k 3g"
+
+
+def whole_deck(name, loop, control, sweep=SWEEP):
     """int1 held in p2, its loop taken from the two-port of the whole cell."""
     ports = PORTS[loop]
     plus, minus = ports["a"]
@@ -140,8 +144,8 @@ def whole_deck(name, loop, control):
     second += "alter @ibplus[acmag] = 0.5\nalter @ibminus[acmag] = 0.5\n"
     second += f"alter @ibminus[acphase] = {ports['sign_b']}\n"
     va = ports["va"].replace("CONTROL", control)
-    body += (f".control\nset wr_singlescale\nset wr_vecnames\n{first}ac dec 40 100k 3g\n"
-             f"let za = {va}\nlet zb = {ports['vb']}\n{second}ac dec 40 100k 3g\n"
+    body += (f".control\nset wr_singlescale\nset wr_vecnames\n{first}ac {sweep}\n"
+             f"let za = {va}\nlet zb = {ports['vb']}\n{second}ac {sweep}\n"
              f"let z11_re = real(ac1.za)\nlet z11_im = imag(ac1.za)\n"
              f"let z21_re = real(ac1.zb)\nlet z21_im = imag(ac1.zb)\n"
              f"let z12_re = real({va})\nlet z12_im = imag({va})\n"
@@ -161,7 +165,7 @@ RATIOS = {
 }
 
 
-def deck(name, loop):
+def deck(name, loop, sweep=SWEEP):
     phase, bias, network = NETWORKS[name]
     ratio = RATIOS[loop]
     injection = {"dm_a": 0, "dm_b": 0, "cm": 0}
@@ -171,7 +175,7 @@ def deck(name, loop):
     swap += "".join(f"alter @{shunt}[acmag]={abs(value)}\nalter @{shunt}[acphase]={0 if value > 0 else 180}\n"
                     for shunt, value in ratio["shunts"])
     injected = ratio["shunts"][0][1]
-    body += (f".control\nac dec 40 100k 3g\nlet tv = {ratio['voltage']}\n{swap}ac dec 40 100k 3g\n"
+    body += (f".control\nac {sweep}\nlet tv = {ratio['voltage']}\n{swap}ac {sweep}\n"
              f"let returned = {ratio['current']}\nlet ti = returned / ({injected} - returned)\n"
              f"let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)\n"
              f"let loop_re = real(loop)\nlet loop_im = imag(loop)\nset wr_singlescale\nset wr_vecnames\n"

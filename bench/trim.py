@@ -2,17 +2,20 @@
 
 Run by the sign-off tool once per mismatch sample. The first transient steps the
 trim pins 0, 31, 32, 63 and reads each code's output from end-of-p2 samples averaged
-over whole periods. The second runs the code that those figures predict, and a third
-runs its neighbour only where the residual exceeds half an LSB. With --drift yes, two
-more runs, at -20 and 85 C, hold that code while the supply steps from 1.08 to 1.32 V.
+over whole periods. The second runs the code that the production search picks on the
+line through the end codes, and a third runs its neighbour only where the residual
+exceeds half an LSB. With --drift yes, two more runs, at -20 and 85 C, hold that code
+while the supply steps from 1.08 to 1.32 V.
 """
 
 import argparse
+import re
 import sys
 
 import numpy as np
 
-from opaleap import decks, measure
+from bench import decks
+from opaleap import measure, trim
 
 PERIOD = 100e-9
 # settle after a code change, then average. The lengths come from a run at tt, where a step
@@ -37,7 +40,7 @@ def segments(schedule):
     return windows, time
 
 
-def transient(name, schedule, env, supply=None, temperature=None, step="10n", reltol=None):
+def transient(name, schedule, env, supply=None, temperature=None, step="10n", reltol=None, used=None):
     """Output of each segment of a run whose segments are (code, settle) or (code, settle, vdd)."""
     windows, stop = segments([segment[:2] for segment in schedule])
     starts = [window[1] - segment[1] for window, segment in zip(windows, schedule)]
@@ -48,12 +51,24 @@ def transient(name, schedule, env, supply=None, temperature=None, step="10n", re
     body += decks.code_sources([(start, segment[0]) for start, segment in zip(starts, schedule)], env["vdd"])
     if reltol:
         body += f".option reltol={reltol}\n"
+    # the deck's .temp comes after the header's, and the run reports the one that it used
+    report = ""
     if temperature is not None:
-        body += f".temp {temperature}\n"
-    body += (".save v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n.control\nset wr_singlescale\n"
-             f"set wr_vecnames\ntran {step} {stop:.9g} uic\nwrdata {name}.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n"
-             ".endc\n")
-    decks.run(name, body, env)
+        body += f".temp {temperature}\nbtemp used 0 v=temper\nrused used 0 1meg\n"
+        report = "meas tran temperature_used find v(used) at=10n\n"
+    body += (".save v(outp) v(outn) v(xdut.p2) v(xdut.p2e) v(used)\n.control\nset wr_singlescale\n"
+             f"set wr_vecnames\ntran {step} {stop:.9g} uic\n{report}"
+             f"wrdata {name}.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n.endc\n")
+    if temperature is None:
+        body = body.replace(" v(used)\n", "\n")
+    log = decks.run(name, body, env)
+    if temperature is not None:
+        ran = re.search(r"^temperature_used\s*=\s*(\S+)", log, re.M)
+        if ran is None or abs(float(ran.group(1)) - temperature) > 1e-6:
+            raise measure.MeasureError(f"{name}: ran at {ran.group(1) if ran else 'an unreported'} C, "
+                                       f"not at {temperature} C")
+        if used is not None:
+            used.append(float(ran.group(1)))
     time, columns = measure.read_wrdata(env["folder"] / f"{name}.txt",
                                         ["v(outp)", "v(outn)", "v(xdut.p2)", "v(xdut.p2e)"])
     instants = measure.end_of_p2_times(time, columns["v(xdut.p2e)"], columns["v(xdut.p2)"], env["vdd"] / 2)
@@ -93,9 +108,28 @@ def end_code_figures(v0, v63, v31, v32):
     }
 
 
-def predicted_code(untrimmed, lsb):
-    """Code whose output is nearest zero, on the line through the end codes."""
-    return int(min(63, max(0, round(31.5 - untrimmed / lsb))))
+class Line:
+    """Tester whose device reads the line through the outputs at codes 0 and 63."""
+
+    def __init__(self, v0, v63):
+        self.v0 = v0
+        self.v63 = v63
+        self.code = trim.START_CODE
+
+    def set_code(self, code):
+        self.code = code
+
+    def read(self, count):
+        return [self.v0 + (self.v63 - self.v0) * self.code / 63] * count
+
+
+def searched_code(v0, v63):
+    """Code that the production search picks on the line through the end codes."""
+    # the line needs no settling, and an offset beyond the reach keeps its nearer end code
+    try:
+        return trim.search(Line(v0, v63), discard=0, average=1).code
+    except trim.OutOfRange as error:
+        return error.code
 
 
 def main(argv=None):
@@ -112,7 +146,7 @@ def main(argv=None):
         v0, v31, v32, v63 = transient("trim_codes", [(0, FIRST_SETTLE), (31, STEP_SETTLE), (32, SMALL_SETTLE),
                                                      (63, STEP_SETTLE)], env, **accuracy)
         figures = end_code_figures(v0, v63, v31, v32)
-        code = predicted_code(figures["untrimmed"], figures["lsb"])
+        code = searched_code(v0, v63)
         residual = transient("trim_code", [(code, CODE_SETTLE)], env, **accuracy)[0]
         if abs(residual) > figures["lsb"] / 2:
             neighbour = code - 1 if residual > 0 else code + 1
@@ -121,12 +155,14 @@ def main(argv=None):
                 if abs(other) < abs(residual):
                     code, residual = neighbour, other
         drift = [abs(residual)]
+        temperatures = []
         for temperature in DRIFT_TEMPERATURES if args.drift == "yes" else ():
             levels = transient(f"trim_drift_{temperature}", [(code, FIRST_SETTLE, SUPPLY_RANGE[0]),
                                                              (code, STEP_SETTLE, SUPPLY_RANGE[1])],
-                               env, supply=True, temperature=temperature, **accuracy)
+                               env, supply=True, temperature=temperature, used=temperatures,
+                               **accuracy)
             drift += [abs(value) for value in levels]
-    except (decks.SimulationError, measure.MeasureError) as error:
+    except (decks.SimulationError, measure.MeasureError, trim.TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"untrimmed_mv = {figures['untrimmed'] * 1e3:.4f}")
@@ -138,6 +174,8 @@ def main(argv=None):
     print(f"offset_trimmed_mv = {abs(residual) * 1e3:.4f}")
     if args.drift == "yes":
         print(f"offset_drift_mv = {max(drift) * 1e3:.4f}")
+        for index, temperature in enumerate(temperatures):
+            print(f"drift_run{index + 1}_temperature_c = {temperature:g}")
     return 0
 
 

@@ -1,0 +1,39 @@
+"""Noise bench: input-referred noise over 1 kHz to 500 kHz, estimated by the ladder model.
+
+ngspice has no periodic noise analysis, so the figure is an estimate. Each OTA's .noise is
+taken in place in both phases (bench.blocks) and every switched capacitor adds kT/C in both
+phases, with its capacitance read from the simulated netlist. The model folds the white part
+of each sampled source into 0 to fs/2, and only then takes the band's share.
+"""
+
+import os
+import sys
+
+from bench import blocks, decks
+from opaleap import measure, model
+
+
+def main():
+    try:
+        env = decks.environment()
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        capacitors = model.Capacitors.from_netlist(env["netlist"], env["header"])
+        caps = capacitors.ladder()
+        parameters = model.read_parameters(blocks.run(env, caps, noise=True))
+        ladder = model.Ladder(caps, parameters)
+        result = model.noise(ladder, parameters, temperature,
+                             dac_capacitance=capacitors.touching("trimdac", "mainp"))
+    except KeyError as error:
+        print(f"noise: {error} is not set", file=sys.stderr)
+        return 1
+    except (decks.SimulationError, measure.MeasureError, model.ModelError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    print(f"input_noise_uvrms = {result['total'] * 1e6:.2f}")
+    print(f"ktc_uvrms = {result['ktc'] * 1e6:.2f}")
+    print(f"ota_uvrms = {result['ota'] * 1e6:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,641 @@
+"""Sampled-data model of the leapfrog ladder, built from the capacitors of the simulated netlist.
+
+Every integrator obeys one charge equation at the end of its integrating phase. With the
+integrating capacitor Cint, branch capacitors Cb that read the states Xb, a summing node
+parasitic Cp and an OTA of DC gain A, the output V of the integrator satisfies
+
+    (Cint (1 + g1) + Cnow) Vt[n] - (Cint (1 + g0) - Clate) V[n-1] = sum of sb Cb Xb
+    g1 = (Cint + Cp + sum Cb) / (Cint A)       g0 = (Cint + Cp) / (Cint A)
+
+where Cnow and Clate are the integrator's own damping branches and Vt is the value that the
+output settles towards. The OTA closes the loop with the crossover fu measured in place, so in
+a phase of length t the output keeps the share d = exp(-2 pi fu t) of its step:
+
+    V[n] = Vt[n] - d (Vt[n] - V[n-1])
+
+The OTA slews at its measured rate before this linear settling starts; only the time-domain
+simulation uses that. Noise and offset enter the same equations as charges.
+"""
+
+import argparse
+import json
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+FS = 10e6
+PERIOD = 1 / FS
+BOLTZMANN = 1.380649e-23
+# p1 and p2 are high for at least 44 ns (clock_high row), which is the time that an OTA settles in
+SETTLE_TIME = 44e-9
+BAND = (1e3, 500e3)
+REFERENCE = 100e3
+
+# states: 0 is int1 (end of p2), 1 is int2 (end of p1), 2 is int3 (end of p2), "in" the input
+INTEGRATORS = ("int1", "int2", "int3")
+INTEGRATING_PHASE = {"int1": "p2", "int2": "p1", "int3": "p2"}
+HOLDING_PHASE = {"int1": "p1", "int2": "p2", "int3": "p1"}
+
+# each branch: integrator, capacitor nets (top, bottom), state it reads, sign, delay in periods,
+# phase in which it reads its state
+BRANCHES = {
+    "int1.cin": ("int1", ("tip", "bip"), "in", +1, 0, "p1"),
+    "int1.cfb": ("int1", ("tfp", "bfp"), 1, -1, 0, "p2"),
+    "int1.cdamp_now": ("int1", ("tnp", "bnp"), 0, -1, 0, "p2"),
+    "int1.cdamp_late": ("int1", ("tlp", "blp"), 0, -1, 1, "p1"),
+    "int2.cv1": ("int2", ("tap", "bap"), 0, +1, 1, "p1"),
+    "int2.cv3": ("int2", ("tbp", "bbp"), 2, -1, 1, "p1"),
+    "int3.cv2": ("int3", ("tap", "bap"), 1, +1, 0, "p2"),
+    "int3.cdamp_now": ("int3", ("tnp", "bnp"), 2, -1, 0, "p2"),
+    "int3.cdamp_late": ("int3", ("tlp", "blp"), 2, -1, 1, "p1"),
+}
+OUTPUTS = {"int1": "v1p", "int2": "v2p", "int3": "v3p"}
+# the negative side of each net, for mismatch between the halves
+NEGATIVE = {"tip": "tin", "bip": "bin", "tfp": "tfn", "bfp": "bfn", "tnp": "tnn", "bnp": "bnn",
+            "tlp": "tln", "blp": "bln", "tap": "tan", "bap": "ban", "tbp": "tbn", "bbp": "bbn",
+            "sp": "sn", "v1p": "v1n", "v2p": "v2n", "v3p": "v3n"}
+
+
+class ModelError(ValueError):
+    """A netlist, kit file or parameter file that the model can't be built from."""
+
+
+# kit capacitor data
+
+def kit_capacitor(header=None):
+    """Area and perimeter coefficients, parasitic factor and mismatch of cap_cmim at a corner.
+
+    The corner section is the cornerCAP.lib section that the header loads (typical without one).
+    """
+    section = "cap_typ"
+    models = None
+    if header is not None:
+        text = pathlib.Path(header).read_text()
+        found = re.search(r"^\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)", text, re.I | re.M)
+        if found is None:
+            raise ModelError(f"{header}: no cornerCAP.lib section")
+        models, section = pathlib.Path(found.group(1)).parent, found.group(2).lower()
+    if models is None:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise ModelError("PDK_ROOT is not set, so the kit's capacitor models can't be read")
+        models = pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    corners = (models / "cornerCAP.lib").read_text()
+    block = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl", corners, re.I | re.M | re.S)
+    if block is None:
+        raise ModelError(f"cornerCAP.lib has no section {section}")
+    values = {}
+    for name in ("cap_carea", "cap_cpara"):
+        found = re.search(rf"\.param\s+{name}\s*=\s*([0-9.eE+*\-]+)", block.group(1))
+        if found is None:
+            raise ModelError(f"section {section} sets no {name}")
+        values[name] = math.prod(float(factor) for factor in found.group(1).split("*"))
+    core = re.search(r"\.model\s+cmim_core\s+C\s*\(([^)]*)\)", (models / "capacitors_mod.lib").read_text(), re.I)
+    spread = re.search(r"cap_carea_mm\s*=\s*'agauss\(1,\s*([0-9.eE+\-]+)",
+                       (models / "capacitors_mod_mismatch.lib").read_text())
+    if core is None or spread is None:
+        raise ModelError(f"{models}: cmim_core or its mismatch is not where the model reads it")
+    perimeter = re.search(r"CJSW\s*=\s*([0-9.eE+\-]+)", core.group(1), re.I)
+    return {"area": values["cap_carea"], "perimeter": float(perimeter.group(1)),
+            "parasitic": values["cap_cpara"], "mismatch": float(spread.group(1)), "section": section}
+
+
+# netlist reading
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
+    if found is None:
+        raise ModelError(f"{text!r} is not a number")
+    return float(found.group(1)) * UNITS.get(found.group(2), 1.0)
+
+
+def read_subcircuits(text):
+    """Subcircuit name to (ports, body lines), continuation lines joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    cells, current = {}, None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = words[1]
+            cells[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            cells[current][1].append(words)
+    return cells
+
+
+def flat_capacitors(cells, name, prefix="", nets=None):
+    """(plus, minus, kind, value or (w, l)) of every capacitor in a cell, nets named from the top."""
+    if name not in cells:
+        raise ModelError(f"no subcircuit {name}")
+    ports, body = cells[name]
+    nets = nets or {port: port for port in ports}
+
+    def net(local):
+        return nets.get(local, prefix + local)
+
+    found = []
+    for words in body:
+        if words[0].startswith("c") and len(words) >= 4:
+            found.append((net(words[1]), net(words[2]), "wire", number(words[3])))
+            continue
+        if not words[0].startswith("x"):
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        model = positional[-1]
+        pins = positional[:-1]
+        if model == "cap_cmim":
+            found.append((net(pins[0]), net(pins[1]), "mim", (number(parameters["w"]), number(parameters["l"]))))
+        elif model == "cparasitic":
+            found.append((net(pins[0]), net(pins[1]), "parasitic", number(parameters["c"])))
+        elif model in cells:
+            inner = dict(zip(cells[model][0], (net(pin) for pin in pins)))
+            found += flat_capacitors(cells, model, f"{prefix}{words[0]}.", inner)
+    return found
+
+
+def leaf(net_name):
+    return re.split(r"[._]", net_name)[-1]
+
+
+class Capacitors:
+    """The ladder's capacitors, read from a netlist at one capacitor corner (farads)."""
+
+    def __init__(self, devices, kit):
+        self.devices = devices
+        self.kit = kit
+
+    @classmethod
+    def from_netlist(cls, path, header=None):
+        path = pathlib.Path(path)
+        if not path.exists():
+            raise ModelError(f"{path}: no netlist")
+        cells = {}
+        for part in ([path] if path.suffix else sorted(path.glob("*.spice"))):
+            cells.update(read_subcircuits(part.read_text()))
+        kit = kit_capacitor(header)
+        devices = {name: flat_capacitors(cells, name) for name in INTEGRATORS}
+        devices["trimdac"] = flat_capacitors(cells, "trimdac")
+        return cls(devices, kit)
+
+    def value(self, device, scale=1.0):
+        plus, minus, kind, size = device
+        if kind == "mim":
+            width, length = (side * 1e6 for side in size)
+            return scale * self.kit["area"] * width * length + self.kit["perimeter"] * 2 * (width + length)
+        if kind == "parasitic":
+            return size * self.kit["parasitic"]
+        return size
+
+    def between(self, cell, first, second, scales=None):
+        """Capacitance between two nets of a cell, wiring in parallel with it included."""
+        total = 0.0
+        for index, device in enumerate(self.devices[cell]):
+            ends = {leaf(device[0]), leaf(device[1])}
+            if ends == {first, second}:
+                scale = scales.get((cell, index), 1.0) if scales else 1.0
+                total += self.value(device, scale)
+        if total == 0:
+            raise ModelError(f"{cell}: no capacitor between {first} and {second}")
+        return total
+
+    def touching(self, cell, net, exclude=()):
+        """Everything on a net except the listed capacitors' partners and its own kind of net."""
+        total = 0.0
+        for device in self.devices[cell]:
+            ends = [leaf(device[0]), leaf(device[1])]
+            if net in ends:
+                other = ends[1] if ends[0] == net else ends[0]
+                if other not in exclude and other != net:
+                    total += self.value(device)
+        return total
+
+    def ladder(self, scales=None):
+        """Per-side values of every branch, integrating cap and summing parasitic.
+
+        The two halves are averaged, which is the differential mode's value.
+        """
+        values = {}
+        for cell in INTEGRATORS:
+            sides = [self.between(cell, "sp", OUTPUTS[cell], scales),
+                     self.between(cell, "sn", NEGATIVE[OUTPUTS[cell]], scales)]
+            values[f"{cell}.cint"] = 0.5 * sum(sides)
+        for name, (cell, (top, bottom), *_rest) in BRANCHES.items():
+            sides = [self.between(cell, top, bottom, scales),
+                     self.between(cell, NEGATIVE[top], NEGATIVE[bottom], scales)]
+            values[name] = 0.5 * sum(sides)
+        for cell in INTEGRATORS:
+            tops = [pair[0] for _, (owner, pair, *_rest) in BRANCHES.items() if owner == cell]
+            summing = self.touching(cell, "sp", exclude=(OUTPUTS[cell], *tops))
+            # top-plate wiring of the branches adds to the summing node in the integrating phase
+            plates = sum(self.touching(cell, top, exclude=(bottom,))
+                         for _, (owner, (top, bottom), *_r) in BRANCHES.items() if owner == cell)
+            values[f"{cell}.parasitic"] = summing + plates
+        return values
+
+    def mismatch(self, seed):
+        """Scale of every MIM device drawn with the kit's coefficient, 1 % over sqrt(area in um2)."""
+        generator = np.random.default_rng(seed)
+        scales = {}
+        for cell in sorted(self.devices):
+            for index, device in enumerate(self.devices[cell]):
+                if device[2] == "mim":
+                    area = device[3][0] * device[3][1] * 1e12
+                    scales[cell, index] = 1 + self.kit["mismatch"] * generator.standard_normal() / math.sqrt(area)
+        return scales
+
+
+# block parameters
+
+PARAMETER_KEYS = ("dc_gain", "crossover_hz", "slew_v_per_s")
+
+
+def read_parameters(path):
+    """Block-run parameters of the three OTAs, checked for every field the model uses."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no parameter file")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not a parameter file ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("integrators"), dict):
+        raise ModelError(f"{path}: no integrators table")
+    for name in INTEGRATORS:
+        block = data["integrators"].get(name)
+        if not isinstance(block, dict):
+            raise ModelError(f"{path}: no parameters for {name}")
+        for key in PARAMETER_KEYS:
+            value = block.get(key)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise ModelError(f"{path}: {name}.{key} is {value!r}, not a positive number")
+        for phase, spectrum in block.get("noise", {}).items():
+            frequency = np.asarray(spectrum.get("frequency", []), dtype=float)
+            density = np.asarray(spectrum.get("density", []), dtype=float)
+            if len(frequency) < 10 or frequency.shape != density.shape or not np.all(np.isfinite(density)) \
+                    or np.any(density < 0) or np.any(np.diff(frequency) <= 0):
+                raise ModelError(f"{path}: {name} noise in {phase} is not a spectrum")
+    return data
+
+
+def ideal_parameters():
+    return {"integrators": {name: {"dc_gain": math.inf, "crossover_hz": math.inf, "slew_v_per_s": math.inf}
+                            for name in INTEGRATORS}}
+
+
+# the ladder's equations
+
+class Ladder:
+    """The three charge equations in z, with each OTA's gain and settling."""
+
+    def __init__(self, caps, parameters=None, settle_time=SETTLE_TIME):
+        self.caps = caps
+        self.parameters = parameters or ideal_parameters()
+        self.settle_time = settle_time
+        self.errors = {}
+        for index, name in enumerate(INTEGRATORS):
+            block = self.parameters["integrators"][name]
+            cint = caps[f"{name}.cint"]
+            branches = sum(caps[branch] for branch, spec in BRANCHES.items() if spec[0] == name)
+            gain = block["dc_gain"]
+            self.errors[name] = {
+                "g1": (cint + caps[f"{name}.parasitic"] + branches) / (cint * gain),
+                "g0": (cint + caps[f"{name}.parasitic"]) / (cint * gain),
+                "d": math.exp(-2 * math.pi * block["crossover_hz"] * settle_time),
+            }
+
+    def diagonal(self, name, zi):
+        """Coefficient of an integrator's own output in its equation."""
+        cint = self.caps[f"{name}.cint"]
+        now = late = 0.0
+        for branch, (owner, _nets, state, _sign, delay, _phase) in BRANCHES.items():
+            if owner == name and state == INTEGRATORS.index(name):
+                if delay == 0:
+                    now += self.caps[branch]
+                else:
+                    late += self.caps[branch]
+        error = self.errors[name]
+        settle = (1 - error["d"] * zi) / (1 - error["d"])
+        return (cint * (1 + error["g1"]) + now) * settle - (cint * (1 + error["g0"]) - late) * zi
+
+    def matrix(self, frequency):
+        zi = np.exp(-2j * np.pi * frequency / FS)
+        matrix = np.zeros((3, 3), dtype=complex)
+        for row, name in enumerate(INTEGRATORS):
+            matrix[row, row] = self.diagonal(name, zi)
+        for branch, (owner, _nets, state, sign, delay, _phase) in BRANCHES.items():
+            row = INTEGRATORS.index(owner)
+            if state != "in" and state != row:
+                matrix[row, state] -= sign * self.caps[branch] * zi ** delay
+        return matrix, zi
+
+    def input_vector(self, zi):
+        vector = np.zeros(3, dtype=complex)
+        for branch, (owner, _nets, state, sign, delay, _phase) in BRANCHES.items():
+            if state == "in":
+                vector[INTEGRATORS.index(owner)] += sign * self.caps[branch] * zi ** delay
+        return vector
+
+    def states(self, frequency, injection=None):
+        """States per unit input, or per unit of an injection vector (charges into the rows)."""
+        matrix, zi = self.matrix(frequency)
+        vector = self.input_vector(zi) if injection is None else injection(zi)
+        return np.linalg.solve(matrix, vector)
+
+    def response(self, frequency):
+        return self.states(frequency)[2]
+
+    def gain_db(self, frequency, reference=REFERENCE):
+        return 20 * math.log10(abs(self.response(frequency)) / abs(self.response(reference)))
+
+    def dc_gain_from_charge(self, row):
+        """Output per unit of charge put into one integrator every period, at DC."""
+        vector = np.zeros(3)
+        vector[row] = 1.0
+        return float(np.real(self.states(0.0, lambda zi: vector)[2]))
+
+    def simulate(self, inputs, injected=None, step=None):
+        """Output at the end of each p2 for a sampled input, with slewing, in the time domain.
+
+        injected is a charge per period into each row (an offset or a trim code), step a
+        function of the period index that returns it instead.
+        """
+        caps = self.caps
+        states = np.zeros(3)
+        outputs = []
+        for index, value in enumerate(inputs):
+            charge = np.zeros(3) if injected is None else np.asarray(injected, dtype=float)
+            if step is not None:
+                charge = np.asarray(step(index), dtype=float)
+            previous = states.copy()
+            for row in (1, 0, 2):
+                name = INTEGRATORS[row]
+                cint = caps[f"{name}.cint"]
+                error = self.errors[name]
+                drive, now, late = charge[row], 0.0, 0.0
+                for branch, (owner, _nets, state, sign, delay, _phase) in BRANCHES.items():
+                    if owner != name:
+                        continue
+                    if state == row:
+                        if delay == 0:
+                            now += caps[branch]
+                        else:
+                            late += caps[branch]
+                        continue
+                    source = value if state == "in" else (previous[state] if delay else states[state])
+                    drive += sign * caps[branch] * source
+                target = (drive + (cint * (1 + error["g0"]) - late) * previous[row]) / \
+                    (cint * (1 + error["g1"]) + now)
+                states[row] = self.settle(name, previous[row], target)
+            outputs.append(states[2])
+        return np.array(outputs)
+
+    def settle(self, name, start, target):
+        """Slewing at the measured rate, then linear settling for what is left of the phase."""
+        block = self.parameters["integrators"][name]
+        if math.isinf(block["crossover_hz"]):
+            return target
+        tau = 1 / (2 * math.pi * block["crossover_hz"])
+        step = target - start
+        linear = block["slew_v_per_s"] * tau
+        time = self.settle_time
+        if abs(step) > linear:
+            slewing = (abs(step) - linear) / block["slew_v_per_s"]
+            if slewing >= time:
+                return start + math.copysign(block["slew_v_per_s"] * time, step)
+            start += math.copysign(abs(step) - linear, step)
+            time -= slewing
+        return target - (target - start) * math.exp(-time / tau)
+
+
+# noise
+
+def kt_over_c(capacitance, temperature_c):
+    """Variance of the voltage that a capacitor samples through a resistor (V2)."""
+    return BOLTZMANN * (temperature_c + 273.15) / capacitance
+
+
+def fold_white(variance, fs=FS):
+    """One-sided density of a white sequence of one sample a period: its variance over 0 to fs/2."""
+    return variance / (fs / 2)
+
+
+def split_spectrum(frequency, density, crossover):
+    """Total variance, white floor and the flicker excess below the floor's frequency.
+
+    The floor is the lowest density up to a tenth of the loop's crossover, where the closed
+    loop still passes the OTA's noise flat. Where flicker noise still shows there, the floor
+    reads high, which folds more noise than there is.
+    """
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    total = float(np.trapezoid(density, frequency))
+    flat = np.nonzero(frequency <= crossover / 10)[0]
+    if len(flat) < 2:
+        raise ModelError("the noise spectrum starts above a tenth of the loop's crossover")
+    lowest = int(flat[np.argmin(density[flat])])
+    floor = float(density[lowest])
+    excess = np.where(np.arange(len(density)) < lowest, density - floor, 0.0)
+    return total, floor, excess
+
+
+def band_grid(points=400):
+    return np.geomspace(BAND[0], BAND[1], points)
+
+
+def noise(ladder, parameters, temperature_c, dac_capacitance=0.0):
+    """Input-referred noise over the band (Vrms) and its kT/C and OTA parts.
+
+    Each source is a white sequence of one sample a period (folded into 0 to fs/2), put into
+    the ladder as a charge or as an error on a sampled state, and referred to the input by the
+    signal gain at every frequency of the band. The flicker excess of an OTA is too slow to
+    fold and is taken in the band as it is.
+    """
+    caps = ladder.caps
+    grid = band_grid()
+    signal = np.array([abs(ladder.response(f)) for f in grid])
+    parts = {"ktc": np.zeros_like(grid), "ota": np.zeros_like(grid)}
+
+    def through(row_charges, density, part):
+        """Add density (per unit) times the output power per unit of the given row charges."""
+        gains = np.array([abs(ladder.states(f, lambda zi: row_charges(zi))[2]) for f in grid])
+        parts[part] += density * gains ** 2
+
+    # kT/C: every branch samples in both phases, both sides add
+    for branch, (owner, *_rest) in BRANCHES.items():
+        row = INTEGRATORS.index(owner)
+        charge = 2 * 2 * BOLTZMANN * (temperature_c + 273.15) * caps[branch]
+        through(lambda zi, row=row: unit(row), fold_white(charge), "ktc")
+    if dac_capacitance:
+        charge = 2 * 2 * BOLTZMANN * (temperature_c + 273.15) * dac_capacitance
+        through(lambda zi: unit(0), fold_white(charge), "ktc")
+
+    # each ota in its integrating phase leaves its summing node's noise on the branches
+    for row, name in enumerate(INTEGRATORS):
+        spectra = parameters["integrators"][name].get("noise")
+        if not spectra:
+            raise ModelError(f"no noise spectra for {name}")
+        cint = caps[f"{name}.cint"]
+        branches = sum(caps[b] for b, spec in BRANCHES.items() if spec[0] == name)
+        total_cap = cint + caps[f"{name}.parasitic"] + branches
+        scale = cint * branches / total_cap
+        crossover = parameters["integrators"][name]["crossover_hz"]
+        total, floor, excess = split_spectrum(**spectra["integrating"], crossover=crossover)
+        flicker = float(np.trapezoid(excess, spectra["integrating"]["frequency"]))
+        density = fold_white((total - flicker) * scale ** 2) + \
+            np.interp(grid, spectra["integrating"]["frequency"], excess) * scale ** 2
+        through(lambda zi, row=row: unit(row), density, "ota")
+
+        # held output, read by the branches that sample it in the holding phase
+        total, floor, excess = split_spectrum(**spectra["holding"], crossover=crossover)
+        flicker = float(np.trapezoid(excess, spectra["holding"]["frequency"]))
+        density = fold_white(total - flicker) + np.interp(grid, spectra["holding"]["frequency"], excess)
+        readers = [(b, spec) for b, spec in BRANCHES.items()
+                   if spec[2] == row and spec[5] == HOLDING_PHASE[name]]
+
+        def reading(zi, readers=readers):
+            vector = np.zeros(3, dtype=complex)
+            for branch, (owner, _nets, _state, sign, delay, _phase) in readers:
+                vector[INTEGRATORS.index(owner)] += sign * caps[branch] * zi ** delay
+            return vector
+        through(reading, density, "ota")
+
+        # the output is read at the end of p2, while int3 integrates
+        if name == "int3":
+            total, floor, excess = split_spectrum(**spectra["integrating"], crossover=crossover)
+            flicker = float(np.trapezoid(excess, spectra["integrating"]["frequency"]))
+            parts["ota"] += fold_white(total - flicker) + np.interp(grid, spectra["integrating"]["frequency"], excess)
+
+    referred = {part: math.sqrt(float(np.trapezoid(density / signal ** 2, grid))) for part, density in parts.items()}
+    referred["total"] = math.sqrt(referred["ktc"] ** 2 + referred["ota"] ** 2)
+    referred["density"] = (grid, (parts["ktc"] + parts["ota"]) / signal ** 2)
+    return referred
+
+
+def unit(row):
+    vector = np.zeros(3, dtype=complex)
+    vector[row] = 1.0
+    return vector
+
+
+# trim transfer
+
+def trim_dac(capacitors, scales=None):
+    """Charge per volt of plate swing that each bit puts on int1's summing node, per side.
+
+    Bits 3 to 5 sit on the main node, which the early phase connects to the summing node.
+    Bits 0 to 2 sit on the bridge node, which floats in p2 and reaches the main node through the
+    bridge capacitor, so their share is divided by the bridge node's whole capacitance.
+    """
+    devices = capacitors.devices["trimdac"]
+
+    def total(node, other=None, side="p"):
+        value = 0.0
+        for index, device in enumerate(devices):
+            ends = [leaf(device[0]), leaf(device[1])]
+            if f"{node}{side}" in ends:
+                partner = ends[1] if ends[0] == f"{node}{side}" else ends[0]
+                if other is None or partner.startswith(other):
+                    scale = scales.get(("trimdac", index), 1.0) if scales else 1.0
+                    value += capacitors.value(device, scale)
+        return value
+
+    weights = []
+    for side in ("p", "n"):
+        plates = {}
+        for bit in range(6):
+            plates[bit] = total("main" if bit >= 3 else "bridge", f"plate{side}{bit}", side)
+        bridge = total("bridge", "main", side)
+        bridge_node = total("bridge", None, side)
+        share = bridge / bridge_node
+        weights.append([plates[bit] * (share if bit < 3 else 1.0) for bit in range(6)])
+    return np.mean(weights, axis=0)
+
+
+def trim_transfer(ladder, weights, vref, offset=0.0):
+    """Differential output at each of the 64 codes: a set bit swings its plates by -vref, a clear
+    one by +vref, on opposite sides, so every bit adds 2 vref times its weight either way."""
+    gain = ladder.dc_gain_from_charge(0)
+    codes = np.arange(64)
+    charge = np.array([sum((1 if code >> bit & 1 else -1) * weights[bit] for bit in range(6)) for code in codes])
+    return codes, offset + 2 * vref * gain * charge
+
+
+def offset(ladder, ota_offsets, switch_charges=(0.0, 0.0, 0.0)):
+    """Output offset from each OTA's input offset and each summing node's switch charge a period.
+
+    An offset at a summing node puts the node's branch capacitors times the offset on every
+    dump, so it adds to the charge that the switches leave. Returns the output and the same
+    referred to the input by the DC gain.
+    """
+    output = 0.0
+    for row, name in enumerate(INTEGRATORS):
+        branches = sum(ladder.caps[b] for b, spec in BRANCHES.items() if spec[0] == name)
+        output += ladder.dc_gain_from_charge(row) * (branches * ota_offsets[row] + switch_charges[row])
+    return output, output / float(np.real(ladder.response(0.0)))
+
+
+# records too long for a testbench
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Records of the ladder model")
+    parser.add_argument("record", choices=["response", "spread", "trim", "noise"])
+    parser.add_argument("--netlist", default=str(pathlib.Path(__file__).resolve().parent.parent / "ip"))
+    parser.add_argument("--header", help="corner header that loads the capacitor section")
+    parser.add_argument("--parameters", help="block-run parameter file (ideal OTAs without one)")
+    parser.add_argument("--samples", type=int, default=300)
+    parser.add_argument("--temperature", type=float, default=27.0)
+    parser.add_argument("--vref", type=float, default=0.6)
+    parser.add_argument("--out", required=True, help="CSV file")
+    args = parser.parse_args(argv)
+    try:
+        capacitors = Capacitors.from_netlist(args.netlist, args.header)
+        parameters = read_parameters(args.parameters) if args.parameters else ideal_parameters()
+        ladder = Ladder(capacitors.ladder(), parameters)
+        rows = []
+        if args.record == "response":
+            header = "frequency_hz,gain_db,phase_deg"
+            reference = abs(ladder.response(REFERENCE))
+            for frequency in np.geomspace(1e3, FS / 2, 400):
+                value = ladder.response(frequency)
+                rows.append(f"{frequency:.6g},{20 * math.log10(abs(value) / reference):.5f},"
+                            f"{math.degrees(np.angle(value)):.3f}")
+        elif args.record == "spread":
+            header = "seed,gain_500k_db,atten_1m5_db"
+            for seed in range(1, args.samples + 1):
+                sample = Ladder(capacitors.ladder(capacitors.mismatch(seed)), parameters)
+                rows.append(f"{seed},{sample.gain_db(500e3):.5f},{-sample.gain_db(1.5e6):.4f}")
+        elif args.record == "trim":
+            header = "code,output_mv"
+            codes, outputs = trim_transfer(ladder, trim_dac(capacitors), args.vref)
+            rows = [f"{code},{value * 1e3:.5f}" for code, value in zip(codes, outputs)]
+        else:
+            header = "frequency_hz,input_density_nv_rthz"
+            result = noise(ladder, parameters, args.temperature)
+            grid, density = result["density"]
+            rows = [f"{f:.6g},{math.sqrt(d) * 1e9:.4f}" for f, d in zip(grid, density)]
+    except (ModelError, OSError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(args.out).write_text(header + "\n" + "\n".join(rows) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,222 @@
+import json
+import math
+import os
+import pathlib
+
+import numpy as np
+import pytest
+
+from opaleap import ladder, model
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def ideal_caps():
+    caps = dict(ladder.synthesis()["caps"])
+    for name in model.INTEGRATORS:
+        caps[f"{name}.parasitic"] = 0.0
+    return caps
+
+
+def uniform(gain, crossover=math.inf, slew=math.inf):
+    return {"integrators": {name: {"dc_gain": gain, "crossover_hz": crossover, "slew_v_per_s": slew}
+                            for name in model.INTEGRATORS}}
+
+
+def test_ideal_otas_reproduce_the_ideal_network():
+    synthesis = ladder.synthesis()
+    network = model.Ladder(ideal_caps())
+    for frequency in (10e3, 100e3, 300e3, 500e3, 800e3, 1.5e6, 4e6):
+        expected = ladder.gain_db(frequency, synthesis["k"], a1=synthesis["a"][0], a2=synthesis["a"][1])
+        assert network.gain_db(frequency) == pytest.approx(expected, abs=1e-9)
+    assert abs(network.response(0.0)) == pytest.approx(1.0, rel=1e-9)
+
+
+def perturbation(caps, gain, frequency):
+    """First-order change of V3 from the finite-gain terms, around the ideal network."""
+    ideal = model.Ladder(caps)
+    matrix, zi = ideal.matrix(frequency)
+    states = np.linalg.solve(matrix, ideal.input_vector(zi))
+    change = np.zeros((3, 3), dtype=complex)
+    for row, name in enumerate(model.INTEGRATORS):
+        cint = caps[f"{name}.cint"]
+        branches = sum(caps[b] for b, spec in model.BRANCHES.items() if spec[0] == name)
+        change[row, row] = (cint + branches) / gain - cint / gain * zi
+    return -np.linalg.solve(matrix, change @ states)[2]
+
+
+@pytest.mark.parametrize("gain", [300.0, 1000.0])
+def test_finite_gain_moves_the_500k_gain_by_the_first_order_error(gain):
+    caps = ideal_caps()
+    ideal = model.Ladder(caps)
+    finite = model.Ladder(caps, uniform(gain))
+    for frequency in (100e3, 500e3):
+        first_order = perturbation(caps, gain, frequency)
+        exact = finite.response(frequency) - ideal.response(frequency)
+        assert abs(exact - first_order) < 0.1 * abs(first_order)
+    reference = ideal.response(100e3) + perturbation(caps, gain, 100e3)
+    predicted = 20 * math.log10(abs(ideal.response(500e3) + perturbation(caps, gain, 500e3)) / abs(reference))
+    shift = finite.gain_db(500e3) - ideal.gain_db(500e3)
+    assert shift < 0
+    assert shift == pytest.approx(predicted - ideal.gain_db(500e3), rel=0.1)
+
+
+def test_finite_gain_error_scales_with_one_over_gain():
+    caps = ideal_caps()
+    ideal = model.Ladder(caps).gain_db(500e3)
+    half = model.Ladder(caps, uniform(1000.0)).gain_db(500e3) - ideal
+    full = model.Ladder(caps, uniform(2000.0)).gain_db(500e3) - ideal
+    assert half / full == pytest.approx(2.0, rel=0.02)
+
+
+def test_dc_gain_with_finite_gain_matches_its_closed_form():
+    caps = ideal_caps()
+    gain = 500.0
+    network = model.Ladder(caps, uniform(gain))
+    loss = {name: sum(caps[b] for b, spec in model.BRANCHES.items() if spec[0] == name) / gain
+            for name in model.INTEGRATORS}
+    d1 = caps["int1.cdamp_now"] + caps["int1.cdamp_late"] + loss["int1"]
+    d3 = caps["int3.cdamp_now"] + caps["int3.cdamp_late"] + loss["int3"]
+    v1_per_v3 = (loss["int2"] * d3 / caps["int3.cv2"] + caps["int2.cv3"]) / caps["int2.cv1"]
+    expected = caps["int1.cin"] / (d1 * v1_per_v3 + caps["int1.cfb"] * d3 / caps["int3.cv2"])
+    assert network.response(0.0).real == pytest.approx(expected, rel=1e-9)
+
+
+def test_time_domain_agrees_with_the_response():
+    caps = ideal_caps()
+    parameters = uniform(1000.0, crossover=30e6, slew=3e8)
+    network = model.Ladder(caps, parameters)
+    frequency = 500e3
+    periods = np.arange(400)
+    tone = 1e-3 * np.sin(2 * np.pi * frequency * periods / model.FS)
+    output = network.simulate(tone)[-200:]
+    measured = np.sqrt(2 * np.mean(output ** 2))
+    assert measured == pytest.approx(1e-3 * abs(network.response(frequency)), rel=0.01)
+
+
+def test_slewing_limits_a_large_step():
+    caps = ideal_caps()
+    network = model.Ladder(caps, uniform(1000.0, crossover=30e6, slew=1e6))
+    assert network.settle("int1", 0.0, 1.0) == pytest.approx(1e6 * model.SETTLE_TIME)
+    fast = model.Ladder(caps, uniform(1000.0, crossover=30e6, slew=1e12))
+    expected = 1.0 - math.exp(-2 * math.pi * 30e6 * model.SETTLE_TIME)
+    assert fast.settle("int1", 0.0, 1.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_kt_over_c_of_one_capacitor():
+    assert math.sqrt(model.kt_over_c(1e-12, 27.0)) == pytest.approx(64.36e-6, rel=1e-3)
+    assert model.kt_over_c(2e-12, 27.0) == pytest.approx(model.kt_over_c(1e-12, 27.0) / 2)
+
+
+def test_white_noise_folds_by_its_bandwidth_over_half_the_clock():
+    # a single-pole spectrum of 20 nV/rtHz with a 30 MHz corner holds pi/2 * 30 MHz of bandwidth,
+    # so its band share after folding into 0 to 5 MHz is pi/2 * 30 / 5 = 9.42 times its own share
+    frequency = np.geomspace(1e3, 1e11, 4000)
+    floor, corner = (20e-9) ** 2, 30e6
+    density = floor / (1 + (frequency / corner) ** 2)
+    total, white, excess = model.split_spectrum(frequency, density, crossover=corner)
+    assert total == pytest.approx(floor * corner * math.pi / 2, rel=0.01)
+    assert np.all(excess >= 0)
+    folded = model.fold_white(total - np.trapezoid(excess, frequency))
+    assert folded / floor == pytest.approx(math.pi / 2 * corner / 5e6, rel=0.02)
+    naive = floor * (500e3 - 1e3)
+    assert folded * (500e3 - 1e3) / naive == pytest.approx(9.42, rel=0.02)
+
+
+def test_flicker_excess_is_kept_out_of_the_fold():
+    frequency = np.geomspace(1e3, 1e10, 2000)
+    floor = 1e-16
+    density = floor * (1 + 1e6 / frequency) / (1 + (frequency / 30e6) ** 2)
+    total, white, excess = model.split_spectrum(frequency, density, crossover=60e6)
+    assert white == pytest.approx(floor, rel=0.05)
+    assert excess[0] == pytest.approx(floor * 1e3, rel=0.05)
+
+
+def test_capacitors_come_from_the_netlist():
+    capacitors = model.Capacitors.from_netlist(ROOT / "ip")
+    caps = capacitors.ladder()
+    kit = capacitors.kit
+    side = 54.72
+    expected = kit["area"] * side * side + kit["perimeter"] * 4 * side
+    assert caps["int2.cint"] == pytest.approx(expected, rel=1e-9)
+    assert caps["int2.cint"] == pytest.approx(4.5e-12, rel=0.01)
+    assert caps["int3.parasitic"] == pytest.approx(20e-15 * kit["parasitic"], rel=1e-9)
+
+
+def test_corner_section_scales_the_capacitors(tmp_path):
+    capacitors = model.Capacitors.from_netlist(ROOT / "ip")
+    root = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {root}/cornerCAP.lib cap_wcs\n")
+    slow = model.Capacitors.from_netlist(ROOT / "ip", header)
+    assert slow.kit["area"] == pytest.approx(1.1 * capacitors.kit["area"], rel=1e-9)
+    header.write_text(".lib nokit/cornerMOSlv.lib mos_tt\n")
+    with pytest.raises(model.ModelError, match="no cornerCAP.lib section"):
+        model.Capacitors.from_netlist(ROOT / "ip", header)
+
+
+def test_mismatch_draws_are_fixed_by_the_seed():
+    capacitors = model.Capacitors.from_netlist(ROOT / "ip")
+    first = capacitors.ladder(capacitors.mismatch(3))
+    again = capacitors.ladder(capacitors.mismatch(3))
+    other = capacitors.ladder(capacitors.mismatch(4))
+    assert first == again
+    assert first != other
+    # one sigma of a 54.72 um square is 1 % / 54.72
+    spread = [capacitors.ladder(capacitors.mismatch(seed))["int2.cint"] for seed in range(200)]
+    assert np.std(spread) / np.mean(spread) == pytest.approx(0.01 / 54.72 / math.sqrt(2), rel=0.2)
+
+
+def test_trim_transfer_steps_one_lsb_a_code():
+    capacitors = model.Capacitors.from_netlist(ROOT / "ip")
+    network = model.Ladder(capacitors.ladder())
+    codes, outputs = model.trim_transfer(network, model.trim_dac(capacitors), 0.6)
+    steps = np.diff(outputs)
+    assert np.all(steps > 0)
+    lsb = (outputs[-1] - outputs[0]) / 63
+    assert 0.9e-3 < lsb < 1.1e-3
+    assert outputs[31] < 0 < outputs[32]
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="no parameter file"):
+        model.read_parameters(tmp_path / "absent.json")
+
+
+def test_garbled_parameter_files_fail(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text("{ not json")
+    with pytest.raises(model.ModelError, match="not a parameter file"):
+        model.read_parameters(path)
+    good = uniform(1000.0, crossover=30e6, slew=3e8)
+    for name, key, value in (("int2", "dc_gain", -5.0), ("int3", "crossover_hz", "fast"),
+                             ("int1", "slew_v_per_s", None)):
+        broken = json.loads(json.dumps(good))
+        broken["integrators"][name][key] = value
+        path.write_text(json.dumps(broken))
+        with pytest.raises(model.ModelError, match=f"{name}.{key}"):
+            model.read_parameters(path)
+    del good["integrators"]["int3"]
+    path.write_text(json.dumps(good))
+    with pytest.raises(model.ModelError, match="no parameters for int3"):
+        model.read_parameters(path)
+
+
+def test_garbled_noise_spectrum_fails(tmp_path):
+    path = tmp_path / "blocks.json"
+    data = uniform(1000.0, crossover=30e6, slew=3e8)
+    data["integrators"]["int1"]["noise"] = {"integrating": {"frequency": [1, 2, 3], "density": [1, 1]}}
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="not a spectrum"):
+        model.read_parameters(path)
+
+
+def test_netlist_without_an_integrator_fails():
+    with pytest.raises(model.ModelError, match="no subcircuit int1"):
+        model.Capacitors.from_netlist(CASES / "model_no_int1.spice")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="no netlist"):
+        model.Capacitors.from_netlist(tmp_path / "absent.spice")
