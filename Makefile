@@ -3,7 +3,7 @@ CONFIG := signoff/opaleap.toml
 CORNER ?= tt
 BENCH ?= response
 
-.PHONY: run sim test unit rules signoff caps clean drift trim-check crossings layout extract layout-png records
+.PHONY: run sim test unit rules signoff caps clean drift trim-check crossings layout extract layout-png records datasheet
 
 # response bench at one corner, figures printed
 run:
@@ -82,3 +82,20 @@ records:
 			--header $(RECORD_RUN)/spec/agreement/tt/header.spice \
 			--parameters $(RECORD_RUN)/spec/agreement/tt/blocks.json --out build/records/$$record.csv || exit 1; \
 	done
+
+# agreement (about 5 minutes a corner) and noise (about 1) at the three corners, then the
+# plots in doc/; the six runs can go in parallel with make -j
+DATASHEET_RUNS := $(foreach bench,agreement noise,$(foreach corner,tt slow_cold fast_hot,build/datasheet/$(bench)_$(corner)))
+
+datasheet: $(DATASHEET_RUNS)
+	$(PYTHON) doc/plots.py build/datasheet
+
+# the status of signoff sim is ignored so that a missed row (the noise row today) still leaves
+# its figures for the plots; every folder is emptied first, and doc/plots.py stops on a run
+# that printed no figures
+.PHONY: $(DATASHEET_RUNS)
+$(DATASHEET_RUNS):
+	rm -rf $@
+	@mkdir -p build/datasheet
+	-signoff sim $(CONFIG) $(firstword $(subst _, ,$(notdir $@))) \
+		--corner $(patsubst $(firstword $(subst _, ,$(notdir $@)))_%,%,$(notdir $@)) --out $@ > $@.log 2>&1

@@ -662,9 +662,9 @@ Noise of the OTAs
 -----------------
 
 The noise bench (model estimate from .noise in place and sampled kT/C, 2026-12-24) gives
-174.8 uVrms at tt, 158.9 at slow_cold and 206.1 at fast_hot, against at most 150. The
-kT/C part is 79.6 to 91.6 uVrms, inside its allotment of 95. The OTA part (155.6 to
-184.6 uVrms) is over its allotment of 100 by about a factor of two in power. A summary
+176.3 uVrms at tt, 161.4 at slow_cold and 207.1 at fast_hot, against at most 150. The
+kT/C part is 69.8 to 91.6 uVrms, inside its allotment of 95. The OTA part (145.6 to
+185.8 uVrms) is over its allotment of 100 by about a factor of two in power. A summary
 of .noise contributions of int1 in its integrating phase (tt, integrated to 10 GHz)
 shows why: the input pair, the folding sinks and the PMOS loads each give about 58 uVrms
 at the output, the cascodes 34 and the boosters' loads 20, and the input branch's dump
@@ -679,7 +679,9 @@ power. In the holding phase each output drives the capacitance of the branches t
 it.
 
 Three attempts were run at fast_hot on a scratch copy of the design, each on top of the
-one before:
+one before. They ran while the model still took the white floor up to half of each loop's
+crossover, where the unchanged design read 206.1 uVrms (207.1 with the floor taken up to a
+tenth, as now):
 
 .. list-table::
    :header-rows: 1

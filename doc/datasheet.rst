@@ -1,0 +1,444 @@
+opaleap datasheet
+=================
+
+Description
+-----------
+
+opaleap is a channel-select low-pass filter for one I or Q path of a low-IF receiver on
+IHP SG13G2. It is a fully differential third-order switched-capacitor leapfrog (LDI)
+ladder, derived from a doubly terminated Butterworth prototype with a 500 kHz cutoff.
+It is clocked at 10 MHz from a 1.2 V supply. The first integrator (int1) holds the
+source termination (Rs damping) and the third (int3) the load termination (RL damping),
+while int2 stands for the series inductor. A 6-bit charge-injection DAC at the summing
+node of int1 trims the output offset. Every device is a kit device (sg13_lv_nmos,
+sg13_lv_pmos, cap_cmim, rhigh).
+
+::
+
+                     +----------------- V2 (cross-wired) ----------------+
+                     v                                                   |
+     inp,inn ---> [int1]  C1, Rs damping --V1--> [int2]  L2 --V2---+--> [int3]  C3, RL damping ---> outp,outn
+     1 kOhm          ^  sp,sn                       ^               |                   |          2 pF sampling load
+                     |                              +---------------+---- V3 -----------+
+                 [trimdac] <-- t5..t0, vref
+
+     clk ---------> [clkgen] --> p1 p1e p2 p2e and their complements, to every switch
+     ibias, vref -> [bias] -----> ib1 ib2 ib3 (cascoded sinks), vcmi (low virtual ground)
+
+The output is valid at the end of p2, when it is read into a 2 pF sampling load a side.
+The drawn int1 is shown in the Plots section.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - pin
+     - direction
+     - function
+   * - inp, inn
+     - in
+     - differential input, 0.6 V common mode, from a 1 kOhm source a side
+   * - outp, outn
+     - out
+     - differential output, read at the end of p2 into a 2 pF sampling load a side
+   * - clk
+     - in
+     - 10 MHz clock, p1 follows its high half
+   * - ibias
+     - in
+     - 10 uA bias current into the pin
+   * - vref
+     - in
+     - 0.6 V reference, the output common mode
+   * - t0 to t5
+     - in
+     - static trim code, offset binary: the output moves by (code - 31.5) LSB
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - supply (vdd)
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - clock frequency (clk)
+     -
+     - 10
+     -
+     - MHz
+   * - bias current into ibias
+     -
+     - 10
+     -
+     - uA
+   * - reference (vref) and input common mode
+     -
+     - 0.6
+     -
+     - V
+   * - source resistance, each input
+     -
+     - 1
+     -
+     - kOhm
+   * - sampling load, each output
+     -
+     - 2
+     -
+     - pF
+
+The figures below are given at three corners, which are the extremes of these ranges
+paired for headroom (slow and cold) and for noise and leakage (fast and hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 12 14 42
+
+   * - corner
+     - MOS models
+     - vdd (V)
+     - temperature (C)
+     - resistors and capacitors
+   * - tt
+     - mos_tt
+     - 1.2
+     - 27
+     - typical
+   * - slow_cold
+     - mos_ss
+     - 1.08
+     - -20
+     - wcs (capacitors +10 %)
+   * - fast_hot
+     - mos_ff
+     - 1.32
+     - 85
+     - bcs (capacitors -10 %)
+
+Electrical characteristics
+--------------------------
+
+Every figure is marked with its source and with the run that made it. "extracted" is a
+transistor simulation of the whole filter in which int1 is its C-only extraction (Magic,
+parallel fingers and capacitor units merged) and every other block is its schematic with
+the kit's junction areas and estimated wire loads. No block other than int1 is drawn
+yet. "model" is opaleap/model.py, the sampled-data model of the ladder, built from the
+capacitors of the simulated netlist and from each OTA's gain, crossover and slew rate
+measured in place at the same corner. The runs are all of 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - run
+     - what ran
+   * - CI
+     - ``.ci/run`` at commit a28464a: ``signoff run`` of signoff/int1.toml and
+       signoff/opaleap.toml, 20 mismatch samples for the trim rows
+   * - drift
+     - ``make drift``: the trim bench with its drift transients, 20 mismatch samples
+   * - agreement
+     - ``make datasheet`` at commit 4604bac: ``signoff sim signoff/opaleap.toml agreement
+       --corner C`` at each corner
+   * - noise
+     - ``make datasheet`` at commit 4604bac: ``signoff sim signoff/opaleap.toml noise
+       --corner C`` at each corner
+
+Figures at the three corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 8 9 9 16 12
+
+   * - parameter
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - source, run
+     - status
+   * - gain at 500 kHz relative to 100 kHz (dB)
+     - -3.5 to -2.5
+     - -3.20
+     - -3.26
+     - -3.13
+     - extracted, CI
+     - met
+   * - attenuation at 1.5 MHz relative to 100 kHz (dB)
+     - at least 26
+     - 28.23
+     - 28.36
+     - 28.14
+     - extracted, CI
+     - met
+   * - HD3 of a 0.4 Vppd tone at 200 kHz (dBc)
+     - at most -50, stretch -60
+     - -93.9
+     - -67.8
+     - -86.2
+     - extracted, CI
+     - met, stretch met
+   * - smallest integrator loop phase margin (deg)
+     - at least 60
+     - 95.5
+     - 99.1
+     - 91.6
+     - extracted, CI
+     - met
+   * - smallest CMFB loop phase margin (deg)
+     - at least 45
+     - 81.9
+     - 81.8
+     - 82.1
+     - extracted, CI
+     - met
+   * - input-referred noise, 1 kHz to 500 kHz (uVrms)
+     - at most 150
+     - 176.3
+     - 161.4
+     - 207.1
+     - model, noise
+     - not met
+   * - of which sampled kT/C (uVrms)
+     -
+     - 79.6
+     - 69.8
+     - 91.6
+     - model, noise
+     -
+   * - of which the OTAs (uVrms)
+     -
+     - 157.3
+     - 145.6
+     - 185.8
+     - model, noise
+     -
+   * - model against transistors, magnitude of the difference of the gain at 500 kHz (dB)
+     - at most 0.3
+     - 0.024
+     - 0.077
+     - 0.052
+     - model and extracted, agreement
+     - met
+   * - least DC gain of the three OTAs with which the model keeps both gain rows (dB)
+     -
+     - 38.0
+     - 38.0
+     - 38.0
+     - model, agreement
+     -
+
+The OTAs have 62 to 66 dB of DC gain in place (agreement runs), so the response keeps
+more than 20 dB of margin on the OTA gain.
+
+Single figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 16 18 12 12
+
+   * - parameter
+     - limit
+     - value
+     - conditions
+     - source, run
+     - status
+   * - supply power (mW)
+     - at most 4
+     - 1.98
+     - tt, clock running
+     - extracted, CI
+     - met
+   * - trimmed output offset (mV)
+     - at most 1.5
+     - 0.039 to 0.484
+     - tt, 20 samples
+     - extracted, CI
+     - met
+   * - trim LSB, end codes' difference over 63 (mV)
+     - at most 1.0
+     - 0.972 to 0.976
+     - tt, 20 samples
+     - extracted, CI
+     - met
+   * - trim reach, half the end codes' difference (mV)
+     - at least 30
+     - 30.61 to 30.75
+     - tt, 20 samples
+     - extracted, CI
+     - met
+   * - headroom of the untrimmed offset inside the reach (mV)
+     - at least 0
+     - 20.4 to 30.7
+     - tt, 20 samples
+     - extracted, CI
+     - met
+   * - 31 to 32 carry step (LSB)
+     - 0.5 to 1.5
+     - 0.91 to 1.20
+     - tt, 20 samples
+     - extracted, CI
+     - met
+   * - start-up, supply ramp to every OTA output common mode within 10 mV (us)
+     - at most 20
+     - 1.10
+     - worst of the three corners
+     - extracted, CI
+     - met
+   * - largest trimmed offset over supply and temperature (mV)
+     - at most 3 (stretch)
+     - 1.134 (samples 0.081 to 1.134)
+     - code found at tt, 27 C, then 1.08 to 1.32 V at -20 C and at 85 C, 20 samples
+     - extracted, drift
+     - stretch met
+
+The logs of the drift run report that ngspice ran at -20 C and at 85 C.
+
+Layout of int1 (CI):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - figure
+     - value
+   * - drawn area
+     - 102,890 um2
+   * - DRC errors
+     - 0
+   * - LVS
+     - match
+
+Offset trim procedure
+---------------------
+
+The production trim is opaleap/trim.py. It runs against a tester channel that sets the
+trim pins (``set_code``) and returns end-of-p2 samples of the differential output, one a
+clock period (``read``). From the command line it runs against a simulated device
+(``python3 -m opaleap.trim --offset-mv 4.2``) or a recorded one (``--recorded FILE``).
+
+1. The filter inputs are shorted before the trim starts and stay shorted until it ends,
+   so every sample is the output offset at the code held. The tester holds code 32
+   when the search starts.
+2. After every code change, 50 periods (5 us) of samples are read and discarded,
+   because the ladder rings for about 3.3 us after a step of half the reach. The next
+   64 end-of-p2 samples, whole clock periods, are averaged into the reading of that
+   code.
+3. The code is found by successive approximation from the MSB (t5) down to t0. A bit is
+   kept when the reading with it set is still below zero.
+4. If the resulting code is 63 and still reads below zero, or reads above zero, the
+   offset lies outside the reach and the trim fails, naming the nearer end code.
+5. The code and its neighbour across zero are compared, and the one with the smaller
+   reading is set.
+
+A trim takes at most seven readings of 114 periods, which is 80 us at 10 MHz. Every
+reading is checked. It must hold the number of samples asked for, every sample must be a
+finite number, and none may exceed 0.6 V in magnitude, which the filter's output never
+reaches with its inputs shorted. Any failed check, out-of-range offset or
+tester error stops the search, sets the tester back to the code it held before the
+trim and reports the cause.
+
+Aliasing
+--------
+
+The input is sampled at fs = 10 MHz. A tone within 500 kHz of fs (or of any multiple of
+it) folds into the passband and reaches the output with the passband's gain, so the
+source must attenuate such tones itself. The 1 kOhm source and the 2 pF input capacitor
+settle with a time constant of about 5 ns and give less than 1 dB at 10 MHz.
+
+To keep an alias at least as far down as the stopband requirement (26 dB at 1.5 MHz),
+a continuous-time prefilter must attenuate by at least 26 dB, relative to its own
+passband, over 9.5 to 10.5 MHz. Higher multiples of fs are then attenuated more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 18 20
+
+   * - prefilter
+     - at 9.5 MHz (dB)
+     - at 10.5 MHz (dB)
+     - loss at 500 kHz (dB)
+   * - first-order RC, pole at 500 kHz
+     - 25.6
+     - 26.5
+     - 3.0
+   * - second-order Butterworth, 500 kHz
+     - 51.2
+     - 52.9
+     - 3.0
+   * - second-order Butterworth, 2 MHz
+     - 27.1
+     - 28.8
+     - 0.02
+
+A first-order pole at 500 kHz falls just short of 26 dB at 9.5 MHz and takes a further
+3 dB off the band edge, which the filter's gain row does not include. A second-order
+prefilter at 2 MHz meets the rule with almost no passband loss.
+
+Open and stretch rows
+---------------------
+
+The input-referred noise is not met at any corner, and the row stands in
+signoff/pending. The figure is an estimate, because ngspice has no periodic noise
+analysis. The model takes each OTA's .noise in place in both phases, folds its white
+part into 0 to fs/2, and adds the sampled kT/C of every switched capacitor. The OTA
+part dominates, because each OTA's folding sinks and PMOS loads add about as much noise
+as its input pair. The attempts to lower it are recorded in doc/design_notes.rst (Noise
+of the OTAs).
+
+Both stretch rows, HD3 and the trimmed offset over supply and temperature, are met.
+HD3 is worst at slow_cold. The drift transients of the second row would double the
+length of the trim bench, so they run in ``make drift`` and not in CI.
+
+Plots
+-----
+
+``make datasheet`` runs the agreement and noise benches at the three corners into
+build/datasheet/ (they can run in parallel with ``make -j``) and then
+``python3 doc/plots.py build/datasheet``, which writes the three plots below. The
+footer of each plot names the model's commit and, for every corner, the bench, the run
+folder, the date and the netlist. A missing file or figure stops the generator with an
+error, and no plot is written.
+
+The plots of this revision were drawn from the runs of ``make datasheet`` at commit
+4604bac (build/datasheet/).
+
+.. figure:: response.png
+
+   Gain relative to 100 kHz. Curves are the model at the three corners, and markers the
+   transistor simulation (int1 extracted, other blocks schematic) of the same agreement
+   runs. The right panel enlarges the band edge.
+
+.. figure:: trim.png
+
+   Trim transfer of the model at tt (agreement run at tt), for a device without offset.
+
+.. figure:: noise.png
+
+   Input-referred noise density of the model estimate at the three corners (noise runs).
+
+.. figure:: int1_layout.png
+
+   int1 as drawn by layout/int1.py (102,890 um2), rendered by ``make layout-png`` on
+   2026-12-24 from build/layout/int1.gds.
