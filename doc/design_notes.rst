@@ -735,4 +735,7 @@ Second circuit fault
 tests/faults/int3_termination_copied.patch draws the delayed half of int3's load
 termination with int1's source-termination size (22.55 um squares in place of
 16.85 um), as a copy from int1_net would leave it. The model moves the 500 kHz gain
-from -3.16 dB to -3.77 dB, so the row gain_500k must fail at every corner.
+from -3.16 dB to -3.77 dB, and the response bench at tt on the patched netlist read
+-3.81 dB. The fault is aimed at the row gain_500k_tt, which runs at tt alone, because
+aimed at gain_500k it reran the response bench at three corners and took the CI run to
+198.9 CPU-minutes.

@@ -58,7 +58,7 @@ added case N1.
      - kT/C did not close with 35 pF of MIM at 85 C and caps 10 % low.
      - medium
      - int2 and int3 integrating caps of 4.5 and 2.8 pF a side, about 45 pF in all.
-     - noise row (model, not built yet, listed in signoff/pending)
+     - noise row (model estimate at every corner, not met, listed in signoff/pending)
    * - R8
      - Minimum-length transmission gates at 0.6 V have no overdrive at slow_cold.
      - high
@@ -70,7 +70,7 @@ added case N1.
        ladder mid-step and ends several LSB off.
      - medium
      - Discard 5 us (50 periods) after each code change before averaging.
-     - production trim procedure (not built yet, listed in signoff/pending)
+     - tests/test_trim.py (a synthetic device with the ladder's step response)
    * - N1
      - The OTA noise from .noise is folded by the 10 MHz sampling. A bench that
        integrates .noise from 1 kHz to 500 kHz only reads 103 uVrms where about
@@ -79,4 +79,5 @@ added case N1.
      - The noise model integrates each OTA's .noise over its whole closed-loop
        bandwidth in each phase, folds the white part into 0 to fs/2, and then takes
        the 1 kHz to 500 kHz share. Its test uses a known folding factor.
-     - noise row (model, not built yet, listed in signoff/pending)
+     - tests/test_model.py (the folding factor of a single-pole spectrum) and the noise
+       row (model estimate at every corner, not met, listed in signoff/pending)

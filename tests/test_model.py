@@ -220,3 +220,22 @@ def test_netlist_without_an_integrator_fails():
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(model.ModelError, match="no netlist"):
         model.Capacitors.from_netlist(tmp_path / "absent.spice")
+
+
+def test_offset_of_the_first_ota_refers_to_the_input_by_its_branches():
+    caps = ideal_caps()
+    network = model.Ladder(caps)
+    branches = sum(caps[b] for b, spec in model.BRANCHES.items() if spec[0] == "int1")
+    output, referred = model.offset(network, (1e-3, 0.0, 0.0))
+    assert referred == pytest.approx(1e-3 * branches / caps["int1.cin"], rel=1e-9)
+    assert output == pytest.approx(referred * abs(network.response(0.0)), rel=1e-9)
+
+
+def test_switch_charge_adds_like_an_input_charge():
+    caps = ideal_caps()
+    network = model.Ladder(caps)
+    charge = 2e-15
+    _output, referred = model.offset(network, (0.0, 0.0, 0.0), (charge, 0.0, 0.0))
+    assert referred == pytest.approx(charge / caps["int1.cin"], rel=1e-9)
+    later = model.offset(network, (0.0, 0.0, 0.0), (0.0, 0.0, charge))[1]
+    assert abs(later) != pytest.approx(abs(referred), rel=0.01)

@@ -40,12 +40,12 @@ from: "extracted" is a transistor simulation of the whole filter with int1 from 
 extraction (Magic's, with parallel fingers and capacitor units merged) and every other
 block as its schematic with the kit's junction areas and estimated wire loads; "model" is
 opaleap/model.py, built from the capacitors of that netlist and from each OTA's gain,
-crossover and slew rate measured in place at the same corner. The extracted figures are
-from one run of `.ci/run` on a clean clone on 2026-12-24 at commit a28464a (`signoff run`
-of signoff/int1.toml and signoff/opaleap.toml, 20 mismatch samples for the trim rows and
-8 for the OTA's common-mode row); the circuits have not changed since. The noise and
-agreement figures are from `make datasheet` at commit 4604bac, and the drift figure from
-`make drift` on the same day. Each CI run repeats all but the drift run and writes its
+crossover and slew rate measured in place at the same corner. The extracted, model and
+schematic figures are from one run of `.ci/run` on a clean clone on 2026-12-24 at commit
+e60870d (`signoff run` of signoff/int1.toml and signoff/opaleap.toml, 20 mismatch samples
+for the trim rows and 8 for the OTA's common-mode row), whose worst figures equal those of
+the earlier run at a28464a and of `make datasheet` at 4604bac, which the per-corner
+entries come from. The drift figure is from `make drift` on the same day. Each CI run repeats all but the drift run and writes its
 report under build/signoff/. doc/datasheet.rst has the full tables and plots.
 
 | figure | limit | source | tt | slow_cold | fast_hot |
@@ -76,6 +76,12 @@ the row stands in signoff/pending with its figure. The same netlist held every o
 at five crossings of the ranges (ff, 85 C, 1.08 V and ss, -20 C, 1.32 V among them), as
 the table in doc/design_notes.rst records. What is not met or not built yet is listed
 with its reason in signoff/pending.
+
+One unit test is a listed miss, kept in and marked as an expected failure:
+tests/test_trim.py::test_step_response_is_short_after_20_periods expected the ladder's
+step response to be still short of its final value 20 periods after a step, but the
+response overshoots by 8.3 % and reads 2.7 % high there (doc/design_notes.rst, Trim
+procedure).
 
 ## Set-up
 
