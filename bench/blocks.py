@@ -27,7 +27,17 @@ NOISELESS = re.compile(r"^(r(?:fp|gp|fn|gn|sv|sd|sp|sn|lp|ln)\s+\S+\s+\S+\s+\S+)
 
 
 def quiet(body):
-    return NOISELESS.sub(r"\1 noisy=0", body)
+    body, count = NOISELESS.subn(r"\1 noisy=0", body)
+    if count < 4:
+        raise decks.SimulationError(f"only {count} fixture resistors found to make noiseless")
+    return body
+
+
+def replaced(text, old, new):
+    """text with old replaced, or an error where the fixture has no old to replace."""
+    if old not in text:
+        raise decks.SimulationError(f"the fixture has no {old.strip()!r}")
+    return text.replace(old, new)
 
 
 def int1_deck(phase):
@@ -57,21 +67,17 @@ def slew_rate(name, env, control):
     """Steepest differential output slope after a step of STEP a side on a branch input."""
     step = (f"pwl(0 {{vref}} 20n {{vref}} 20.2n {{vref+{STEP}}})", f"pwl(0 {{vref}} 20n {{vref}} 20.2n {{vref-{STEP}}})")
     if name == "int1":
-        body = int1_deck("p2").replace("vfbp fbp 0 {vref}", f"vfbp fbp 0 {step[0]}")
-        body = body.replace("vfbn fbn 0 {vref}", f"vfbn fbn 0 {step[1]}").replace("CONTROL", control)
-        output = ("outp", "outn")
+        body = replaced(int1_deck("p2"), "vfbp fbp 0 {vref}", f"vfbp fbp 0 {step[0]}")
+        body = replaced(body, "vfbn fbn 0 {vref}", f"vfbn fbn 0 {step[1]}").replace("CONTROL", control)
     else:
-        body = network_deck(name)
-        inputs = "vcm vcm vcm vcm" if name == "int2" else "vcm vcm"
-        body = body.replace(f"xnet {inputs} ", "xnet stepp stepn " + "vcm vcm " * (name == "int2"))
+        # the first two ports of either network are the branch that reads in its integrating phase
+        body = replaced(network_deck(name), "xnet vcm vcm ", "xnet stepp stepn ")
         body += f"vstepp stepp 0 {step[0]}\nvstepn stepn 0 {step[1]}\n"
-        output = ("outp", "outn")
-    body += (f".save v({output[0]}) v({output[1]})\n.control\nset wr_singlescale\nset wr_vecnames\n"
-             f"tran 0.05n 80n\nwrdata blocks_{name}_slew.txt v({output[0]}) v({output[1]})\n.endc\n")
+    body += (".save v(outp) v(outn)\n.control\nset wr_singlescale\nset wr_vecnames\n"
+             f"tran 0.05n 80n\nwrdata blocks_{name}_slew.txt v(outp) v(outn)\n.endc\n")
     decks.run(f"blocks_{name}_slew", body, env, top=False)
-    time, columns = measure.read_wrdata(env["folder"] / f"blocks_{name}_slew.txt",
-                                        [f"v({output[0]})", f"v({output[1]})"])
-    difference = columns[f"v({output[0]})"] - columns[f"v({output[1]})"]
+    time, columns = measure.read_wrdata(env["folder"] / f"blocks_{name}_slew.txt", ["v(outp)", "v(outn)"])
+    difference = columns["v(outp)"] - columns["v(outn)"]
     after = time > 20e-9
     slope = np.abs(np.diff(difference[after]) / np.diff(time[after]))
     if len(slope) < 10:

@@ -658,6 +658,12 @@ the project's ota_gain row of 60 dB leaves 22 dB of margin. The capacitor spread
 gives an LSB of 0.975 mV and a 31 to 32 step of 0.89 LSB, against 0.972 to 0.976 mV and
 0.91 to 1.20 LSB from the trim bench.
 
+The model's first rule for the white floor of an OTA's noise took the lowest density up
+to half of its loop's crossover. Its test with a single-pole spectrum (30 MHz corner)
+folded 7.7 times where 9.4 is right, because at half the crossover the density is already
+falling, so part of the white noise was counted as flicker and left unfolded. The floor
+is now the lowest density up to a tenth of the crossover, which reads within 1 % there.
+
 Noise of the OTAs
 -----------------
 
@@ -671,6 +677,11 @@ at the output, the cascodes 34 and the boosters' loads 20, and the input branch'
 switches 21 each, so the OTA's noise factor is near three. The sampled noise of an OTA
 is kT/C of its load times that factor over its feedback factor, and does not fall with
 more current at the same load.
+
+The first noise decks stopped, because .noise needs an input source with an AC value and
+the fixture's common-mode source has none, and because the spectra lie in the plot
+noise1 while ngspice leaves the totals' plot current. A detached 1 V AC source now serves
+as the input, and the deck selects noise1 before it writes the spectrum.
 
 The estimate counts every branch's kT/C in both phases and also the in-place .noise,
 which holds the dump switches' thermal noise, so those switches are counted twice. In

@@ -27,6 +27,8 @@ import sys
 
 import numpy as np
 
+from opaleap import ladder as synthesis
+
 FS = 10e6
 PERIOD = 1 / FS
 BOLTZMANN = 1.380649e-23
@@ -295,6 +297,13 @@ def read_parameters(path):
     return data
 
 
+def ideal_caps():
+    """The synthesis's capacitors with no summing-node parasitic."""
+    caps = dict(synthesis.synthesis()["caps"])
+    caps.update({f"{name}.parasitic": 0.0 for name in INTEGRATORS})
+    return caps
+
+
 def ideal_parameters():
     return {"integrators": {name: {"dc_gain": math.inf, "crossover_hz": math.inf, "slew_v_per_s": math.inf}
                             for name in INTEGRATORS}}
@@ -377,35 +386,39 @@ class Ladder:
         injected is a charge per period into each row (an offset or a trim code), step a
         function of the period index that returns it instead.
         """
-        caps = self.caps
         states = np.zeros(3)
         outputs = []
         for index, value in enumerate(inputs):
-            charge = np.zeros(3) if injected is None else np.asarray(injected, dtype=float)
-            if step is not None:
-                charge = np.asarray(step(index), dtype=float)
-            previous = states.copy()
-            for row in (1, 0, 2):
-                name = INTEGRATORS[row]
-                cint = caps[f"{name}.cint"]
-                error = self.errors[name]
-                drive, now, late = charge[row], 0.0, 0.0
-                for branch, (owner, _nets, state, sign, delay, _phase) in BRANCHES.items():
-                    if owner != name:
-                        continue
-                    if state == row:
-                        if delay == 0:
-                            now += caps[branch]
-                        else:
-                            late += caps[branch]
-                        continue
-                    source = value if state == "in" else (previous[state] if delay else states[state])
-                    drive += sign * caps[branch] * source
-                target = (drive + (cint * (1 + error["g0"]) - late) * previous[row]) / \
-                    (cint * (1 + error["g1"]) + now)
-                states[row] = self.settle(name, previous[row], target)
+            charge = injected if step is None else step(index)
+            states = self.advance(states, value, charge)
             outputs.append(states[2])
         return np.array(outputs)
+
+    def advance(self, previous, value, charge=None):
+        """States at the end of the next period from those of this one, int2 first."""
+        caps = self.caps
+        charge = np.zeros(3) if charge is None else np.asarray(charge, dtype=float)
+        states = np.array(previous, dtype=float)
+        for row in (1, 0, 2):
+            name = INTEGRATORS[row]
+            cint = caps[f"{name}.cint"]
+            error = self.errors[name]
+            drive, now, late = charge[row], 0.0, 0.0
+            for branch, (owner, _nets, state, sign, delay, _phase) in BRANCHES.items():
+                if owner != name:
+                    continue
+                if state == row:
+                    if delay == 0:
+                        now += caps[branch]
+                    else:
+                        late += caps[branch]
+                    continue
+                source = value if state == "in" else (previous[state] if delay else states[state])
+                drive += sign * caps[branch] * source
+            target = (drive + (cint * (1 + error["g0"]) - late) * previous[row]) / \
+                (cint * (1 + error["g1"]) + now)
+            states[row] = self.settle(name, previous[row], target)
+        return states
 
     def settle(self, name, start, target):
         """Slewing at the measured rate, then linear settling for what is left of the phase."""

@@ -9,7 +9,7 @@ from typing import NamedTuple, Protocol
 
 import numpy as np
 
-from opaleap import ladder
+from opaleap import model
 
 CODES = 64
 BITS = 6
@@ -23,9 +23,6 @@ AVERAGE = 64
 
 # no differential output of the filter reaches this with its inputs shorted
 LIMIT = 0.6
-
-DAMP_NOW = 0.5
-DAMP_LATE = 0.5
 
 
 class TrimError(RuntimeError):
@@ -142,18 +139,16 @@ def successive_approximation(tester, discard, average):
     return Result(code, levels[code])
 
 
-class Ladder:
-    """The three integrators of ladder.states() stepped once a clock period.
+class Settling:
+    """The ideal ladder stepped once a clock period, from the DC state of its first level.
 
-    The trim DAC injects at the summing node of int1, so its level enters row 1 like
-    the filter input. V1 and V3 are taken at the end of p2, V2 at the end of p1.
+    The trim DAC injects at the summing node of int1, so its level enters like the filter
+    input, scaled so that the output settles at the level asked for.
     """
 
     def __init__(self, output=0.0):
-        synthesis = ladder.synthesis()
-        self.k = synthesis["k"]
-        self.a = synthesis["a"]
-        self.dc = ladder.states(0.0, *self.k, *self.a, damp_now=DAMP_NOW, damp_late=DAMP_LATE).real
+        self.network = model.Ladder(model.ideal_caps())
+        self.dc = self.network.states(0.0).real
         self.drive(output)
         self.state = self.dc * self.input
 
@@ -163,19 +158,13 @@ class Ladder:
 
     def step(self):
         """Advance one period and return V3."""
-        k1, k2, k3 = self.k
-        a1, a2 = self.a
-        v1, v2, v3 = self.state
-        v2 = v2 + k2 * a1 / a2 * v1 - k2 / a2 * v3
-        v1 = (v1 * (1 - k1 * DAMP_LATE) - k1 * a2 / a1 * v2 + 2 * k1 / a1 * self.input) / (1 + k1 * DAMP_NOW)
-        v3 = (v3 * (1 - k3 * DAMP_LATE) + k3 * a2 * v2) / (1 + k3 * DAMP_NOW)
-        self.state = np.array([v1, v2, v3])
-        return float(v3)
+        self.state = self.network.advance(self.state, self.input)
+        return float(self.state[2])
 
 
 def step_response(periods):
     """End-of-p2 output after a unit step of the DAC level, one sample a period."""
-    integrators = Ladder()
+    integrators = Settling()
     integrators.drive(1.0)
     return np.array([integrators.step() for _ in range(periods)])
 
@@ -189,7 +178,7 @@ class SimulatedDevice:
         self.noise = noise
         self.random = np.random.default_rng(seed)
         self.code = code
-        self.integrators = Ladder(self.output(code))
+        self.integrators = Settling(self.output(code))
 
     def output(self, code):
         return self.offset + (code - 31.5) * self.lsb

@@ -13,10 +13,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def ideal_caps():
-    caps = dict(ladder.synthesis()["caps"])
-    for name in model.INTEGRATORS:
-        caps[f"{name}.parasitic"] = 0.0
-    return caps
+    return model.ideal_caps()
 
 
 def uniform(gain, crossover=math.inf, slew=math.inf):
