@@ -650,6 +650,10 @@ blocks schematic):
      - 0.052
      - 62.9 to 63.7
 
+The same bench ran once at the two crossings of the ranges (crossings/crossings.toml, no
+mismatch): 0.027 dB at ff, 85 C, 1.08 V with bcs passives (OTA gain in place from 60.7 dB)
+and 0.019 dB at ss, -20 C, 1.32 V with wcs passives, both inside 0.3 dB.
+
 With the capacitors of each corner, the model keeps the gain rows (500 kHz gain within
 -3.5 to -2.5 dB and 26 dB at 1.5 MHz) down to 38.0 dB of OTA gain at every corner, so
 the project's ota_gain row of 60 dB leaves 22 dB of margin. The capacitor spread over
