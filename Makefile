@@ -5,9 +5,14 @@ BENCH ?= response
 
 .PHONY: run sim test unit rules signoff caps clean drift trim-check crossings layout extract layout-png records datasheet
 
-# response bench at one corner, figures printed
-run:
-	signoff sim $(CONFIG) response --corner tt
+# response bench at the typical corner on the extracted int1, which make extract writes first;
+# the bench's steps are shown from its log while it runs, and its figures at the end
+RUN := build/run/response_tt
+run: extract
+	rm -rf $(RUN)
+	@signoff sim $(CONFIG) response --corner tt --out $(RUN) & sim=$$!; \
+	tail -F -s 2 --pid=$$sim $(RUN)/spec/response/tt/command.log 2>/dev/null | grep --line-buffered '^response: '; \
+	wait $$sim
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -54,7 +59,7 @@ drift:
 
 # each block's shortest bench, and the whole filter once, at the crossings of the ranges;
 # outside CI, run with make -j3 crossings
-CROSSINGS := ff_hot_low_bcs ss_cold_high_wcs tt_wcs ff_hot_low_wcs ss_cold_low_bcs
+CROSSINGS := ff_hot_low_bcs ss_cold_high_wcs tt_wcs ff_hot_low_wcs ss_cold_low_bcs ss_hot_low_wcs
 CROSSING_BENCHES := switch clkgen ota trimdac startup response distortion
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
@@ -73,24 +78,24 @@ trim-check:
 	signoff sim $(CONFIG) trim --samples 2 -D trim_step=5n -D trim_reltol=1e-4 --out build/signoff/trim_check
 
 # model records too long for a testbench: response, gain spread over 300 capacitor samples and
-# the trim transfer, from the netlist, corner and block runs of one agreement run at tt
-RECORD_RUN ?= build/records/agreement_tt
+# the trim transfer, from the netlist, corner and block runs of one response run at tt
+RECORD_RUN ?= build/records/response_tt
 records:
-	signoff sim $(CONFIG) agreement --corner tt --out $(RECORD_RUN)
+	signoff sim $(CONFIG) response --corner tt --out $(RECORD_RUN)
 	for record in response spread trim; do \
-		$(PYTHON) -m opaleap.model $$record --netlist $(RECORD_RUN)/spec/agreement/tt/cells.spice \
-			--header $(RECORD_RUN)/spec/agreement/tt/header.spice \
-			--parameters $(RECORD_RUN)/spec/agreement/tt/blocks.json --out build/records/$$record.csv || exit 1; \
+		$(PYTHON) -m opaleap.model $$record --netlist $(RECORD_RUN)/spec/response/tt/cells.spice \
+			--header $(RECORD_RUN)/spec/response/tt/header.spice \
+			--parameters $(RECORD_RUN)/spec/response/tt/blocks.json --out build/records/$$record.csv || exit 1; \
 	done
 
-# agreement (about 5 minutes a corner) and noise (about 1) at the three corners, then the
+# response (about 5 minutes a corner) and noise (about 1) at the three corners, then the
 # plots in doc/; the six runs can go in parallel with make -j
-DATASHEET_RUNS := $(foreach bench,agreement noise,$(foreach corner,tt slow_cold fast_hot,build/datasheet/$(bench)_$(corner)))
+DATASHEET_RUNS := $(foreach bench,response noise,$(foreach corner,tt slow_cold fast_hot,build/datasheet/$(bench)_$(corner)))
 
 datasheet: $(DATASHEET_RUNS)
 	$(PYTHON) doc/plots.py build/datasheet
 
-# the status of signoff sim is ignored so that a missed row (the noise row today) still leaves
+# the status of signoff sim is ignored so that a missed row still leaves
 # its figures for the plots; every folder is emptied first, and doc/plots.py stops on a run
 # that printed no figures
 .PHONY: $(DATASHEET_RUNS)

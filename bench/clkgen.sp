@@ -13,24 +13,24 @@ rclk clksrc clk 200
 xdut clk p1 p1e p2 p2e p1b p1eb p2b p2eb vdd 0 clkgen
 
 * late switches at vref, nmos and pmos halves
-xload1 mid p1 mid 0 sg13_lv_nmos w=140u l=1u ng=14
-xload2 mid p2 mid 0 sg13_lv_nmos w=140u l=1u ng=14
-xload1b mid p1b mid vdd sg13_lv_pmos w=140u l=1u ng=14
-xload2b mid p2b mid vdd sg13_lv_pmos w=140u l=1u ng=14
-xwire1 p1 0 cparasitic c=0.2p
-xwire2 p2 0 cparasitic c=0.2p
-xwire1b p1b 0 cparasitic c=0.2p
-xwire2b p2b 0 cparasitic c=0.2p
+xload1 mid p1 mid 0 sg13_lv_nmos w=336u l=1u ng=34
+xload2 mid p2 mid 0 sg13_lv_nmos w=336u l=1u ng=34
+xload1b mid p1b mid vdd sg13_lv_pmos w=336u l=1u ng=34
+xload2b mid p2b mid vdd sg13_lv_pmos w=336u l=1u ng=34
+xwire1 p1 0 cparasitic c=0.48p
+xwire2 p2 0 cparasitic c=0.48p
+xwire1b p1b 0 cparasitic c=0.48p
+xwire2b p2b 0 cparasitic c=0.48p
 
 * early switches at vcmi and their pmos halves at vref
-xload1e low p1e low 0 sg13_lv_nmos w=80u l=0.13u ng=16
-xload2e low p2e low 0 sg13_lv_nmos w=80u l=0.13u ng=16
-xload1eb mid p1eb mid vdd sg13_lv_pmos w=10u l=1u ng=2
-xload2eb mid p2eb mid vdd sg13_lv_pmos w=10u l=1u ng=2
-xwire1e p1e 0 cparasitic c=0.1p
-xwire2e p2e 0 cparasitic c=0.1p
-xwire1eb p1eb 0 cparasitic c=0.05p
-xwire2eb p2eb 0 cparasitic c=0.05p
+xload1e low p1e low 0 sg13_lv_nmos w=192u l=0.13u ng=38
+xload2e low p2e low 0 sg13_lv_nmos w=192u l=0.13u ng=38
+xload1eb mid p1eb mid vdd sg13_lv_pmos w=24u l=1u ng=5
+xload2eb mid p2eb mid vdd sg13_lv_pmos w=24u l=1u ng=5
+xwire1e p1e 0 cparasitic c=0.24p
+xwire2e p2e 0 cparasitic c=0.24p
+xwire1eb p1eb 0 cparasitic c=0.12p
+xwire2eb p2eb 0 cparasitic c=0.12p
 
 .control
 save v(vdd) v(p1) v(p1e) v(p2) v(p2e) v(p1b) v(p1eb) v(p2b) v(p2eb) i(vsupply)

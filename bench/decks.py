@@ -5,41 +5,49 @@ import pathlib
 import re
 import subprocess
 
-# the clock driver runs from the supply, so the clock follows a stepped supply
-FIXTURE = """\
-SUPPLY
-vss vss 0 0
-vref vref 0 {vref}
-iref vdd ibias {ibias}
-
-vtick tick 0 pulse(0 1 0 1n 1n 49n 100n)
-vtickb tickb 0 pulse(1 0 0 1n 1n 49n 100n)
-shigh vdd clk tick 0 driver
-slow clk 0 tickb 0 driver
-.model driver sw vt=0.5 vh=0.01 ron=200 roff=1e12
-
-vcm cm 0 {vref}
-rsp cm inp 1k
-rsn cm inn 1k
-
-xdut inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 vdd vss opaleap
-
-sldp outp lp xdut.p2 0 sample
-sldn outn ln xdut.p2 0 sample
-srsp lp vref xdut.p1 0 sample
-srsn ln vref xdut.p1 0 sample
-clp lp 0 2p
-cln ln 0 2p
-.model sample sw vt={vdd/2} vh=0.05 ron=100 roff=1e12
-
-* the switched-capacitor nodes have no dc path, so every run starts from a set state
-.ic v(outp)={vref} v(outn)={vref} v(xdut.v1p)={vref} v(xdut.v1n)={vref} v(xdut.v2p)={vref} v(xdut.v2n)={vref}
-"""
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "bench" / "fixture.sp"
+SUPPLY = "vdd vdd 0 {vdd}\n"
+CODE_PINS = re.compile(r"^vt[0-5] t[0-5] 0 .*\n", re.M)
+INCLUDE = re.compile(r"^\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", re.I)
 
 
-def fixture(supply="vdd vdd 0 {vdd}"):
-    """The bench around the filter, with its supply source line."""
-    return FIXTURE.replace("SUPPLY", supply)
+def deck_text(path, title=True):
+    """A deck's lines after its title and before .end, with the project's .include files read in."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such deck")
+    lines = path.read_text().replace("$ROOT", str(ROOT)).splitlines()[1 if title else 0:]
+    text = ""
+    for line in lines:
+        found = INCLUDE.match(line.strip())
+        if found:
+            other = path.parent / found.group(1)
+            text += deck_text(other if other.is_file() else ROOT / found.group(1), title=False)
+        elif line.strip().lower() != ".end":
+            text += line + "\n"
+    return text
+
+
+def replaced(text, old, new):
+    """text with old replaced, or an error where the fixture has no old to replace."""
+    if old not in text:
+        raise SimulationError(f"the fixture has no {old.strip()!r}")
+    return text.replace(old, new)
+
+
+def fixture(supply=None, codes=None):
+    """The fixture deck, with another supply source line and trim pin sources where given."""
+    text = deck_text(FIXTURE, title=False)
+    if supply is not None:
+        text = replaced(text, SUPPLY, supply + "\n")
+    if codes is not None:
+        text, count = CODE_PINS.subn("", text)
+        if count != 6:
+            raise SimulationError(f"the fixture has {count} trim pin sources, not 6")
+        text += codes
+    return text
+
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"interrupted due to error|unknown subckt|could not find", re.I | re.M)
@@ -83,8 +91,7 @@ def code_sources(schedule, vdd, edge=2e-9):
 
 
 def top_level():
-    root = pathlib.Path(__file__).resolve().parent.parent
-    return root / "ip" / "opaleap.spice"
+    return ROOT / "ip" / "opaleap.spice"
 
 
 def run(name, body, env, top=True):

@@ -2,8 +2,9 @@
 
 ngspice has no periodic noise analysis, so the figure is an estimate. Each OTA's .noise is
 taken in place in both phases (bench.blocks) and every switched capacitor adds kT/C in both
-phases, with its capacitance read from the simulated netlist. The model folds the white part
-of each sampled source into 0 to fs/2, and only then takes the band's share.
+phases, with its capacitance read from the simulated netlist; the 2 pF load adds its own at the
+end of p2. The model aliases each sampled source into 0 to fs/2, and only then takes the band's
+share. The parts are printed so that each is seen against its budget.
 """
 
 import os
@@ -30,8 +31,10 @@ def main():
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print(f"input_noise_uvrms = {result['total'] * 1e6:.2f}")
-    print(f"ktc_uvrms = {result['ktc'] * 1e6:.2f}")
-    print(f"ota_uvrms = {result['ota'] * 1e6:.2f}")
+    for part in ("ktc", "load", "ota_white", "ota_flicker", "gate"):
+        print(f"{part}_uvrms = {result[part] * 1e6:.2f}")
+    for name, value in result["integrators"].items():
+        print(f"{name}_uvrms = {value * 1e6:.2f}")
     return 0
 
 

@@ -1,15 +1,15 @@
 opaleap ota, open loop and with the int3 and int1 loads
 .param vcmi=0.2
-.param ib3=13.3e-6
+.param ib1=23.3e-6 ib3=23.3e-6
 
 * int3 load per side
-.param cf3=3.24p cs3=1.75p cl3=2.3p
+.param cf3=7.78p cs3=4.2p cl3=2.72p
 
 * int1 load per side
-.param cf1=5.84p cs1=4.24p cl1=0.5p
+.param cf1=14.0p cs1=10.2p cl1=1.2p
 
 * input pair gate capacitance for the broken loop
-.param cinr=0.25p
+.param cinr=0.6p
 
 * charge step on cs for a 0.2 V differential output step
 .param vstep3='0.1*cf3/cs3'
@@ -71,7 +71,7 @@ rsvlg lgsv lgsvl 1e9
 csvlg lgsvl 0 1
 rsvlgc xlg.cmc lgsvl 1e9
 
-* int3 step, ib = 13.3 uA
+* int3 step, ib = 23.3 uA
 vddc3 vddc3 0 {vdd}
 iibc3 ibc3 0 {ib3}
 xc3 c3ip c3in c3op c3on vcm ibc3 p1 p2 p1b p2b vddc3 0 ota
@@ -95,9 +95,9 @@ rsvc3 c3sv c3svl 1e9
 csvc3 c3svl 0 1
 rsvc3c xc3.cmc c3svl 1e9
 
-* int1 step, ib = ibias
+* int1 step, ib = 23.3 uA
 vddc1 vddc1 0 {vdd}
-iibc1 ibc1 0 {ibias}
+iibc1 ibc1 0 {ib1}
 xc1 c1ip c1in c1op c1on vcm ibc1 p1 p2 p1b p2b vddc1 0 ota
 ccl1p c1op 0 {cl1}
 ccl1n c1on 0 {cl1}

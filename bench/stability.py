@@ -19,91 +19,8 @@ import pathlib
 import re
 import sys
 
-from bench import decks
+from bench import decks, inplace
 from opaleap import measure
-
-BIAS = """\
-vdd vdd 0 {vdd}
-vss vss 0 0
-vref vref 0 {vref}
-iref vdd ibias {ibias}
-xbias ibias vref ib1 ib2 ib3 vcmi vdd vss bias
-"""
-
-# integrating phase held high, the other phase low
-PHASES = {
-    "p2": "vp1 p1 0 0\nvp1e p1e 0 0\nvp1b p1b 0 {vdd}\nvp1eb p1eb 0 {vdd}\n"
-          "vp2 p2 0 {vdd}\nvp2e p2e 0 {vdd}\nvp2b p2b 0 0\nvp2eb p2eb 0 0\n",
-    "p1": "vp1 p1 0 {vdd}\nvp1e p1e 0 {vdd}\nvp1b p1b 0 0\nvp1eb p1eb 0 0\n"
-          "vp2 p2 0 0\nvp2e p2e 0 0\nvp2b p2b 0 {vdd}\nvp2eb p2eb 0 {vdd}\n",
-}
-
-PHASE_PORTS = "p1 p1e p2 p2e p1b p1eb p2b p2eb"
-
-NETWORKS = {
-    "int2": ("p1", "ib2", f"xnet vcm vcm vcm vcm sa sb outp outn vref vcmi {PHASE_PORTS} vdd vss int2_net\n"),
-    "int3": ("p2", "ib3", f"xnet vcm vcm sa sb outp outn vref vcmi {PHASE_PORTS} vdd vss int3_net\n"
-             "rlp outp lp 100\nrln outn ln 100\nclp lp 0 2p\ncln ln 0 2p\n"),
-}
-
-LOOP = """\
-vcmsrc vcm 0 {vref}
-
-* loop breaks, a series voltage and a shunt current injection at each
-vinja ia sa dc 0 ac {dm_a}
-vinjb ibx sb dc 0 ac {dm_b}
-vinjc ctl sense dc 0 ac {cm}
-iinja 0 ia dc 0 ac 0
-iinjb 0 ibx dc 0 ac 0
-iinjc 0 ctl dc 0 ac 0
-xcore ibx ia outp outn ctl vbref BIASNODE vdd vss ota_core
-xcmfb outp outn vref sense vbref p1 p2 p1b p2b vdd vss ota_cmfb
-
-* dc only: output common mode servo and a 1/3 divider for the summing nodes
-rfp outp sa 2e8
-rgp sa 0 1e8
-rfn outn sb 2e8
-rgn sb 0 1e8
-rsv sense servo 1e9
-bsv servo 0 v=v(vbref) - 100*(v(vref) - 0.5*(v(outp) + v(outn)))
-"""
-
-
-# int1 takes its 10 uA and vcmi from sources, because the bias block's cascoded sink into
-# the ota's diode left this operating point to ngspice's transient fallback
-WHOLE = f"""\
-vdd vdd 0 {{vdd}}
-vss vss 0 0
-vref vref 0 {{vref}}
-vcmi vcmi 0 {{vref/3}}
-iib1 ib1 0 {{ibias}}
-vcmsrc vcm 0 {{vref}}
-rsp vcm vip 1k
-rsn vcm vin 1k
-vfbp fbp 0 {{vref}}
-vfbn fbn 0 {{vref}}
-xdut vip vin fbp fbn sp sn outp outn vref vcmi ib1 {PHASE_PORTS} vdd vss int1
-xdac 0 0 0 0 0 vdd sp sn vref vcmi {PHASE_PORTS} vdd vss trimdac
-
-* dc only: the summing nodes at a third of the outputs, and a servo of the output common
-* mode on the cmfb control node, referred to a fixed level because vbref follows that node.
-* The servo is filtered to dc, so it adds no second active path to the two-port.
-rfp outp sp 2e8
-rgp sp 0 1e8
-rfn outn sn 2e8
-rgn sn 0 1e8
-rsv CONTROL servo 1e9
-csv servo 0 1
-bsv drive 0 v=0.7 - 1000*(v(vref) - 0.5*(v(outp) + v(outn)))
-rsd drive servo 1e9
-.option rshunt=1e12
-
-* current drives of the two ports
-iaplus 0 APLUS dc 0 ac 0
-iaminus 0 AMINUS dc 0 ac 0
-ibplus 0 outp dc 0 ac 0
-ibminus 0 outn dc 0 ac 0
-"""
 
 # port a and its voltage, then the drive of port b, for each loop
 PORTS = {
@@ -129,13 +46,8 @@ SWEEP = "dec 40 100k 3g"
 def whole_deck(name, loop, control, sweep=SWEEP):
     """int1 held in p2, its loop taken from the two-port of the whole cell."""
     ports = PORTS[loop]
-    plus, minus = ports["a"]
-    body = PHASES["p2"] + WHOLE
-    body = body.replace("APLUS", plus).replace("CONTROL", control)
-    if minus is None:
-        body = body.replace("iaminus 0 AMINUS dc 0 ac 0\n", "")
-    else:
-        body = body.replace("AMINUS", minus)
+    plus, minus = (control if node == "CONTROL" else node for node in ports["a"])
+    body = inplace.deck("int1", "p2", control=control, port=(plus, minus))
     drive_a = ["iaplus"] + (["iaminus"] if minus else [])
     first = "".join(f"alter @{source}[acmag] = {0.5 if minus else 1}\n" for source in drive_a)
     if minus:
@@ -166,11 +78,10 @@ RATIOS = {
 
 
 def deck(name, loop, sweep=SWEEP):
-    phase, bias, network = NETWORKS[name]
+    """int2 or int3 in its integrating phase with its real loads, Middlebrook's ratios."""
     ratio = RATIOS[loop]
-    injection = {"dm_a": 0, "dm_b": 0, "cm": 0}
-    injection.update({"dm_a": 0.5, "dm_b": -0.5} if loop == "dm" else {"cm": 1})
-    body = BIAS + PHASES[phase] + network + LOOP.replace("BIASNODE", bias).format(vref="{vref}", **injection)
+    injection = {"dm_a": 0.5, "dm_b": -0.5} if loop == "dm" else {"cm": 1}
+    body = inplace.deck(name, inplace.INTEGRATING_PHASE[name], load=name == "int3", injection=injection)
     swap = "".join(f"alter @{source}[acmag]=0\n" for source, _ in ratio["sources"])
     swap += "".join(f"alter @{shunt}[acmag]={abs(value)}\nalter @{shunt}[acphase]={0 if value > 0 else 180}\n"
                     for shunt, value in ratio["shunts"])
@@ -197,7 +108,7 @@ def main():
             decks.run(f"int1_{loop}", whole_deck("int1", loop, control), env, top=False)
             frequency, gain = measure.two_port_loop(env["folder"] / f"int1_{loop}.txt")
             margins["int1", loop] = measure.phase_margin(frequency, gain)
-        for name in NETWORKS:
+        for name in inplace.NETWORKS:
             for loop in ("dm", "cm"):
                 decks.run(f"{name}_{loop}", deck(name, loop), env, top=False)
                 frequency, gain = read_loop(env["folder"] / f"{name}_{loop}.txt")
@@ -209,8 +120,8 @@ def main():
         print(f"{name}_{loop}_pm_deg = {pm:.2f}")
         print(f"{name}_{loop}_ugf_mhz = {crossover / 1e6:.3f}")
         print(f"{name}_{loop}_dc_db = {measure.db(abs(dc)):.2f}")
-    dm = [margins[name, "dm"][0] for name in ("int1", *NETWORKS)]
-    cm = [margins[name, "cm"][0] for name in ("int1", *NETWORKS)]
+    dm = [margins[name, "dm"][0] for name in ("int1", *inplace.NETWORKS)]
+    cm = [margins[name, "cm"][0] for name in ("int1", *inplace.NETWORKS)]
     print(f"pm_min_deg = {measure.worst(dm, key=min):.2f}")
     print(f"cm_pm_min_deg = {measure.worst(cm, key=min):.2f}")
     return 0

@@ -18,17 +18,28 @@ from bench import decks
 from opaleap import measure, trim
 
 PERIOD = 100e-9
-# settle after a code change, then average. The lengths come from a run at tt, where a step
-# of half the reach (31 mV) rang down to 0.1 mV in 3.3 us (the ladder's slowest envelope is
-# 0.64 us), a one-code step in 1 us, and a run started at its trimmed code in 2 us.
-FIRST_SETTLE = 4e-6
+# Settling after a code change, measured at tt: a step of half the reach (31 mV) rang down
+# to 0.1 mV in 3.3 us (the ladder's slowest envelope is 0.64 us), a one-code step in 1 us,
+# and a run started at its trimmed code in 2 us. A changed ladder needs them measured again.
+# The capacitor scale leaves the ladder's time constants as they were. A 1 us one-code
+# segment moved the carry step by 0.11 LSB against 1.5 us, so that one stays.
+# set state to code 0
+FIRST_SETTLE = 3.5e-6
+# half the reach, 0 to 31 and 32 to 63
 STEP_SETTLE = 3.5e-6
+# one code, 31 to 32
 SMALL_SETTLE = 1.5e-6
-CODE_SETTLE = 3e-6
+# run started at the searched code
+CODE_SETTLE = 2e-6
+# five end-of-p2 samples
 AVERAGE = 0.5e-6
+# supply ramp between drift levels
+SUPPLY_RAMP = 0.5e-6
 # the code found at 27 C stays while supply and temperature move
 DRIFT_TEMPERATURES = (-20, 85)
 SUPPLY_RANGE = (1.08, 1.32)
+# fixture inputs at the common mode
+QUIET_INPUT = "vsp sigp cm 0\nvsn sign cm 0\n"
 
 
 def segments(schedule):
@@ -44,24 +55,24 @@ def transient(name, schedule, env, supply=None, temperature=None, step="10n", re
     """Output of each segment of a run whose segments are (code, settle) or (code, settle, vdd)."""
     windows, stop = segments([segment[:2] for segment in schedule])
     starts = [window[1] - segment[1] for window, segment in zip(windows, schedule)]
+    codes = decks.code_sources([(start, segment[0]) for start, segment in zip(starts, schedule)], env["vdd"])
     if supply is None:
-        body = decks.fixture()
+        body = decks.fixture(codes=codes)
     else:
-        body = decks.fixture(supply_source([(start, segment[2]) for start, segment in zip(starts, schedule)]))
-    body += decks.code_sources([(start, segment[0]) for start, segment in zip(starts, schedule)], env["vdd"])
+        body = decks.fixture(supply_source([(start, segment[2]) for start, segment in zip(starts, schedule)]),
+                             codes=codes)
+    body += QUIET_INPUT
     if reltol:
         body += f".option reltol={reltol}\n"
     # the deck's .temp comes after the header's, and the run reports the one that it used
     report = ""
     if temperature is not None:
-        body += f".temp {temperature}\nbtemp used 0 v=temper\nrused used 0 1meg\n"
+        body += f".temp {temperature}\nbtemp used 0 v=temper\nrused used 0 1meg\n.save v(used)\n"
         report = "meas tran temperature_used find v(used) at=10n\n"
-    body += (".save v(outp) v(outn) v(xdut.p2) v(xdut.p2e) v(used)\n.control\nset wr_singlescale\n"
-             f"set wr_vecnames\ntran {step} {stop:.9g} uic\n{report}"
+    body += (".control\nset wr_singlescale\nset wr_vecnames\n"
+             f"tran {step} {stop:.9g} uic\n{report}"
              f"wrdata {name}.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n.endc\n")
-    if temperature is None:
-        body = body.replace(" v(used)\n", "\n")
-    log = decks.run(name, body, env)
+    log = decks.run(name, body, env, top=False)
     if temperature is not None:
         ran = re.search(r"^temperature_used\s*=\s*(\S+)", log, re.M)
         if ran is None or abs(float(ran.group(1)) - temperature) > 1e-6:
@@ -82,7 +93,7 @@ def transient(name, schedule, env, supply=None, temperature=None, step="10n", re
     return levels
 
 
-def supply_source(steps, ramp=0.5e-6):
+def supply_source(steps, ramp=SUPPLY_RAMP):
     """PWL supply through (start time, volts) pairs, ramped between levels."""
     points = []
     for start, volts in steps:

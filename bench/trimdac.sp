@@ -22,12 +22,12 @@ vlow low 0 pwl(0 0 610n 0 611n {vdd} 1810n {vdd} 1811n 0)
 xdac low low low low low msb injp injn vref vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb vdd 0 trimdac
 
 * summing-node integrators
-* the feedback capacitor is a 2.00 pF cap_cmim, so the output tracks the cap corner as the filter's
+* the feedback capacitor is a 4.80 pF cap_cmim, so the output tracks the cap corner as the filter's
 * own input capacitor does
 eintp outp 0 vcmi injp 1e6
-xcfp injp outp cap_cmim w=36.46u l=36.46u
+xcfp injp outp cap_cmim w=56.52u l=56.52u
 eintn outn 0 vcmi injn 1e6
-xcfn injn outn cap_cmim w=36.46u l=36.46u
+xcfn injn outn cap_cmim w=56.52u l=56.52u
 
 .control
 save v(outp) v(outn) v(xdac.bridgep) v(xdac.bridgen) v(vref) v(vdd) i(vref) i(vdd)

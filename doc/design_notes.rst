@@ -671,58 +671,97 @@ is now the lowest density up to a tenth of the crossover, which reads within 1 %
 Noise of the OTAs
 -----------------
 
-The noise bench (model estimate from .noise in place and sampled kT/C, 2026-12-24) gives
-176.3 uVrms at tt, 161.4 at slow_cold and 207.1 at fast_hot, against at most 150. The
-kT/C part is 69.8 to 91.6 uVrms, inside its allotment of 95. The OTA part (145.6 to
-185.8 uVrms) is over its allotment of 100 by about a factor of two in power. A summary
-of .noise contributions of int1 in its integrating phase (tt, integrated to 10 GHz)
-shows why: the input pair, the folding sinks and the PMOS loads each give about 58 uVrms
-at the output, the cascodes 34 and the boosters' loads 20, and the input branch's dump
-switches 21 each, so the OTA's noise factor is near three. The sampled noise of an OTA
-is kT/C of its load times that factor over its feedback factor, and does not fall with
-more current at the same load.
+The noise bench is an estimate from the ladder model (bench/noise.py): each OTA's .noise in
+place in both phases (bench/blocks.py), every branch's kT/C in both phases, and the 2 pF
+load's kT/C at the end of p2, referred to the input by the signal gain. The noise runs keep
+each device's sources apart (ngspice's noise summary), so flicker, white noise and the gate
+tunnelling current at the summing node enter the model each in its own way (design review,
+R10 to R14). The bench prints the parts against a budget set before the redesign, at
+fast_hot where the noise is largest: kT/C 65, OTA white 95 and flicker 55 uVrms, 128 uVrms
+together against the goal of 135 (10 % under the 150 uVrms limit).
 
-The first noise decks stopped, because .noise needs an input source with an AC value and
-the fixture's common-mode source has none, and because the spectra lie in the plot
-noise1 while ngspice leaves the totals' plot current. A detached 1 V AC source now serves
-as the input, and the deck selects noise1 before it writes the spectrum.
+The landed design of 2026-12-24 (2 pF input capacitor, 200 uA tails) read 207.1 uVrms at
+fast_hot with the first model. The corrected model gives 205.2 uVrms for the same netlist
+(signoff sim noise at fast_hot, int1 extracted): kT/C 94.7 (of it the load 23.8), OTA white
+160.1, flicker 86.6 and summing-node current 2.1 uVrms; int1's OTA 98.5, int2's 105.5,
+int3's 111.0. A device summary of the in-place decks showed why the white part is large:
+at 3 MHz the input pair, the folding sinks and the PMOS loads each gave about the same
+density at the output, so the OTA's noise factor was near four. At 1 kHz the PMOS loads
+(263 nV/rtHz a side at the output of int1, fast_hot), the input pair (245), the folding sinks
+(213) and the booster loads (196) set the flicker.
 
-The estimate counts every branch's kT/C in both phases and also the in-place .noise,
-which holds the dump switches' thermal noise, so those switches are counted twice. In
-int1 the two input-branch dump switches give about 3 % of the integrating phase's noise
-power. In the holding phase each output drives the capacitance of the branches that read
-it.
-
-Three attempts were run at fast_hot on a scratch copy of the design, each on top of the
-one before. They ran while the model still took the white floor up to half of each loop's
-crossover, where the unchanged design read 206.1 uVrms (207.1 with the floor taken up to a
-tenth, as now):
+The sampled white noise of an OTA is kT over its load capacitance times its noise factor
+over its feedback factor, so it falls with the capacitor scale only when the OTA's current
+grows with it to keep the settling. Flicker referred to the input falls only with gate area.
+Each step below was run at fast_hot with every block as its schematic
+(``signoff sim`` of a copy of signoff/opaleap.toml without the drawn int1), on top of the
+one before:
 
 .. list-table::
    :header-rows: 1
 
-   * - attempt
+   * - step
      - noise, uVrms
+     - kT/C, white, flicker
      - effect
-   * - a 2 pF differential MIM load on int2's output, which slows its loop from 79 to
-       26 MHz (int1 sets the settling at 27 MHz)
-     - 189.5
-     - int2's part falls with its bandwidth
-   * - the OTA tail from 200 to 300 uA (30:1 mirror), so the input pair carries more
-       of the folding current than the loads
-     - 179.3
-     - noise factor down, power up by about 0.4 mW
-   * - folding sinks 2 um long in place of 1 um
-     - 183.3
-     - worse, the sinks' output resistance fell
+   * - every ladder capacitor and switch 2.4 times (input 4.8 pF), the OTA's widths 2.4
+       times, ib1 and ib3 from 10 and 13.3 to 23.3 uA, ib2 10 uA
+     - 143.2
+     - 64.0, 114.6, 57.3
+     - kT/C and white noise fall with the scale (power not run)
+   * - the cascode branches from 11 to 5 ib, with the sinks at 15 ib and the loads and
+       cascodes at half the width
+     - 133.3
+     - 63.9, 106.3, 48.7
+     - the pair's share of the white noise grows; power 2.78 mW at tt
+   * - folding sinks 2 um and PMOS loads 1 um long, at the same width to length
+     - 131.4
+     - 63.9, 108.6, 37.3
+     - flicker down, but ota.cm_err_mv 5.55 mV at fast_hot (limit 5)
+   * - CMFB capacitors twice the scaled size
+     - 123.7
+     - 63.9, 99.1, 37.3
+     - cm error 1.2 mV, but the int3 step settled in 58.5 ns at ss, 85 C, 1.08 V
+       (limit 40); 1.5 times gave 127.2 uVrms and 47.6 ns, also a miss
+   * - CMFB capacitors back to the scaled size, the CMFB buffer pair back to 20 by 4 um,
+       PMOS loads 0.75 um long
+     - 131.5
+     - 63.9, 108.2, 38.8
+     - adopted: cm error 2.4 mV at fast_hot and 3.6 mV at ss, 85 C, 1.08 V, settling
+       24.5 and 34.6 ns
 
-No attempt reaches 150 uVrms, and none was carried into the design, because each changes
-the OTA that int1's layout holds and every row would need rerunning. Meeting the row
-needs a lower noise factor at the same current (degenerated sinks and loads, which the
-1.08 V headroom does not leave room for) or about twice the capacitance with twice the
-OTA current, which fits in the 4 mW limit but doubles the MIM area and the trim DAC.
-The row stays in signoff/pending with its figure.
+The cm error of the third step did not come from the loads' gate area: 0.75 and 0.5 um long
+loads left it at 5.5 and 5.3 mV. It came from the CMFB buffer pair, whose gates (scaled with
+the rest to 48 by 4 um) loaded the control node, so the clocked CMFB of int2's OTA (the
+bench's 10 uA case) left more of its error at the end of p2. The larger CMFB capacitors
+load the OTA's outputs in p2 twice (sense and refreshed capacitor in parallel), and the
+int3 step then showed a slow tail of about 9 ns, 1.2 % of the step 20 ns in.
 
+A summary of the adopted OTA in place at fast_hot (schematic, output density a side,
+nV/rtHz; run r9 of the list above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA, phase
+     - flicker at 1 kHz: pair, loads, booster loads, sinks
+     - white at 3 MHz: pair, sinks, loads, boosters and their loads
+   * - int1, p2
+     - 146, 82, under 82, under 82
+     - 5.3, 4.9, 4.1, 1.9 and 2.0
+   * - int2, p1
+     - 116, 67, 75, 47
+     - 5.6, 5.2, 4.4, 2.3 and 2.5
+   * - int3, p2
+     - 135, 76, 75, under 75
+     - 4.7, 4.3, 3.7, 1.8 and 1.8
+
+The input pair now sets the flicker and the largest share of the white noise. At 1 kHz the
+gate tunnelling shot noise of the summing-node switches and of the pair (175 and 143 nV/rtHz
+at int1's output) exceeds every flicker source at the output, but as a current into the
+summing node it adds 1.2 uVrms at the input (R14).
+
+NOISE_RESULT
 Drift of the trimmed offset
 ---------------------------
 

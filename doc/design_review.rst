@@ -4,7 +4,10 @@ Design review
 The plan of opaleap was reviewed before circuit work by reading and arithmetic,
 with concrete failing cases worked through it. Each fault that held is kept here
 with its fix and with the test or run that covers it. A second reading of the plan
-added case N1.
+added case N1. Cases R10 to R14 were found by reading the noise model and the block
+runs against a rerun of the noise bench at tt and a device summary of int1's in-place
+noise deck, and cases T1 to T10 by running the trim command and the plot script as a
+new user would.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +60,10 @@ added case N1.
    * - R7
      - kT/C did not close with 35 pF of MIM at 85 C and caps 10 % low.
      - medium
-     - int2 and int3 integrating caps of 4.5 and 2.8 pF a side, about 45 pF in all.
-     - noise row (model estimate at every corner, not met, listed in signoff/pending)
+     - Every ladder capacitor 2.4 times the first sizing (input 4.8 pF, int2 and int3
+       integrating caps 10.8 and 6.72 pF a side, about 110 pF in all), with the OTA
+       widths and the int1 and int3 bias currents scaled to keep the settling.
+     - noise row (model estimate at every corner)
    * - R8
      - Minimum-length transmission gates at 0.6 V have no overdrive at slow_cold.
      - high
@@ -71,13 +76,141 @@ added case N1.
      - medium
      - Discard 5 us (50 periods) after each code change before averaging.
      - tests/test_trim.py (a synthetic device with the ladder's step response)
+   * - R10
+     - The noise model counted each OTA's flicker up to three times as independent
+       sources (the integrating-phase charge, the held output that the branches read,
+       and int3's output read at the end of p2). int3's flicker read 55.4 uVrms where
+       one coherent count gives 33.4.
+     - high
+     - A slow error of the summing node moves the state once, as the charge
+       (sum of Cb) e that offset() uses. The block runs keep each device's flicker
+       sources apart, and the model enters the flicker below fs/2 once, as that
+       charge. Only the flicker above fs/2 aliases with the white part.
+     - tests/test_model.py (a pure flicker spectrum refers to the input exactly as an
+       offset does, for each integrator)
+   * - R11
+     - The integrating-phase noise gain counted cdamp_now as a branch to ground,
+       (Cint + Cp + sum Cb) / Cint, 1.91 for int1. In p2 it lies between the output and
+       the summing node, in parallel with Cint, so the noise gain is 1.66.
+     - medium
+     - The sampled summing-node noise is the output noise over
+       (Cint + Cnow + Cp + Co) / (Cint + Cnow). The charge that the state keeps is
+       e (Co - Cp Cnow / Cint), because the damping branch that samples the output in
+       the same phase takes its own share back. The two corrections partly cancel
+       (int1's charge a volt falls by 4 %, not rises by 13 %).
+     - tests/test_model.py (int1 with Cp = 0 against the charge worked by hand)
+   * - R12
+     - The 2 pF load's own kT/C was missing, because the block runs hold the load
+       resistors noiseless and read .noise at the output. It is 21.8 uVrms
+       input-referred at 27 C and 23.8 at 85 C.
+     - medium
+     - The model adds 2 kT / CL, sampled once a period at the output.
+     - tests/test_model.py (the load part against its closed form)
+   * - R13
+     - int3's holding-phase noise deck kept the 2 pF load, which every bench resets to
+       vref in p1. The held output's noise read 127.7 uVrms with the load and 181.5
+       without. The block runs built their decks by text edits of the stability
+       bench's deck, which is how the load stayed.
+     - high
+     - One in-place fixture (bench/inplace.py) with explicit options (phase, load,
+       readers, noiseless parts, step) builds the decks of the stability, block and
+       noise runs. int3 has the load in p2 only.
+     - tests/test_model.py (int3's decks in both phases, and a load asked of int1
+       refused)
+   * - R14
+     - Gate tunnelling shot noise at the summing node (igs and igd of the summing
+       switches and the input pair) was turned into charge as if it were the OTA's
+       input voltage noise. At fast_hot it was 22.7 uVrms of int1's in-place output
+       over 1 kHz to 500 kHz, overstated about 700 times at 1 kHz.
+     - medium
+     - The block runs keep igs and igd apart. The model takes the current from their
+       1/f^2 slope through Cint + Cnow and enters its charge over a period (1.2 uVrms
+       input-referred at fast_hot).
+     - tests/test_model.py (a pure 1/f^2 gate spectrum gives its charge and nothing
+       else)
    * - N1
      - The OTA noise from .noise is folded by the 10 MHz sampling. A bench that
        integrates .noise from 1 kHz to 500 kHz only reads 103 uVrms where about
        151 uVrms is true, so the noise row could pass wrongly.
      - high
      - The noise model integrates each OTA's .noise over its whole closed-loop
-       bandwidth in each phase, folds the white part into 0 to fs/2, and then takes
-       the 1 kHz to 500 kHz share. Its test uses a known folding factor.
-     - tests/test_model.py (the folding factor of a single-pole spectrum) and the noise
-       row (model estimate at every corner, not met, listed in signoff/pending)
+       bandwidth in each phase, sums its images into 0 to fs/2, and then takes the
+       1 kHz to 500 kHz share. Its test uses a known aliasing factor.
+     - tests/test_model.py (the aliasing factor of a single-pole spectrum) and the noise
+       row (model estimate at every corner)
+   * - T1
+     - ``python3 -m opaleap.trim --recorded ""`` ended in a traceback, because an empty
+       name was taken for a missing option and the simulated offset was then None.
+     - low
+     - An empty name is refused, naming --recorded.
+     - tests/test_trim.py (empty recorded name, no traceback on any bad input)
+   * - T2
+     - A spreadsheet's CSV export was refused at line 1, because its UTF-8 byte-order
+       mark was read as part of the first code.
+     - medium
+     - Recorded files are read as UTF-8 with or without the mark, and CRLF is accepted.
+     - tests/test_trim.py (tests/cases/trim_bom.csv)
+   * - T3
+     - A binary file gave a codec error without the file's name.
+     - low
+     - The error names the file, the line and the byte.
+     - tests/test_trim.py (tests/cases/trim_binary.csv)
+   * - T4
+     - A truncated file or a NaN sample named no file or line, because samples were only
+       checked in the search.
+     - medium
+     - The recorded device checks every reading and names file and line.
+     - tests/test_trim.py (tests/cases/trim_truncated.csv, trim_nan.csv)
+   * - T5
+     - ``--lsb-mv 0`` or a negative LSB was accepted, and the search then reported the part
+       out of range.
+     - low
+     - LSB and limit must be above zero, noise and seed at least zero, the start code
+       0 to 63, each refused naming its option.
+     - tests/test_trim.py
+   * - T6
+     - ``--discard 0 --average 1`` returned code 1 where 27 is right, because the
+       ladder's ringing after each code change was read as the level.
+     - high
+     - The least discard is 33 periods, where a half-reach step of the ladder stays
+       within 0.1 mV. A shorter one is refused, naming --discard.
+     - tests/test_trim.py (the least discard against the step response, and its code)
+   * - T7
+     - ``--discard 1000000000`` built a list of a billion samples.
+     - medium
+     - Discard and average are bounded at 10,000 periods (1 ms a code).
+     - tests/test_trim.py
+   * - T8
+     - Options of the simulated device were silently ignored with --recorded.
+     - low
+     - The combination is refused, naming the options.
+     - tests/test_trim.py
+   * - T9
+     - A part 31 mV off with a 30.7 mV reach was failed, although code 0 leaves
+       0.25 mV against the 1.5 mV limit, because any offset beyond the reach was out of
+       range.
+     - high
+     - A part is judged by its residual at its best code against the tester's limit
+       (--limit-mv, 1.5 mV), and a part at an end code is reported as such. A residual
+       past the limit still fails.
+     - tests/test_trim.py (just outside the reach, further outside, a tighter limit)
+   * - T10
+     - doc/plots.py drew its PNGs with its own font, line drawing and PNG encoder.
+     - low
+     - The plots are drawn with matplotlib, read the response runs, and stop without
+       writing a file on a missing figure, a missing model part or a disagreement with
+       the model.
+     - tests/test_plots.py
+   * - T11
+     - ``make run`` failed on a fresh clone, because it needs the extraction of int1 that
+       only ``make extract`` wrote, and it ran about 4.5 minutes without output.
+     - medium
+     - ``make run`` depends on the extraction and prints the response bench's steps
+       while it runs.
+     - the Makefile, run on a fresh clone
+   * - T12
+     - bench/response.sp and bench/distortion.sp repeated 35 lines of fixture, which could
+       drift apart.
+     - low
+     - Both decks and the trim bench include one fixture, bench/fixture.sp.
+     - tests/test_trim_bench.py (both decks hold the same fixture)

@@ -1,5 +1,5 @@
 * bias: cascoded nmos sinks for the three otas and the low virtual ground vcmi
-* ib1 and ib2 sink 10 uA, ib3 sinks 13.3 uA because the last ota drives the 2 pF load
+* ib1 and ib3 sink 23.3 uA for the settling of int1 and of int3 with the 2 pF load, ib2 sinks 10 uA
 
 .subckt bias ibias vref ib1 ib2 ib3 vcmi vdd vss
 
@@ -18,14 +18,21 @@ xmpk1 pk pk vdd vdd sg13_lv_pmos w=2u l=2u
 xmpk2 vcas pk vdd vdd sg13_lv_pmos w=2u l=2u
 xmb vcas vcas vss vss sg13_lv_nmos w=1u l=4u
 
-* ib1, 10 uA
+* ib1, 23.3 uA from seven units
 xm11 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm12 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm13 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
+xm14 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
+xm15 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
+xm16 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
+xm17 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
 xmc11 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
 xmc12 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
 xmc13 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
-
+xmc14 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
+xmc15 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
+xmc16 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
+xmc17 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
 * ib2, 10 uA
 xm21 x2 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm22 x2 ibias vss vss sg13_lv_nmos w=4u l=2u
@@ -33,22 +40,26 @@ xm23 x2 ibias vss vss sg13_lv_nmos w=4u l=2u
 xmc21 ib2 vcas x2 vss sg13_lv_nmos w=4u l=1u
 xmc22 ib2 vcas x2 vss sg13_lv_nmos w=4u l=1u
 xmc23 ib2 vcas x2 vss sg13_lv_nmos w=4u l=1u
-
-* ib3, 13.3 uA from four units
+* ib3, 23.3 uA from seven units
 xm31 x3 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm32 x3 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm33 x3 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm34 x3 ibias vss vss sg13_lv_nmos w=4u l=2u
+xm35 x3 ibias vss vss sg13_lv_nmos w=4u l=2u
+xm36 x3 ibias vss vss sg13_lv_nmos w=4u l=2u
+xm37 x3 ibias vss vss sg13_lv_nmos w=4u l=2u
 xmc31 ib3 vcas x3 vss sg13_lv_nmos w=4u l=1u
 xmc32 ib3 vcas x3 vss sg13_lv_nmos w=4u l=1u
 xmc33 ib3 vcas x3 vss sg13_lv_nmos w=4u l=1u
 xmc34 ib3 vcas x3 vss sg13_lv_nmos w=4u l=1u
-
+xmc35 ib3 vcas x3 vss sg13_lv_nmos w=4u l=1u
+xmc36 ib3 vcas x3 vss sg13_lv_nmos w=4u l=1u
+xmc37 ib3 vcas x3 vss sg13_lv_nmos w=4u l=1u
 * vcmi = vref / 3 from one rhigh unit, 40 kohm each, 5 uA from vref
 xr1 vref na vss rhigh w=1u l=29u
 xr2 na vcmi vss rhigh w=1u l=29u
 xr3 vcmi vss vss rhigh w=1u l=29u
-* 4 pF holds vcmi against the switch charge of every reset
-xcd vcmi vss cap_cmim w=51.6u l=51.6u
+* 9.6 pF holds vcmi against the switch charge of every reset
+xcd vcmi vss cap_cmim w=79.9u l=79.9u $ 9.6 pF
 xcwv vcmi vss cparasitic c=40f
 .ends bias

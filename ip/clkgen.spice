@@ -49,23 +49,23 @@ xgap3 gapb gapbd vdd vss clkgen_pass $ brings gapb into step with gap
 
 * phase gates
 * Each line and its complement come from dual gates on inputs in step, so both take two stages.
-xg1 lead gap p1n vdd vss clkgen_nand wn=4u wp=4u $ fanout about 3 into the line driver
-xg1b leadbd gapbd p1bn vdd vss clkgen_nor wn=2u wp=8u $ fanout about 3 into the line driver
-xg2 leadbd gapbd p2n vdd vss clkgen_nand wn=4u wp=4u $ as xg1
-xg2b lead gap p2bn vdd vss clkgen_nor wn=2u wp=8u $ as xg1b
+xg1 lead gap p1n vdd vss clkgen_nand wn=8u wp=8u $ fanout about 3 into the line driver
+xg1b leadbd gapbd p1bn vdd vss clkgen_nor wn=4u wp=16u $ fanout about 3 into the line driver
+xg2 leadbd gapbd p2n vdd vss clkgen_nand wn=8u wp=8u $ as xg1
+xg2b lead gap p2bn vdd vss clkgen_nor wn=4u wp=16u $ as xg1b
 xg1e clkt gap p1en vdd vss clkgen_nand $ unit, light early driver
 xg1eb clkbd gapbd p1ebn vdd vss clkgen_nor $ unit, light early driver
 xg2e clkbd gapbd p2en vdd vss clkgen_nand $ unit, light early driver
 xg2eb clkt gap p2ebn vdd vss clkgen_nor $ unit, light early driver
 
 * line drivers
-xd1 p1n p1 vdd vss clkgen_inv wn=8u wp=16u ng=4 $ 140 um of 1 um gates and 0.2 pF, 0.4 ns edges
-xd1b p1bn p1b vdd vss clkgen_inv wn=9u wp=14u ng=4 $ the pmos load falls slower, so the nmos is wider
-xd2 p2n p2 vdd vss clkgen_inv wn=8u wp=16u ng=4 $ as xd1
-xd2b p2bn p2b vdd vss clkgen_inv wn=9u wp=14u ng=4 $ as xd1b
-xd1e p1en p1e vdd vss clkgen_inv wn=3u wp=6u ng=2 $ 80 um of short gates and 0.1 pF
-xd1eb p1ebn p1eb vdd vss clkgen_inv wn=2u wp=4u $ 10 um of 1 um gates and 0.05 pF
-xd2e p2en p2e vdd vss clkgen_inv wn=3u wp=6u ng=2 $ as xd1e
-xd2eb p2ebn p2eb vdd vss clkgen_inv wn=2u wp=4u $ as xd1eb
+xd1 p1n p1 vdd vss clkgen_inv wn=16u wp=32u ng=8 $ 336 um of 1 um gates and 0.48 pF
+xd1b p1bn p1b vdd vss clkgen_inv wn=18u wp=28u ng=8 $ the pmos load falls slower, so the nmos is wider
+xd2 p2n p2 vdd vss clkgen_inv wn=16u wp=32u ng=8 $ as xd1
+xd2b p2bn p2b vdd vss clkgen_inv wn=18u wp=28u ng=8 $ as xd1b
+xd1e p1en p1e vdd vss clkgen_inv wn=6u wp=12u ng=4 $ 192 um of short gates and 0.24 pF
+xd1eb p1ebn p1eb vdd vss clkgen_inv wn=4u wp=8u ng=2 $ 24 um of 1 um gates and 0.12 pF
+xd2e p2en p2e vdd vss clkgen_inv wn=6u wp=12u ng=4 $ as xd1e
+xd2eb p2ebn p2eb vdd vss clkgen_inv wn=4u wp=8u ng=2 $ as xd1eb
 
 .ends

@@ -11,56 +11,56 @@ xota sn sp v2p v2n vref ib p1 p2 p1b p2b vdd vss ota
 * transmission gates are 1 um long, so one device stays 100 mV above threshold at slow_cold,
 * and about 10 um wide per pF they move; the nmos at vcmi and the summing nodes are minimum length
 
-* integrating caps, 4.5 pF a side for the kT/C budget
-xcip sp v2p cap_cmim w=54.72u l=54.72u
-xcin sn v2n cap_cmim w=54.72u l=54.72u
-xcbip v2p vss cparasitic c=32f
-xcbin v2n vss cparasitic c=32f
+* integrating caps, 10.8 pF a side for the kT/C budget
+xcip sp v2p cap_cmim w=84.80u l=84.80u $ 10800 fF
+xcin sn v2n cap_cmim w=84.80u l=84.80u $ 10800 fF
+xcbip v2p vss cparasitic c=76.8f
+xcbin v2n vss cparasitic c=76.8f
 
 * v1 branch, non-delayed in p1 from the opposite side (k2 a1 / a2)
-xsv1p tap bap cap_cmim w=25.10u l=25.10u
-xsv1n tan ban cap_cmim w=25.10u l=25.10u
-xcbap bap vss cparasitic c=7f
-xcban ban vss cparasitic c=7f
-* 10u: 0.95 pF settles from the int1 output within the phase at slow_cold
-xmasnp an p1 bap vss sg13_lv_nmos w=10u l=1u ng=2
-xmaspp an p1b bap vdd sg13_lv_pmos w=10u l=1u ng=2
-xmasnn ap p1 ban vss sg13_lv_nmos w=10u l=1u ng=2
-xmaspn ap p1b ban vdd sg13_lv_pmos w=10u l=1u ng=2
-xmarnp vref p2 bap vss sg13_lv_nmos w=5u l=1u
-xmarpp vref p2b bap vdd sg13_lv_pmos w=5u l=1u
-xmarnn vref p2 ban vss sg13_lv_nmos w=5u l=1u
-xmarpn vref p2b ban vdd sg13_lv_pmos w=5u l=1u
-xmatcp tap p2e vcmi vss sg13_lv_nmos w=2u l=0.13u
-xmatcn tan p2e vcmi vss sg13_lv_nmos w=2u l=0.13u
-xmatsp tap p1e sp vss sg13_lv_nmos w=2u l=0.13u
-xmatsn tan p1e sn vss sg13_lv_nmos w=2u l=0.13u
+xsv1p tap bap cap_cmim w=38.92u l=38.92u $ 2278 fF
+xsv1n tan ban cap_cmim w=38.92u l=38.92u $ 2278 fF
+xcbap bap vss cparasitic c=16.8f
+xcban ban vss cparasitic c=16.8f
+* 24u: 2.28 pF settles from the int1 output within the phase at slow_cold
+xmasnp an p1 bap vss sg13_lv_nmos w=24u l=1u ng=5
+xmaspp an p1b bap vdd sg13_lv_pmos w=24u l=1u ng=5
+xmasnn ap p1 ban vss sg13_lv_nmos w=24u l=1u ng=5
+xmaspn ap p1b ban vdd sg13_lv_pmos w=24u l=1u ng=5
+xmarnp vref p2 bap vss sg13_lv_nmos w=12u l=1u ng=3
+xmarpp vref p2b bap vdd sg13_lv_pmos w=12u l=1u ng=3
+xmarnn vref p2 ban vss sg13_lv_nmos w=12u l=1u ng=3
+xmarpn vref p2b ban vdd sg13_lv_pmos w=12u l=1u ng=3
+xmatcp tap p2e vcmi vss sg13_lv_nmos w=4.8u l=0.13u ng=3
+xmatcn tan p2e vcmi vss sg13_lv_nmos w=4.8u l=0.13u ng=3
+xmatsp tap p1e sp vss sg13_lv_nmos w=4.8u l=0.13u ng=3
+xmatsn tan p1e sn vss sg13_lv_nmos w=4.8u l=0.13u ng=3
 
 * v3 branch, non-delayed in p1 from the same side (k2 / a2)
-xsv3p tbp bbp cap_cmim w=19.85u l=19.85u
-xsv3n tbn bbn cap_cmim w=19.85u l=19.85u
-xcbbp bbp vss cparasitic c=4f
-xcbbn bbn vss cparasitic c=4f
-xmbsnp bp p1 bbp vss sg13_lv_nmos w=6u l=1u
-xmbspp bp p1b bbp vdd sg13_lv_pmos w=6u l=1u
-xmbsnn bn p1 bbn vss sg13_lv_nmos w=6u l=1u
-xmbspn bn p1b bbn vdd sg13_lv_pmos w=6u l=1u
-xmbrnp vref p2 bbp vss sg13_lv_nmos w=3u l=1u
-xmbrpp vref p2b bbp vdd sg13_lv_pmos w=3u l=1u
-xmbrnn vref p2 bbn vss sg13_lv_nmos w=3u l=1u
-xmbrpn vref p2b bbn vdd sg13_lv_pmos w=3u l=1u
-xmbtcp tbp p2e vcmi vss sg13_lv_nmos w=2u l=0.13u
-xmbtcn tbn p2e vcmi vss sg13_lv_nmos w=2u l=0.13u
-xmbtsp tbp p1e sp vss sg13_lv_nmos w=2u l=0.13u
-xmbtsn tbn p1e sn vss sg13_lv_nmos w=2u l=0.13u
+xsv3p tbp bbp cap_cmim w=30.79u l=30.79u $ 1427 fF
+xsv3n tbn bbn cap_cmim w=30.79u l=30.79u $ 1427 fF
+xcbbp bbp vss cparasitic c=9.6f
+xcbbn bbn vss cparasitic c=9.6f
+xmbsnp bp p1 bbp vss sg13_lv_nmos w=14.4u l=1u ng=3
+xmbspp bp p1b bbp vdd sg13_lv_pmos w=14.4u l=1u ng=3
+xmbsnn bn p1 bbn vss sg13_lv_nmos w=14.4u l=1u ng=3
+xmbspn bn p1b bbn vdd sg13_lv_pmos w=14.4u l=1u ng=3
+xmbrnp vref p2 bbp vss sg13_lv_nmos w=7.2u l=1u ng=3
+xmbrpp vref p2b bbp vdd sg13_lv_pmos w=7.2u l=1u ng=3
+xmbrnn vref p2 bbn vss sg13_lv_nmos w=7.2u l=1u ng=3
+xmbrpn vref p2b bbn vdd sg13_lv_pmos w=7.2u l=1u ng=3
+xmbtcp tbp p2e vcmi vss sg13_lv_nmos w=4.8u l=0.13u ng=3
+xmbtcn tbn p2e vcmi vss sg13_lv_nmos w=4.8u l=0.13u ng=3
+xmbtsp tbp p1e sp vss sg13_lv_nmos w=4.8u l=0.13u ng=3
+xmbtsn tbn p1e sn vss sg13_lv_nmos w=4.8u l=0.13u ng=3
 
 * half-size dummies on the summing nodes
-xmdp sp p1eb sp vss sg13_lv_nmos w=2u l=0.13u
-xmdn sn p1eb sn vss sg13_lv_nmos w=2u l=0.13u
+xmdp sp p1eb sp vss sg13_lv_nmos w=4.8u l=0.13u ng=3
+xmdn sn p1eb sn vss sg13_lv_nmos w=4.8u l=0.13u ng=3
 
 * wiring
-xcwsp sp vss cparasitic c=20f
-xcwsn sn vss cparasitic c=20f
-xcwop v2p vss cparasitic c=40f
-xcwon v2n vss cparasitic c=40f
+xcwsp sp vss cparasitic c=48f
+xcwsn sn vss cparasitic c=48f
+xcwop v2p vss cparasitic c=96f
+xcwon v2n vss cparasitic c=96f
 .ends int2_net

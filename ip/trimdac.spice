@@ -44,10 +44,10 @@ xup5d mainp platep5 vss trimdac_unit
 * bridge
 * sized as (8 cells + 1.95 fF of bridge node) / 7, the node parasitic found from the 31 to 32 step
 * at tt (dnl 1.003), and its top plate faces the floating node
-xcbp bridgep mainp cap_cmim w=2.22u l=2.21u   $ 7.71 fF with the perimeter
-xcbpb mainp vss cparasitic c=0.054f      $ bottom plate, 0.7 % of the bridge
-xcwbp bridgep vss cparasitic c=1.0f      $ top-plate wiring of nine cells and the reset switch
-xcwmp mainp vss cparasitic c=2.0f        $ top-plate wiring of the main section
+xcbp bridgep mainp cap_cmim w=3.46u l=3.46u   $ 7.71 fF with the perimeter
+xcbpb mainp vss cparasitic c=0.13f      $ bottom plate, 0.7 % of the bridge
+xcwbp bridgep vss cparasitic c=2.4f      $ top-plate wiring of nine cells and the reset switch
+xcwmp mainp vss cparasitic c=4.8f        $ top-plate wiring of the main section
 
 * injn array
 xun0 bridgen platen0 vss trimdac_unit
@@ -65,16 +65,16 @@ xun5a mainn platen5 vss trimdac_unit
 xun5b mainn platen5 vss trimdac_unit
 xun5c mainn platen5 vss trimdac_unit
 xun5d mainn platen5 vss trimdac_unit
-xcbn bridgen mainn cap_cmim w=2.22u l=2.21u   $ as xcbp
-xcbnb mainn vss cparasitic c=0.054f      $ as xcbpb
-xcwbn bridgen vss cparasitic c=1.0f      $ as xcwbp
-xcwmn mainn vss cparasitic c=2.0f        $ as xcwmp
+xcbn bridgen mainn cap_cmim w=3.46u l=3.46u   $ as xcbp
+xcbnb mainn vss cparasitic c=0.13f      $ as xcbpb
+xcwbn bridgen vss cparasitic c=2.4f      $ as xcwbp
+xcwmn mainn vss cparasitic c=4.8f        $ as xcwmp
 
 * top plates
-xmtopp1 mainp p1e vcmi vss sg13_lv_nmos w=0.3u l=0.13u   $ node at 0.2 V, 0.9 V of overdrive
-xmtopp2 mainp p2e injp vss sg13_lv_nmos w=0.3u l=0.13u   $ as xmtopp1
-xmtopn1 mainn p1e vcmi vss sg13_lv_nmos w=0.3u l=0.13u   $ as xmtopp1
-xmtopn2 mainn p2e injn vss sg13_lv_nmos w=0.3u l=0.13u   $ as xmtopp1
+xmtopp1 mainp p1e vcmi vss sg13_lv_nmos w=0.72u l=0.13u ng=3   $ node at 0.2 V, 0.9 V of overdrive
+xmtopp2 mainp p2e injp vss sg13_lv_nmos w=0.72u l=0.13u ng=3   $ as xmtopp1
+xmtopn1 mainn p1e vcmi vss sg13_lv_nmos w=0.72u l=0.13u ng=3   $ as xmtopp1
+xmtopn2 mainn p2e injn vss sg13_lv_nmos w=0.72u l=0.13u ng=3   $ as xmtopp1
 
 * bridge reset
 * the bridge node swings by 0.46 V at codes 31 and 32, so it is reset to vref and opens on the
@@ -86,17 +86,17 @@ xresetn bridgen vref p1e p1eb vdd vss trimdac_tg
 
 
 .subckt trimdac_unit top bottom vss
-xc top bottom cap_cmim w=2.03u l=2.03u   $ 6.51 fF with the perimeter, one eighth of it is the lsb at 0.6 V
-xcb bottom vss cparasitic c=0.046f     $ bottom plate, 0.7 % of the cell
+xc top bottom cap_cmim w=3.17u l=3.17u   $ 6.51 fF with the perimeter, one eighth of it is the lsb at 0.6 V
+xcb bottom vss cparasitic c=0.11f     $ bottom plate, 0.7 % of the cell
 .ends trimdac_unit
 
 
 .subckt trimdac_level t low high vref vss
 * low is vref for a clear bit, high is vref for a set bit
-xmnlow low t vss vss sg13_lv_nmos w=0.5u l=0.5u        $ static, sinks the plate charge of bit 5
-xmplow low t vref vref sg13_lv_pmos w=2u l=0.5u        $ 0.6 V of gate drive at most, long for a lower threshold
-xmnhigh high low vss vss sg13_lv_nmos w=1u l=0.5u      $ gate swings to vref only
-xmphigh high low vref vref sg13_lv_pmos w=2u l=0.5u      $ as xmplow
+xmnlow low t vss vss sg13_lv_nmos w=1.2u l=0.5u ng=3        $ static, sinks the plate charge of bit 5
+xmplow low t vref vref sg13_lv_pmos w=4.8u l=0.5u ng=3        $ 0.6 V of gate drive at most, long for a lower threshold
+xmnhigh high low vss vss sg13_lv_nmos w=2.4u l=0.5u ng=3      $ gate swings to vref only
+xmphigh high low vref vref sg13_lv_pmos w=4.8u l=0.5u ng=3      $ as xmplow
 .ends trimdac_level
 
 
@@ -107,6 +107,6 @@ xsecond plate second p2 p2b vdd vss trimdac_tg
 
 
 .subckt trimdac_tg a b on off vdd vss
-xmn a on b vss sg13_lv_nmos w=0.15u l=1u    $ minimum length has no overdrive at 0.6 V (ss, -20 C, 1.08 V), narrow for less charge on the released plate
-xmp a off b vdd sg13_lv_pmos w=1u l=1u      $ carries the vref level
+xmn a on b vss sg13_lv_nmos w=0.36u l=1u ng=3    $ minimum length has no overdrive at 0.6 V (ss, -20 C, 1.08 V), narrow for less charge on the released plate
+xmp a off b vdd sg13_lv_pmos w=2.4u l=1u ng=3      $ carries the vref level
 .ends trimdac_tg

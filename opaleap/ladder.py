@@ -11,9 +11,9 @@ FC = 500e3
 PROTOTYPE = {"c1": 1.0, "l2": 2.0, "c3": 1.0}
 
 # integrating capacitors fixed by the kT/C budget, input cap fixed by the trim LSB
-CIN = 2.0e-12
-CINT2 = 4.5e-12
-CINT3 = 2.8e-12
+CIN = 4.80e-12
+CINT2 = 10.80e-12
+CINT3 = 6.72e-12
 
 # recentring target for the gain at fc relative to 100 kHz
 TARGET_GAIN_DB = -3.15

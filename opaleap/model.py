@@ -35,6 +35,8 @@ BOLTZMANN = 1.380649e-23
 # p1 and p2 are high for at least 44 ns (clock_high row), which is the time that an OTA settles in
 SETTLE_TIME = 44e-9
 BAND = (1e3, 500e3)
+# the sampling load of the filter's output, each side, reset in p1 and read at the end of p2
+LOAD_CAPACITANCE = 2e-12
 REFERENCE = 100e3
 
 # states: 0 is int1 (end of p2), 1 is int2 (end of p1), 2 is int3 (end of p2), "in" the input
@@ -290,10 +292,12 @@ def read_parameters(path):
                 raise ModelError(f"{path}: {name}.{key} is {value!r}, not a positive number")
         for phase, spectrum in block.get("noise", {}).items():
             frequency = np.asarray(spectrum.get("frequency", []), dtype=float)
-            density = np.asarray(spectrum.get("density", []), dtype=float)
-            if len(frequency) < 10 or frequency.shape != density.shape or not np.all(np.isfinite(density)) \
-                    or np.any(density < 0) or np.any(np.diff(frequency) <= 0):
+            if len(frequency) < 10 or np.any(np.diff(frequency) <= 0):
                 raise ModelError(f"{path}: {name} noise in {phase} is not a spectrum")
+            for key in ("density", "flicker", "gate"):
+                density = np.asarray(spectrum.get(key, []), dtype=float)
+                if frequency.shape != density.shape or not np.all(np.isfinite(density)) or np.any(density < 0):
+                    raise ModelError(f"{path}: {name} noise in {phase} has no {key} spectrum")
     return data
 
 
@@ -450,95 +454,156 @@ def fold_white(variance, fs=FS):
     return variance / (fs / 2)
 
 
-def split_spectrum(frequency, density, crossover):
-    """Total variance, white floor and the flicker excess below the floor's frequency.
+def alias(frequency, density, grid, fs=FS):
+    """One-sided density at grid of a spectrum sampled once a period: the sum of its images.
 
-    The floor is the lowest density up to a tenth of the loop's crossover, where the closed
-    loop still passes the OTA's noise flat. Where flicker noise still shows there, the floor
-    reads high, which folds more noise than there is.
+    S(f) of the samples is the sum over every k of the continuous one-sided S(|f + k fs|).
+    Below its first point the spectrum is taken as flat, above its last as zero.
     """
-    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
-    total = float(np.trapezoid(density, frequency))
-    flat = np.nonzero(frequency <= crossover / 10)[0]
-    if len(flat) < 2:
-        raise ModelError("the noise spectrum starts above a tenth of the loop's crossover")
-    lowest = int(flat[np.argmin(density[flat])])
-    floor = float(density[lowest])
-    excess = np.where(np.arange(len(density)) < lowest, density - floor, 0.0)
-    return total, floor, excess
+    frequency, density = np.asarray(frequency, float), np.clip(np.asarray(density, float), 0.0, None)
+    images = np.arange(-math.ceil(frequency[-1] / fs) - 1, math.ceil(frequency[-1] / fs) + 2)
+    shifted = np.abs(np.asarray(grid, float)[:, None] + images[None, :] * fs)
+    logs = np.log(np.maximum(shifted, 1e-3))
+    values = np.interp(logs, np.log(frequency), density, left=density[0], right=0.0)
+    return values.sum(axis=1)
 
 
 def band_grid(points=400):
     return np.geomspace(BAND[0], BAND[1], points)
 
 
-def noise(ladder, parameters, temperature_c, dac_capacitance=0.0):
-    """Input-referred noise over the band (Vrms) and its kT/C and OTA parts.
+def in_band(frequency, density, grid):
+    """Density at grid of a spectrum read at its own frequency (log-log interpolation)."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if not np.any(density > 0):
+        return np.zeros_like(grid)
+    density = np.clip(density, 1e-300, None)
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
 
-    Each source is a white sequence of one sample a period (folded into 0 to fs/2), put into
-    the ladder as a charge or as an error on a sampled state, and referred to the input by the
-    signal gain at every frequency of the band. The flicker excess of an OTA is too slow to
-    fold and is taken in the band as it is.
+
+def own_branches(caps, name):
+    """Branch capacitance of an integrator: the damping branch that samples its own output in the
+    integrating phase (Cnow), and all the others (Co)."""
+    row = INTEGRATORS.index(name)
+    now = sum(caps[b] for b, spec in BRANCHES.items() if spec[0] == name and spec[2] == row and spec[4] == 0)
+    others = sum(caps[b] for b, spec in BRANCHES.items() if spec[0] == name) - now
+    return now, others
+
+
+def noise(ladder, parameters, temperature_c, dac_capacitance=0.0):
+    """Input-referred noise over the band (Vrms), its parts and each OTA's share.
+
+    Every source is put into the ladder as a charge into a row or as an error on a sampled
+    state, and referred to the input by the signal gain at every frequency of the band.
+
+    kT/C: every branch samples in both phases on both sides, and the 2 pF load samples the
+    output at the end of p2. These are white sequences of one sample a period.
+
+    OTA, fast part: with e the OTA's noise at the summing node at the end of the integrating
+    phase, the charge that Cint keeps is e (Co - Cp Cnow / Cint), because the damping branch Cnow
+    lies in parallel with Cint in that phase. e is the integrating-phase output noise over the
+    noise gain (Cint + Cnow + Cp + Co) / (Cint + Cnow), aliased by the sampling. The held output
+    carries the holding-phase output noise to the branches that read it, independent of e. int3's
+    output is read while it integrates, so it carries (1 + Cp / Cint) e on top of the state.
+
+    OTA flicker: slow, so the samples of both phases are one value e, which moves the state once
+    as the charge e (Cnow + Co), exactly as an offset does (offset()). Only the flicker below fs/2
+    is taken so; the rest aliases with the fast part.
+
+    Summing-node current: gate tunnelling shot noise is a current into the summing node, whose
+    charge over a period, white, enters the row. Its output spectrum in the integrating phase
+    falls as 1/f^2 through Cint + Cnow, which gives the current.
     """
     caps = ladder.caps
+    kelvin = temperature_c + 273.15
     grid = band_grid()
     signal = np.array([abs(ladder.response(f)) for f in grid])
-    parts = {"ktc": np.zeros_like(grid), "ota": np.zeros_like(grid)}
+    names = ("ktc", "load", "ota_white", "ota_flicker", "gate")
+    parts = {part: np.zeros_like(grid) for part in names}
+    shares = {name: np.zeros_like(grid) for name in INTEGRATORS}
 
-    def through(row_charges, density, part):
-        """Add density (per unit) times the output power per unit of the given row charges."""
-        gains = np.array([abs(ladder.states(f, lambda zi: row_charges(zi))[2]) for f in grid])
-        parts[part] += density * gains ** 2
+    def gains(injection, direct=0.0):
+        return np.array([abs(ladder.states(f, injection)[2] + direct) ** 2 for f in grid])
 
     # kT/C: every branch samples in both phases, both sides add
     for branch, (owner, *_rest) in BRANCHES.items():
         row = INTEGRATORS.index(owner)
-        charge = 2 * 2 * BOLTZMANN * (temperature_c + 273.15) * caps[branch]
-        through(lambda zi, row=row: unit(row), fold_white(charge), "ktc")
+        parts["ktc"] += fold_white(2 * 2 * BOLTZMANN * kelvin * caps[branch]) * gains(lambda zi, row=row: unit(row))
     if dac_capacitance:
-        charge = 2 * 2 * BOLTZMANN * (temperature_c + 273.15) * dac_capacitance
-        through(lambda zi: unit(0), fold_white(charge), "ktc")
+        parts["ktc"] += fold_white(2 * 2 * BOLTZMANN * kelvin * dac_capacitance) * gains(lambda zi: unit(0))
+    parts["load"] += fold_white(2 * BOLTZMANN * kelvin / LOAD_CAPACITANCE)
 
-    # each ota in its integrating phase leaves its summing node's noise on the branches
     for row, name in enumerate(INTEGRATORS):
         spectra = parameters["integrators"][name].get("noise")
         if not spectra:
             raise ModelError(f"no noise spectra for {name}")
-        cint = caps[f"{name}.cint"]
-        branches = sum(caps[b] for b, spec in BRANCHES.items() if spec[0] == name)
-        total_cap = cint + caps[f"{name}.parasitic"] + branches
-        scale = cint * branches / total_cap
-        crossover = parameters["integrators"][name]["crossover_hz"]
-        total, floor, excess = split_spectrum(**spectra["integrating"], crossover=crossover)
-        flicker = float(np.trapezoid(excess, spectra["integrating"]["frequency"]))
-        density = fold_white((total - flicker) * scale ** 2) + \
-            np.interp(grid, spectra["integrating"]["frequency"], excess) * scale ** 2
-        through(lambda zi, row=row: unit(row), density, "ota")
+        for role in ("integrating", "holding"):
+            missing = [key for key in ("frequency", "density", "flicker", "gate") if key not in spectra.get(role, {})]
+            if missing:
+                raise ModelError(f"{name} {role} noise has no {', '.join(missing)}")
+        cint, cp = caps[f"{name}.cint"], caps[f"{name}.parasitic"]
+        now, others = own_branches(caps, name)
+        if row == 0:
+            others += dac_capacitance
+        gain = (cint + now + cp + others) / (cint + now)
+
+        # fast part of the integrating phase, as charge kept by the state
+        spectrum = spectra["integrating"]
+        frequency = np.asarray(spectrum["frequency"], float)
+        flicker = np.asarray(spectrum["flicker"], float)
+        slow = np.where(frequency < FS / 2, flicker, 0.0)
+        fast = np.asarray(spectrum["density"], float) - np.asarray(spectrum["gate"], float) - slow
+        density = alias(frequency, fast, grid) / gain ** 2
+        kept = others - cp * now / cint
+        direct = 1 + cp / cint if name == "int3" else 0.0
+        added = density * gains(lambda zi, row=row: kept * unit(row), direct)
+        parts["ota_white"] += added
+        shares[name] += added
+
+        # flicker, once, as the charge that an offset of the summing node leaves
+        added = in_band(frequency, flicker, grid) / gain ** 2 * gains(lambda zi, row=row: (now + others) * unit(row))
+        parts["ota_flicker"] += added
+        shares[name] += added
+
+        # summing-node current, from the 1/f^2 slope of its output in the integrating phase
+        low = (frequency >= 3e3) & (frequency <= 30e3)
+        if not np.any(low):
+            raise ModelError(f"{name}: no noise points from 3 to 30 kHz")
+        current = float(np.median(np.asarray(spectrum["gate"], float)[low] * (2 * np.pi * frequency[low] * (cint + now)) ** 2))
+        added = fold_white(current * PERIOD / 2) * gains(lambda zi, row=row: unit(row))
+        parts["gate"] += added
+        shares[name] += added
 
         # held output, read by the branches that sample it in the holding phase
-        total, floor, excess = split_spectrum(**spectra["holding"], crossover=crossover)
-        flicker = float(np.trapezoid(excess, spectra["holding"]["frequency"]))
-        density = fold_white(total - flicker) + np.interp(grid, spectra["holding"]["frequency"], excess)
-        readers = [(b, spec) for b, spec in BRANCHES.items()
-                   if spec[2] == row and spec[5] == HOLDING_PHASE[name]]
+        spectrum = spectra["holding"]
+        frequency = np.asarray(spectrum["frequency"], float)
+        slow = np.where(frequency < FS / 2, np.asarray(spectrum["flicker"], float), 0.0)
+        fast = np.asarray(spectrum["density"], float) - np.asarray(spectrum["gate"], float) - slow
+        readers = [(b, spec) for b, spec in BRANCHES.items() if spec[2] == row and spec[5] == HOLDING_PHASE[name]]
 
         def reading(zi, readers=readers):
             vector = np.zeros(3, dtype=complex)
             for branch, (owner, _nets, _state, sign, delay, _phase) in readers:
                 vector[INTEGRATORS.index(owner)] += sign * caps[branch] * zi ** delay
             return vector
-        through(reading, density, "ota")
+        added = alias(frequency, fast, grid) * gains(reading)
+        parts["ota_white"] += added
+        shares[name] += added
 
-        # the output is read at the end of p2, while int3 integrates
-        if name == "int3":
-            total, floor, excess = split_spectrum(**spectra["integrating"], crossover=crossover)
-            flicker = float(np.trapezoid(excess, spectra["integrating"]["frequency"]))
-            parts["ota"] += fold_white(total - flicker) + np.interp(grid, spectra["integrating"]["frequency"], excess)
+    def referred(density):
+        return math.sqrt(float(np.trapezoid(density / signal ** 2, grid)))
 
-    referred = {part: math.sqrt(float(np.trapezoid(density / signal ** 2, grid))) for part, density in parts.items()}
-    referred["total"] = math.sqrt(referred["ktc"] ** 2 + referred["ota"] ** 2)
-    referred["density"] = (grid, (parts["ktc"] + parts["ota"]) / signal ** 2)
-    return referred
+    result = {part: referred(density) for part, density in parts.items()}
+    result["ktc"] = referred(parts["ktc"] + parts["load"])
+    result["ota_white"] = referred(parts["ota_white"] + parts["gate"])
+    total = sum(parts.values())
+    result["total"] = referred(total)
+    result["integrators"] = {name: referred(density) for name, density in shares.items()}
+    result["density"] = (grid, total / signal ** 2)
+    result["parts"] = {"ktc": (parts["ktc"] + parts["load"]) / signal ** 2,
+                       "ota_white": (parts["ota_white"] + parts["gate"]) / signal ** 2,
+                       "ota_flicker": parts["ota_flicker"] / signal ** 2}
+    return result
 
 
 def unit(row):

@@ -20,6 +20,18 @@ LSB = 0.976e-3
 # followed by 5 us of samples that are read and thrown away
 DISCARD = 50
 AVERAGE = 64
+# a half-reach step stays within 0.1 mV of its final value from the 33rd period on, and a
+# shorter discard reads the ringing as the code's level
+LEAST_DISCARD = 33
+# 1 ms of samples a code, far beyond what the mean needs, bounds what a typing error can
+# make the tester read and hold
+LONGEST_READ = 10_000
+
+# a trimmed part must read no more than this at its best code
+TRIMMED_LIMIT = 1.5e-3
+
+# rms noise of a sample of the simulated device
+NOISE = 0.1e-3
 
 # no differential output of the filter reaches this with its inputs shorted
 LIMIT = 0.6
@@ -30,7 +42,7 @@ class TrimError(RuntimeError):
 
 
 class OutOfRange(TrimError):
-    """The offset lies beyond the reach of the trim. code is the end code nearest to it."""
+    """The offset lies beyond the reach of the trim by more than the limit. code is the end code nearest to it."""
 
     def __init__(self, message, code):
         super().__init__(message)
@@ -55,9 +67,17 @@ class Result(NamedTuple):
     code: int
     offset: float
 
+    @property
+    def at_end(self):
+        """The code is 0 or 63, which leaves no trim for drift on one side."""
+        return self.code in (0, CODES - 1)
 
-def checked(values, count, code):
-    """Samples of one reading as floats, or TrimError if the reading is not usable."""
+
+def checked(values, count, code, first=0):
+    """Samples of one reading as floats, or TrimError if the reading is not usable.
+
+    Samples are numbered from first, the position of the reading's first sample.
+    """
     try:
         values = list(values)
     except TypeError:
@@ -66,11 +86,11 @@ def checked(values, count, code):
         raise TrimError(f"code {code}: {len(values)} samples where {count} were asked")
     for index, value in enumerate(values):
         if isinstance(value, bool) or not isinstance(value, numbers.Real):
-            raise TrimError(f"code {code}: sample {index} is {value!r}, not a number")
+            raise TrimError(f"code {code}: sample {first + index} is {value!r}, not a number")
         if not math.isfinite(value):
-            raise TrimError(f"code {code}: sample {index} is {value}")
+            raise TrimError(f"code {code}: sample {first + index} is {value}")
         if abs(value) > LIMIT:
-            raise TrimError(f"code {code}: sample {index} reads {value:.4g} V, beyond {LIMIT} V")
+            raise TrimError(f"code {code}: sample {first + index} reads {value:.4g} V, beyond {LIMIT} V")
     return np.array(values, dtype=float)
 
 
@@ -82,18 +102,22 @@ def level(tester, code, discard=DISCARD, average=AVERAGE):
     return float(np.mean(checked(tester.read(average), average, code)))
 
 
-def search(tester, start=START_CODE, discard=DISCARD, average=AVERAGE):
+def search(tester, start=START_CODE, discard=DISCARD, average=AVERAGE, limit=TRIMMED_LIMIT):
     """Trim code of the device on tester and its averaged offset (V).
 
-    start is the code that the tester holds before the search. Any failure sets the
-    tester back to it and raises TrimError.
+    start is the code that the tester holds before the search. A part passes when the
+    offset at its best code is within limit (V), an end code included. Any failure sets
+    the tester back to start and raises TrimError, or OutOfRange for an offset beyond
+    the reach by more than limit.
     """
     if isinstance(start, bool) or not isinstance(start, int) or not 0 <= start < CODES:
         raise ValueError(f"start code {start!r} is not 0 to {CODES - 1}")
     if average < 1 or discard < 0:
         raise ValueError(f"discard {discard} and average {average} periods")
+    if not limit > 0:
+        raise ValueError(f"limit {limit!r} V is not above zero")
     try:
-        return successive_approximation(tester, discard, average)
+        return successive_approximation(tester, discard, average, limit)
     except Exception as error:
         try:
             tester.set_code(start)
@@ -104,7 +128,7 @@ def search(tester, start=START_CODE, discard=DISCARD, average=AVERAGE):
         raise TrimError(f"tester: {error}") from error
 
 
-def successive_approximation(tester, discard, average):
+def successive_approximation(tester, discard, average, limit):
     levels = {}
     held = None
 
@@ -122,17 +146,25 @@ def successive_approximation(tester, discard, average):
         if reading(trial) < 0:
             code = trial
 
+    # beyond the reach the end code is the best one
+    beyond = None
     if code == CODES - 1:
-        raise OutOfRange(f"output at code {code} is {levels[code] * 1e3:.3f} mV, still below zero", code)
-    if reading(code) > 0:
-        raise OutOfRange(f"output at code {code} is {levels[code] * 1e3:.3f} mV, still above zero", code)
+        beyond = "still below zero"
+    elif reading(code) > 0:
+        beyond = "still above zero"
+    else:
+        # nearer of the code and its neighbour across zero
+        residual = levels[code]
+        if residual != 0:
+            neighbour = code + 1 if residual < 0 else code - 1
+            if 0 <= neighbour < CODES and abs(reading(neighbour)) < abs(residual):
+                code = neighbour
 
-    # nearer of the code and its neighbour across zero
     residual = levels[code]
-    if residual != 0:
-        neighbour = code + 1 if residual < 0 else code - 1
-        if 0 <= neighbour < CODES and abs(reading(neighbour)) < abs(residual):
-            code = neighbour
+    if abs(residual) > limit:
+        reason = f"{beyond} and beyond" if beyond else "beyond"
+        message = f"output at code {code} is {residual * 1e3:.3f} mV, {reason} the {limit * 1e3:g} mV limit"
+        raise OutOfRange(message, code) if beyond else TrimError(message)
 
     if held != code:
         tester.set_code(code)
@@ -172,7 +204,7 @@ def step_response(periods):
 class SimulatedDevice:
     """Output (code - 31.5) * lsb + offset reached through the ladder, with seeded noise."""
 
-    def __init__(self, offset, lsb=LSB, noise=0.1e-3, seed=0, code=START_CODE):
+    def __init__(self, offset, lsb=LSB, noise=NOISE, seed=0, code=START_CODE):
         self.offset = offset
         self.lsb = lsb
         self.noise = noise
@@ -197,8 +229,9 @@ class RecordedDevice:
     """Samples recorded on a device, one CSV row a code.
 
     A row holds the code and then the end-of-p2 samples (V) that followed a change to
-    that code. Lines that start with # are comments. A field that is not a number is
-    passed on as text, so the search rejects it like a garbled reading.
+    that code. Lines that start with # are comments. The file is UTF-8, with or without
+    the byte-order mark that a spreadsheet writes. A reading that runs past the end of its
+    row, or that holds a field the search can't use, fails with the file and line.
     """
 
     def __init__(self, path, code=START_CODE):
@@ -206,10 +239,14 @@ class RecordedDevice:
         self.code = code
         self.position = 0
         self.rows = {}
+        self.lines = {}
         try:
-            lines = self.path.read_text().splitlines()
+            lines = self.path.read_text(encoding="utf-8-sig").splitlines()
         except OSError as error:
-            raise TrimError(f"{self.path}: {error.strerror}") from None
+            raise TrimError(f"{self.path}: {error.strerror or error}") from None
+        except UnicodeDecodeError as error:
+            line = error.object.count(b"\n", 0, error.start) + 1
+            raise TrimError(f"{self.path}:{line}: not UTF-8 text (byte 0x{error.object[error.start]:02x})") from None
         for number, line in enumerate(lines, start=1):
             if not line.strip() or line.lstrip().startswith("#"):
                 continue
@@ -223,6 +260,7 @@ class RecordedDevice:
             if row_code in self.rows:
                 raise TrimError(f"{self.path}:{number}: second row for code {row_code}")
             self.rows[row_code] = [number_or_text(field) for field in fields[1:]]
+            self.lines[row_code] = number
         if not self.rows:
             raise TrimError(f"{self.path}: no recorded code")
 
@@ -233,8 +271,17 @@ class RecordedDevice:
     def read(self, count):
         if self.code not in self.rows:
             raise TrimError(f"{self.path}: no recording for code {self.code}")
-        values = self.rows[self.code][self.position:self.position + count]
+        row, first = self.rows[self.code], self.position
+        values = row[first:first + count]
         self.position += count
+        where = f"{self.path}:{self.lines[self.code]}"
+        if len(values) < count:
+            raise TrimError(f"{where}: the row of code {self.code} ends after {len(row)} samples, "
+                            f"and the search reads {first + count}")
+        try:
+            checked(values, count, self.code, first)
+        except TrimError as error:
+            raise TrimError(f"{where}: {error}") from None
         return values
 
 
@@ -245,30 +292,85 @@ def number_or_text(field):
         return field
 
 
+# command line
+
+def option_value(convert, valid, wanted):
+    """argparse type that refuses a value failing valid, naming what was wanted."""
+    def parse(text):
+        try:
+            value = convert(text)
+        except ValueError:
+            value = None
+        if value is None or not valid(value):
+            raise argparse.ArgumentTypeError(f"{text!r} is not {wanted}")
+        return value
+    return parse
+
+
+def periods(least, reason=""):
+    def parse(text):
+        try:
+            value = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of periods") from None
+        if value < least:
+            raise argparse.ArgumentTypeError(f"{value} periods is fewer than {least}{reason}")
+        if value > LONGEST_READ:
+            raise argparse.ArgumentTypeError(f"{value} periods is more than {LONGEST_READ} (1 ms a code)")
+        return value
+    return parse
+
+
+def file_name(text):
+    if not text.strip():
+        raise argparse.ArgumentTypeError("an empty name is no file")
+    return text
+
+
 def main(argv=None):
+    finite = option_value(float, math.isfinite, "a finite number")
+    positive = option_value(float, lambda value: math.isfinite(value) and value > 0, "a number above zero")
+    not_negative = option_value(float, lambda value: math.isfinite(value) and value >= 0, "zero or a number above it")
+    seed = option_value(int, lambda value: value >= 0, "a whole number from 0")
+    code = option_value(int, lambda value: 0 <= value < CODES, f"a code from 0 to {CODES - 1}")
+    discard = periods(LEAST_DISCARD, ", which the ladder takes to settle after a half-reach step")
+
     parser = argparse.ArgumentParser(prog="python -m opaleap.trim", description=__doc__.splitlines()[0])
     device = parser.add_mutually_exclusive_group(required=True)
-    device.add_argument("--offset-mv", type=float, help="untrimmed offset of a simulated device")
-    device.add_argument("--recorded", help="CSV of a recorded device")
-    parser.add_argument("--lsb-mv", type=float, default=LSB * 1e3, help="LSB of the simulated device")
-    parser.add_argument("--noise-mv", type=float, default=0.1, help="rms noise a sample of the simulated device")
-    parser.add_argument("--seed", type=int, default=0, help="seed of the simulated noise")
-    parser.add_argument("--start", type=int, default=START_CODE, help="code held before the search")
-    parser.add_argument("--discard", type=int, default=DISCARD, help="periods thrown away after a code change")
-    parser.add_argument("--average", type=int, default=AVERAGE, help="periods averaged at each code")
+    device.add_argument("--offset-mv", type=finite, help="untrimmed offset of a simulated device")
+    device.add_argument("--recorded", type=file_name, help="CSV of a recorded device")
+    simulated = parser.add_argument_group("simulated device")
+    simulated.add_argument("--lsb-mv", type=positive, help=f"LSB (default {LSB * 1e3:g})")
+    simulated.add_argument("--noise-mv", type=not_negative, help=f"rms noise of a sample (default {NOISE * 1e3:g})")
+    simulated.add_argument("--seed", type=seed, help="seed of the noise (default 0)")
+    parser.add_argument("--start", type=code, default=START_CODE, help="code held before the search")
+    parser.add_argument("--discard", type=discard, default=DISCARD,
+                        help=f"periods thrown away after a code change (at least {LEAST_DISCARD})")
+    parser.add_argument("--average", type=periods(1), default=AVERAGE, help="periods averaged at each code")
+    parser.add_argument("--limit-mv", type=positive, default=TRIMMED_LIMIT * 1e3,
+                        help="largest offset of a passing part at its best code")
     args = parser.parse_args(argv)
+
+    given = [option for option, value in (("--lsb-mv", args.lsb_mv), ("--noise-mv", args.noise_mv),
+                                          ("--seed", args.seed)) if value is not None]
+    if args.recorded is not None and given:
+        parser.error(f"argument --recorded: not allowed with {' and '.join(given)}, which set the simulated device")
+
     try:
-        if args.recorded:
+        if args.recorded is not None:
             tester = RecordedDevice(args.recorded, args.start)
         else:
-            tester = SimulatedDevice(args.offset_mv * 1e-3, args.lsb_mv * 1e-3, args.noise_mv * 1e-3,
-                                     args.seed, args.start)
-        result = search(tester, args.start, args.discard, args.average)
+            tester = SimulatedDevice(args.offset_mv * 1e-3,
+                                     LSB if args.lsb_mv is None else args.lsb_mv * 1e-3,
+                                     NOISE if args.noise_mv is None else args.noise_mv * 1e-3,
+                                     args.seed or 0, args.start)
+        result = search(tester, args.start, args.discard, args.average, args.limit_mv * 1e-3)
     except (TrimError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"code = {result.code}")
     print(f"offset_trimmed_mv = {result.offset * 1e3:.4f}")
+    print(f"end_code = {'yes' if result.at_end else 'no'}")
     return 0
 
 

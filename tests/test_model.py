@@ -106,39 +106,138 @@ def test_kt_over_c_of_one_capacitor():
     assert model.kt_over_c(2e-12, 27.0) == pytest.approx(model.kt_over_c(1e-12, 27.0) / 2)
 
 
-def test_white_noise_folds_by_its_bandwidth_over_half_the_clock():
+def test_white_noise_aliases_by_its_bandwidth_over_half_the_clock():
     # a single-pole spectrum of 20 nV/rtHz with a 30 MHz corner holds pi/2 * 30 MHz of bandwidth,
-    # so its band share after folding into 0 to 5 MHz is pi/2 * 30 / 5 = 9.42 times its own share
+    # so after sampling its density in 0 to 5 MHz is pi/2 * 30 / 5 = 9.42 times its own
     frequency = np.geomspace(1e3, 1e11, 4000)
     floor, corner = (20e-9) ** 2, 30e6
     density = floor / (1 + (frequency / corner) ** 2)
-    total, white, excess = model.split_spectrum(frequency, density, crossover=corner)
-    assert total == pytest.approx(floor * corner * math.pi / 2, rel=0.01)
-    assert np.all(excess >= 0)
-    folded = model.fold_white(total - np.trapezoid(excess, frequency))
-    assert folded / floor == pytest.approx(math.pi / 2 * corner / 5e6, rel=0.02)
-    naive = floor * (500e3 - 1e3)
-    assert folded * (500e3 - 1e3) / naive == pytest.approx(9.42, rel=0.02)
+    sampled = model.alias(frequency, density, model.band_grid())
+    assert np.all(sampled / floor == pytest.approx(math.pi / 2 * corner / 5e6, rel=0.02))
 
 
-def test_flicker_excess_is_kept_out_of_the_fold():
+def test_a_spectrum_below_half_the_clock_stays_where_it_is():
     frequency = np.geomspace(1e3, 1e10, 2000)
-    floor = 1e-16
-    density = floor * (1 + 1e6 / frequency) / (1 + (frequency / 30e6) ** 2)
-    total, white, excess = model.split_spectrum(frequency, density, crossover=60e6)
-    assert white == pytest.approx(floor, rel=0.05)
-    assert excess[0] == pytest.approx(floor * 1e3, rel=0.05)
+    density = np.where(frequency < 1e6, 1e-16, 0.0)
+    grid = np.array([10e3, 300e3])
+    assert model.alias(frequency, density, grid) == pytest.approx([1e-16, 1e-16], rel=0.01)
+
+
+SPECTRUM = np.geomspace(1e3, 10e9, 141)
+
+
+def spectra(integrating=None, holding=None, flicker=None, gate=None):
+    """Noise of every OTA in both phases: density, flicker and gate parts (V2/Hz at the output)."""
+    zero = np.zeros_like(SPECTRUM)
+    parts = {"integrating": integrating, "holding": holding}
+    block = {}
+    for role in ("integrating", "holding"):
+        density = zero if parts[role] is None else parts[role]
+        block[role] = {"frequency": SPECTRUM, "density": density,
+                       "flicker": zero if flicker is None or role == "holding" and holding is None else flicker,
+                       "gate": zero if gate is None or role == "holding" else gate}
+    return block
+
+
+def ota_only(caps, name, block):
+    parameters = uniform(math.inf)
+    for other in model.INTEGRATORS:
+        parameters["integrators"][other]["noise"] = block if other == name else spectra()
+    return model.noise(model.Ladder(caps), parameters, 27.0)
+
+
+def noise_gain(caps, name):
+    now, others = model.own_branches(caps, name)
+    return (caps[f"{name}.cint"] + now + caps[f"{name}.parasitic"] + others) / (caps[f"{name}.cint"] + now)
+
+
+@pytest.mark.parametrize("name", model.INTEGRATORS)
+def test_flicker_refers_to_the_input_as_an_offset_does(name):
+    # R10: a slow error of the summing node moves the state once, as offset() has it, whatever
+    # the phase in which the branches read the output
+    caps = ideal_caps()
+    caps[f"{name}.parasitic"] = 0.3e-12
+    gain = noise_gain(caps, name)
+    flicker = np.where(SPECTRUM < 5e6, 1e-11 / SPECTRUM * gain ** 2, 0.0)
+    block = spectra(integrating=flicker, flicker=flicker)
+    block["holding"].update(density=flicker / gain ** 2, flicker=flicker / gain ** 2)
+    result = ota_only(caps, name, block)
+    grid, density = result["density"]
+    offsets = [0.0, 0.0, 0.0]
+    offsets[model.INTEGRATORS.index(name)] = 1.0
+    _output, per_volt = model.offset(model.Ladder(caps), offsets)
+    expected = 1e-11 / grid[0] * per_volt ** 2
+    assert density[0] == pytest.approx(expected, rel=0.01)
+    assert result["ota_white"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_damping_branch_in_the_integrating_phase_keeps_no_noise_charge():
+    # R11: in p2 cdamp_now lies between the output and the summing node, in parallel with Cint.
+    # By hand, with Cp = 0, e at the summing node leaves the charge e (cin + cfb + cdamp_late) on
+    # the state, and the output shows e (Ctotal / (cint + cdamp_now)).
+    caps = ideal_caps()
+    white = np.full_like(SPECTRUM, 1e-17)
+    result = ota_only(caps, "int1", spectra(integrating=white))
+    by_hand = (caps["int1.cint"] + caps["int1.cdamp_now"]) / (
+        caps["int1.cint"] + caps["int1.cin"] + caps["int1.cfb"] + caps["int1.cdamp_now"] + caps["int1.cdamp_late"])
+    charge = caps["int1.cin"] + caps["int1.cfb"] + caps["int1.cdamp_late"]
+    network = model.Ladder(caps)
+    grid, density = result["density"]
+    sampled = model.alias(SPECTRUM, white, grid[:1])[0]
+    gain = abs(network.states(grid[0], lambda zi: model.unit(0))[2])
+    expected = sampled * by_hand ** 2 * charge ** 2 * gain ** 2 / abs(network.response(grid[0])) ** 2
+    assert density[0] == pytest.approx(expected, rel=1e-3)
+
+
+def test_output_load_samples_its_own_kt_over_c():
+    # R12: the 2 pF load, both sides, read at the end of p2
+    caps = ideal_caps()
+    result = ota_only(caps, "int1", spectra())
+    network = model.Ladder(caps)
+    grid = model.band_grid()
+    signal = np.array([abs(network.response(f)) for f in grid])
+    density = 2 * model.BOLTZMANN * 300.15 / 2e-12 / 5e6 / signal ** 2
+    assert result["load"] == pytest.approx(math.sqrt(np.trapezoid(density, grid)), rel=1e-6)
+    assert result["load"] == pytest.approx(21.8e-6, rel=0.03)
+
+
+def test_int3_holds_without_the_load_that_the_benches_reset():
+    # R13: every bench resets the 2 pF load in p1, so int3's holding-phase deck has none
+    from bench import blocks, inplace
+    holding = inplace.deck("int3", "p1", load=False)
+    integrating = inplace.deck("int3", "p2", load=True)
+    assert "clp" not in holding and "clp lp 0 2p" in integrating
+    assert blocks.noise_deck("int3", "p1", "xdut.xota.cmc")[0].count("clp") == 0
+    assert blocks.noise_deck("int3", "p2", "xdut.xota.cmc")[0].count("clp lp 0 2p") == 1
+    with pytest.raises(ValueError, match="drives no sampling load"):
+        inplace.deck("int1", "p2", control="xdut.xota.cmc", load=True)
+
+
+def test_summing_node_current_is_charge_and_not_voltage():
+    # R14: gate tunnelling shot noise into the summing node, 1/f^2 at the output through
+    # Cint + Cnow, adds only its charge over a period
+    caps = ideal_caps()
+    current = 1e-28
+    feedback = caps["int1.cint"] + caps["int1.cdamp_now"]
+    gate = current / (2 * np.pi * SPECTRUM * feedback) ** 2
+    result = ota_only(caps, "int1", spectra(integrating=gate, gate=gate))
+    network = model.Ladder(caps)
+    grid = model.band_grid()
+    output = np.array([abs(network.states(f, lambda zi: model.unit(0))[2] / network.response(f)) ** 2 for f in grid])
+    expected = math.sqrt(np.trapezoid(current * model.PERIOD / 2 / 5e6 * output, grid))
+    assert result["gate"] == pytest.approx(expected, rel=0.02)
+    assert result["ota_flicker"] == 0.0 and result["ota_white"] == pytest.approx(expected, rel=0.02)
 
 
 def test_capacitors_come_from_the_netlist():
     capacitors = model.Capacitors.from_netlist(ROOT / "ip")
     caps = capacitors.ladder()
     kit = capacitors.kit
-    side = 54.72
+    side = 84.80
     expected = kit["area"] * side * side + kit["perimeter"] * 4 * side
     assert caps["int2.cint"] == pytest.approx(expected, rel=1e-9)
-    assert caps["int2.cint"] == pytest.approx(4.5e-12, rel=0.01)
-    assert caps["int3.parasitic"] == pytest.approx(20e-15 * kit["parasitic"], rel=1e-9)
+    assert caps["int2.cint"] == pytest.approx(10.8e-12, rel=0.01)
+    assert caps["int3.parasitic"] == pytest.approx(48e-15 * kit["parasitic"], rel=1e-9, abs=0)
 
 
 def test_corner_section_scales_the_capacitors(tmp_path):
@@ -160,9 +259,9 @@ def test_mismatch_draws_are_fixed_by_the_seed():
     other = capacitors.ladder(capacitors.mismatch(4))
     assert first == again
     assert first != other
-    # one sigma of a 54.72 um square is 1 % / 54.72
+    # one sigma of a 84.80 um square is 1 % / 84.80
     spread = [capacitors.ladder(capacitors.mismatch(seed))["int2.cint"] for seed in range(200)]
-    assert np.std(spread) / np.mean(spread) == pytest.approx(0.01 / 54.72 / math.sqrt(2), rel=0.2)
+    assert np.std(spread) / np.mean(spread) == pytest.approx(0.01 / 84.80 / math.sqrt(2), rel=0.2)
 
 
 def test_trim_transfer_steps_one_lsb_a_code():

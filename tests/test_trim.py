@@ -48,6 +48,7 @@ def test_both_signs_of_offset(offset_mv, code):
     assert abs(result.offset) < LSB / 2
     assert result.offset == pytest.approx(offset_mv * 1e-3 + (code - 31.5) * LSB, abs=0.05e-3)
     assert device.code == code
+    assert not result.at_end
 
 
 @pytest.mark.parametrize("code", [1, 15, 16, 31, 32, 47, 48, 62])
@@ -62,6 +63,7 @@ def test_offset_that_needs_code_0():
     result = trim.search(device)
     assert result.code == 0
     assert result.offset == pytest.approx(-0.3 * LSB, abs=0.05e-3)
+    assert result.at_end
 
 
 def test_offset_that_needs_code_63():
@@ -69,15 +71,43 @@ def test_offset_that_needs_code_63():
     result = trim.search(device)
     assert result.code == 63
     assert result.offset == pytest.approx(0.3 * LSB, abs=0.05e-3)
+    assert result.at_end
 
 
-@pytest.mark.parametrize("code, residual, start", [(63, -0.2, 32), (0, 0.2, 32), (63, -0.2, 17)])
-def test_offset_just_outside_the_reach_fails(code, residual, start):
+# beyond the reach, the end code's residual judges the part
+
+@pytest.mark.parametrize("code, residual", [(63, -0.2), (0, 0.2), (63, -1.5), (0, 1.5)])
+def test_offset_just_outside_the_reach_passes_at_the_end_code(code, residual):
+    device = device_for(code, residual)
+    result = trim.search(device)
+    assert result.code == code
+    assert result.at_end
+    assert result.offset == pytest.approx(residual * LSB, abs=0.05e-3)
+    assert abs(result.offset) <= trim.TRIMMED_LIMIT
+    assert device.code == code
+
+
+@pytest.mark.parametrize("code, residual, start", [(63, -2.0, 32), (0, 2.0, 32), (63, -2.0, 17)])
+def test_offset_outside_the_reach_by_more_than_the_limit_fails(code, residual, start):
     device = device_for(code, residual, code=start)
-    with pytest.raises(trim.OutOfRange) as failure:
+    with pytest.raises(trim.OutOfRange, match="beyond the 1.5 mV limit") as failure:
         trim.search(device, start=start)
     assert failure.value.code == code
     assert device.code == start
+
+
+def test_tighter_limit_fails_the_end_code():
+    device = device_for(0, 0.25, code=20)
+    assert trim.search(device).code == 0
+    with pytest.raises(trim.OutOfRange, match="0.2 mV limit"):
+        trim.search(device_for(0, 0.25, code=20), start=20, limit=0.2e-3)
+
+
+def test_residual_beyond_the_limit_inside_the_reach_fails():
+    device = trim.SimulatedDevice(4e-3, lsb=4e-3, code=32)
+    with pytest.raises(trim.TrimError, match="code 30 is -1.9.. mV, beyond the 1.5 mV limit"):
+        trim.search(device)
+    assert device.code == 32
 
 
 # ladder step response
@@ -100,6 +130,13 @@ def test_step_response_is_short_after_20_periods():
 def test_step_response_not_settled_after_20_periods():
     response = trim.step_response(400)
     assert abs(1.0 - response[20]) > 0.01
+
+
+def test_least_discard_is_where_a_half_reach_step_settles():
+    error = np.abs(1.0 - trim.step_response(200)) * 31.5 * LSB
+    assert np.max(error[trim.LEAST_DISCARD:]) < 0.1e-3
+    assert error[trim.LEAST_DISCARD - 1] >= 0.1e-3
+    assert trim.LEAST_DISCARD <= trim.DISCARD <= trim.LONGEST_READ
 
 
 def test_half_reach_step_settles_within_the_discard():
@@ -177,8 +214,25 @@ def test_command_line_simulated(capsys):
 
 
 def test_command_line_out_of_range(capsys):
-    assert trim.main(["--offset-mv", "-31", "--lsb-mv", "0.976"]) == 1
-    assert "still below zero" in capsys.readouterr().err
+    assert trim.main(["--offset-mv", "-33", "--lsb-mv", "0.976"]) == 1
+    err = capsys.readouterr().err
+    assert "still below zero" in err
+    assert "1.5 mV limit" in err
+
+
+@pytest.mark.parametrize("offset_mv, code", [(31, 0), (-31, 63)])
+def test_command_line_just_outside_the_reach(capsys, offset_mv, code):
+    assert trim.main(["--offset-mv", str(offset_mv), "--noise-mv", "0"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert f"code = {code}" in out
+    assert "end_code = yes" in out
+    residual = math.copysign(abs(offset_mv) - 31.5 * LSB * 1e3, offset_mv)
+    assert f"offset_trimmed_mv = {residual:.4f}" in out
+
+
+def test_command_line_tester_limit(capsys):
+    assert trim.main(["--offset-mv", "31", "--limit-mv", "0.2"]) == 1
+    assert "0.2 mV limit" in capsys.readouterr().err
 
 
 def test_command_line_recorded_garbled(capsys):
@@ -189,6 +243,88 @@ def test_command_line_recorded_garbled(capsys):
 def test_command_line_missing_file(capsys):
     assert trim.main(["--recorded", str(CASES / "absent.csv")]) == 1
     assert "absent.csv" in capsys.readouterr().err
+
+
+# bad inputs of the command line
+
+def refused(capsys, *argv):
+    with pytest.raises(SystemExit) as stop:
+        trim.main(list(argv))
+    assert stop.value.code not in (0, None)
+    return capsys.readouterr().err
+
+
+def test_empty_recorded_name_is_refused(capsys):
+    assert "argument --recorded: an empty name is no file" in refused(capsys, "--recorded", "")
+
+
+def test_recorded_file_with_a_byte_order_mark(capsys):
+    assert trim.main(["--recorded", str(CASES / "trim_bom.csv")]) == 0
+    assert "code = 44" in capsys.readouterr().out.splitlines()
+
+
+def test_binary_file_names_the_file(capsys):
+    assert trim.main(["--recorded", str(CASES / "trim_binary.csv")]) == 1
+    assert f"{CASES / 'trim_binary.csv'}:1: not UTF-8 text (byte 0xee)" in capsys.readouterr().err
+
+
+def test_truncated_file_names_the_file_and_line(capsys):
+    assert trim.main(["--recorded", str(CASES / "trim_truncated.csv")]) == 1
+    err = capsys.readouterr().err
+    assert f"{CASES / 'trim_truncated.csv'}:4: the row of code 40 ends after 71 samples" in err
+
+
+def test_nan_sample_names_the_file_and_line(capsys):
+    assert trim.main(["--recorded", str(CASES / "trim_nan.csv")]) == 1
+    assert f"{CASES / 'trim_nan.csv'}:3: code 48: sample 59 is nan" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value", ["0", "-0.976", "nan", "x"])
+def test_lsb_not_above_zero_is_refused(capsys, value):
+    assert "argument --lsb-mv:" in refused(capsys, "--offset-mv", "4.2", f"--lsb-mv={value}")
+
+
+@pytest.mark.parametrize("discard", ["0", "32"])
+def test_discard_shorter_than_the_settling_is_refused(capsys, discard):
+    err = refused(capsys, "--offset-mv", "4.2", "--discard", discard, "--average", "1")
+    assert f"argument --discard: {discard} periods is fewer than {trim.LEAST_DISCARD}" in err
+
+
+def test_least_discard_gives_the_right_code(capsys):
+    assert trim.main(["--offset-mv", "4.2", "--seed", "3", "--discard", str(trim.LEAST_DISCARD),
+                      "--average", "1"]) == 0
+    assert "code = 27" in capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("option", ["--discard", "--average"])
+def test_reading_longer_than_the_bound_is_refused(capsys, option):
+    err = refused(capsys, "--offset-mv", "4.2", option, str(trim.LONGEST_READ + 1))
+    assert f"argument {option}: {trim.LONGEST_READ + 1} periods is more than {trim.LONGEST_READ}" in err
+
+
+def test_billion_sample_discard_stops_at_once():
+    run = subprocess.run([sys.executable, "-m", "opaleap.trim", "--offset-mv", "4.2", "--discard", "1000000000"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 2
+    assert "argument --discard" in run.stderr
+
+
+@pytest.mark.parametrize("options, named", [
+    (["--seed", "3"], "--seed"),
+    (["--lsb-mv", "1.0", "--noise-mv", "0"], "--lsb-mv and --noise-mv"),
+])
+def test_simulated_device_options_with_a_recording_are_refused(capsys, options, named):
+    err = refused(capsys, "--recorded", str(CASES / "trim_recorded.csv"), *options)
+    assert f"argument --recorded: not allowed with {named}" in err
+
+
+def test_bad_inputs_leave_no_traceback():
+    for argv in (["--recorded", ""], ["--recorded", str(CASES / "trim_binary.csv")],
+                 ["--offset-mv", "4.2", "--lsb-mv", "0"], ["--offset-mv", "4.2", "--start", "64"]):
+        run = subprocess.run([sys.executable, "-m", "opaleap.trim", *argv],
+                             cwd=ROOT, capture_output=True, text=True, timeout=60)
+        assert run.returncode != 0, argv
+        assert "Traceback" not in run.stderr, argv
 
 
 def test_module_entry_prints_the_code():

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -74,3 +75,43 @@ def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert trim_bench.main([]) == 1
+
+
+def test_fixture_takes_the_trim_pins_and_the_supply():
+    codes = decks.code_sources([(0.0, 0), (5e-6, 63)], 1.2)
+    text = decks.fixture("vdd vdd 0 pwl(0 1.08 1e-06 1.32)", codes=codes)
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith("vdd ")] == ["vdd vdd 0 pwl(0 1.08 1e-06 1.32)"]
+    assert [line for line in lines if re.match(r"vt\d ", line)] == codes.splitlines()
+    assert ".subckt opaleap" in text and ".include" not in text
+
+
+def test_fixture_without_the_pins_fails(monkeypatch, tmp_path):
+    broken = tmp_path / "fixture.sp"
+    broken.write_text(decks.FIXTURE.read_text().replace("vt3 t3 0 0\n", ""))
+    monkeypatch.setattr(decks, "FIXTURE", broken)
+    with pytest.raises(decks.SimulationError):
+        decks.fixture(codes=decks.code_sources([(0.0, 0)], 1.2))
+
+
+def test_fixture_without_the_supply_line_fails(monkeypatch, tmp_path):
+    broken = tmp_path / "fixture.sp"
+    broken.write_text(decks.FIXTURE.read_text().replace("vdd vdd 0 {vdd}", "vdd vdd 0 1.2"))
+    monkeypatch.setattr(decks, "FIXTURE", broken)
+    with pytest.raises(decks.SimulationError):
+        decks.fixture("vdd vdd 0 pwl(0 1.08 1e-06 1.32)")
+
+
+def test_response_and_distortion_decks_share_the_fixture():
+    fixture = decks.deck_text(decks.FIXTURE, title=False)
+    for name in ("response", "distortion"):
+        text = decks.deck_text(decks.ROOT / "bench" / f"{name}.sp")
+        assert fixture in text
+        assert not any(line.lower() in (".end", ".include") or line.startswith("opaleap ")
+                       for line in text.splitlines())
+        assert f"wrdata {name}.txt" in text
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(decks.SimulationError):
+        decks.deck_text(tmp_path / "absent.sp")

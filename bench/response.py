@@ -1,28 +1,48 @@
-"""Agreement bench: the ladder model against the transistors on the gain at 500 kHz.
+"""Response bench: the whole filter on transistors and the ladder model beside it, at one corner.
 
-The model takes its capacitors from the simulated netlist and each OTA's gain, crossover
-and slew rate from block runs at the same corner. The transistor figure comes from the
-response testbench's own deck, run here again, because testbenches share no results. The
-bench also prints the least OTA gain with which the model keeps the gain rows at this corner.
+The model takes its capacitors from the simulated netlist and each OTA's gain, crossover and
+slew rate from block runs at the same corner, so the two gains at 500 kHz can be compared.
 """
 
-import pathlib
 import sys
+import threading
+import time
 
 from bench import blocks, decks
 from opaleap import measure, model
 
-RESPONSE = pathlib.Path(__file__).resolve().parent / "response.sp"
+DECK = decks.ROOT / "bench" / "response.sp"
 GAIN_LIMITS = (-3.5, -2.5)
 ATTENUATION_MIN = 26.0
+# a line a minute keeps a terminal that follows the log from looking stalled
+PULSE = 60.0
+START = time.monotonic()
 
 
-def transistor_gain(env):
-    """Gain at 500 kHz relative to 100 kHz from the response deck, run in this folder."""
-    lines = RESPONSE.read_text().splitlines()[1:]
-    body = "\n".join(line for line in lines if not line.lower().startswith((".include", ".end"))
-                     or line.lower().startswith(".endc")) + "\n"
-    decks.run("response", body, env)
+def say(text):
+    print(f"response: {text} ({time.monotonic() - START:.0f} s)", file=sys.stderr, flush=True)
+
+
+def while_saying(label, work, *args):
+    """work(*args), with a line on stderr every PULSE seconds until it returns."""
+    done = threading.Event()
+
+    def pulse():
+        while not done.wait(PULSE):
+            say(f"{label} still running")
+
+    say(label)
+    beat = threading.Thread(target=pulse, daemon=True)
+    beat.start()
+    try:
+        return work(*args)
+    finally:
+        done.set()
+        beat.join()
+
+
+def transistor_figures(env):
+    decks.run("response", decks.deck_text(DECK), env, top=False)
     return measure.response(env["folder"] / "response.txt", env["vdd"])
 
 
@@ -53,20 +73,22 @@ def gain_needed(caps, parameters):
 def main():
     try:
         env = decks.environment()
-        capacitors = model.Capacitors.from_netlist(env["netlist"], env["header"])
-        caps = capacitors.ladder()
-        parameters = model.read_parameters(blocks.run(env, caps))
+        say(f"ladder capacitors of {env['netlist']}")
+        caps = model.Capacitors.from_netlist(env["netlist"], env["header"]).ladder()
+        blocks_file = while_saying("block runs of the three OTAs", blocks.run, env, caps)
+        parameters = model.read_parameters(blocks_file)
         ladder = model.Ladder(caps, parameters)
         predicted = ladder.gain_db(500e3)
         needed = gain_needed(caps, parameters)
-        measured = transistor_gain(env)
+        measured = while_saying("response deck, 15 us of the whole filter", transistor_figures, env)
     except (decks.SimulationError, measure.MeasureError, model.ModelError) as error:
-        print(f"agreement: {error}", file=sys.stderr)
+        print(f"response: {error}", file=sys.stderr)
         return 1
+    say("done")
+    print(f"gain_500k_db = {measured['gain_500k_db']:.4f}")
+    print(f"atten_1m5_db = {measured['atten_1m5_db']:.4f}")
     print(f"model_gain_500k_db = {predicted:.4f}")
     print(f"model_atten_1m5_db = {-ladder.gain_db(1.5e6):.4f}")
-    print(f"transistor_gain_500k_db = {measured['gain_500k_db']:.4f}")
-    print(f"transistor_atten_1m5_db = {measured['atten_1m5_db']:.4f}")
     print(f"gain_error_db = {abs(predicted - measured['gain_500k_db']):.4f}")
     print(f"ota_gain_needed_db = {needed:.2f}")
     for name in model.INTEGRATORS:
