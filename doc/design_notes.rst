@@ -275,6 +275,12 @@ gates removed, and a gap delay run in series after the lead delay gave less than
 at fast_hot while nearly 4 ns at slow_cold, fixed by running both RC delays side by
 side from the clock.
 
+With the switches 2.4 times wider, the clkgen bench's load (the gates of every switch on
+each line, and wire loads) was scaled with them. The line drivers first gave 1.05 ns edges
+at slow_cold (limit 1 ns). The line drivers and the gates that feed them are now twice as
+wide, which gave 0.68 to 0.87 ns edges and 0.11 to 0.22 mW at tt, slow_cold, fast_hot and
+ss, 85 C, 1.08 V (schematic clkgen bench, before the crossings run).
+
 OTA
 ---
 
@@ -283,6 +289,12 @@ folding sinks have about 10 kohm of output resistance whatever their length. Eac
 cascode now has a small common-source booster on its gate (regulated cascode). The
 first cut also used m= on the kit devices, which gives every copy one mismatch draw;
 the devices now use fingers (ng=) with the whole width.
+
+Every current of the OTA is a multiple of its ib: the tail 20 ib, the folding sinks 15 ib,
+the cascode branches 5 ib. ib is 23.3 uA in int1 and int3 and 16.7 uA in int2 (bias block,
+seven and five units of 3.33 uA), so one netlist serves all three, sized for the largest
+current, and int2's OTA runs at 0.72 of that current density. Its loop crosses over at 44
+to 48 MHz at fast_hot against int1's 34 to 37 MHz, so its settling is not the binding one.
 
 Start-up bench
 --------------
@@ -348,6 +360,48 @@ At tt without mismatch the two schedules gave:
 Every change is under 0.07 mV, against margins of 0.7 mV on the reach and 1 mV on the
 trimmed offset.
 
+The time step is not what the trim transients spend their time on. The code transient of
+one sample (14.5 us, tt, before the capacitor scale) took 15,774 time points, about 110 a
+clock period, of which about 40 follow each clock edge within 5 ns, and only 351 steps
+reached the 10 ns limit. With a 50 ns limit the run took 1.4 % fewer points and the same
+CPU time, and the code levels moved by at most 0.8 uV; the KLU solver saved 2 % and moved
+them by 0.3 uV. A time point costs 13 to 17 ms of one core, so the bench's cost follows the
+clock periods it simulates, and the 10 ns step stays. The capacitor scale leaves the
+ladder's time constants unchanged, so the settling measured above still holds. The first
+segment is now 3.5 us and the code and neighbour runs 2 us (``signoff sim
+signoff/opaleap.toml trim --samples 2`` before and after on one netlist: the 2.4 times
+design with int1 extracted from its first planned array, before the vertical centroid rule):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, samples 1 and 2
+     - 4, 3.5, 1.5, 3.5 and 3 us
+     - 3.5, 3.5, 1.5, 3.5 and 2 us
+   * - untrimmed offset (mV)
+     - -1.8848 and 1.6897
+     - -1.8746 and 1.6968
+   * - LSB (mV)
+     - 0.97474 and 0.97341
+     - 0.97442 and 0.97320
+   * - reach (mV)
+     - 30.7044 and 30.6624
+     - 30.6943 and 30.6557
+   * - headroom (mV)
+     - 28.8196 and 28.9727
+     - 28.8196 and 28.9589
+   * - carry step (LSB)
+     - 0.9784 and 0.9745
+     - 0.9787 and 0.9747
+   * - code, trimmed offset (mV)
+     - 33, 0.3809 and 30, 0.2632
+     - 34, 0.4095 and 30, 0.2334
+
+Every figure moves by at most 0.03 mV (0.0003 LSB for the carry step). Sample 1's offset
+lies near the middle between codes 33 and 34, whose residuals are 0.38 and 0.41 mV, so the
+two schedules pick neighbouring codes. A 1 us one-code segment moved the carry step by
+0.11 LSB and was not taken.
+
 Loop gain of the drawn int1
 ---------------------------
 
@@ -393,16 +447,45 @@ Drawn int1
 
 layout/int1.py draws int1 from the kit's PCells and typed-out straight wires. The
 capacitors are an array of cap_cmim units in columns, one part and one side a column,
-with a ring of dummy units (both plates on vss) around it. Every part's p and n units
-share one centroid exactly, and no cint column stands beside the other side's cint. Top
-plates leave through TopVia1 and bottom plates on Metal5 into a Metal3 channel below the
-array, with vss shields between the groups, and the switch rows and the OTA sit directly
-under the channel. The OTA's matched pairs are single fingers interdigitated with end
-dummies. ip/ladder_caps.py chooses the smallest unit counts that keep every ratio
-within 0.3 % (cint 203, cin 78, cfb 45, each damping half 31 units a side). LVS merges
-parallel units, so ip/int1.spice keeps one device per capacitor, a square of the units'
-total MIM area. LVS refuses the OTA's cparasitic wire loads, so ``make layout`` also
-writes the OTA without them for int1's schematic, while int2 and int3 keep them.
+with a ring of dummy units (both plates on vss) around it. The column plan is computed from
+the unit counts in ip/ladder_caps.txt (cint 203, cin 78, cfb 45, each damping half 31 units
+a side, 6.33 um units since the capacitors were scaled 2.4 times), and the generator
+refuses a plan that breaks its rules: every part's p and n units share one centroid
+exactly, every part's centroid lies within one column pitch of the array centre in both
+directions, and no cint column stands beside the other side's cint. Each column is
+stacked from the bottom or the top row and filled to the array's height with dummy units,
+so every active unit has a unit on each side. A column stacked from the top is the mirror
+image of one stacked from the bottom, and its plates leave into a second channel above the
+array. p and n columns of one height take the same end. cint is stacked from the bottom
+only, so the summing-node exits stay beside the OTA's input pair, which is the first row
+under the array's channel, with the summing-node switches in the next row. The OTA's
+matched pairs are single fingers interdigitated with end dummies. LVS merges parallel
+units, so ip/int1.spice keeps one device per capacitor, a square of the units' total MIM
+area. LVS refuses the OTA's cparasitic wire loads, so ``make layout`` also writes the OTA
+without them for int1's schematic, while int2 and int3 keep them.
+
+``make layout`` prints the plan (drawn layout, commit e82ac80): 24 rows by 40 columns; cint
+9 columns a side, cin 4, cfb 2 (24 and 21 units, both from the bottom) and each damping
+half 2 (16 from the top and 15 from the bottom). The largest centroid offsets are cin's
+-9.16 um across (the column pitch is 9.28 um) and cint's -5.69 um up. The cell is
+405.7 by 475.2 um (192,824 um2), of which the MIM plates are 32,480 um2 (16.8 %; the ladder
+31,093 and the CMFB 1,387) and the dummy plates 10,578 um2. cfb's 45 units balance in two
+columns only when their heights add up to the row count, so the array has 24 rows; at 29
+to 31 rows cfb needed four columns a side and the drawn cell was 205,738 to 212,034 um2.
+
+Two faults of the first drawn array were read from its picture and extraction. Its
+columns were of unequal height, so units at the top of short columns bordered empty space
+instead of a dummy; every column is now full height. Its summing nodes carried about
+290 fF of extracted wiring, 190 fF of it to ground and other nets, which adds to int1's
+noise gain. Cutting sp at its via joints and extracting the pieces showed that the track
+fan to the OTA held only 57 fF of it and the seven cint columns about 233 fF (about
+100 fF the intended plate-to-plate wiring, the rest TopMetal1 coupling to the substrate and
+to neighbouring top plates), so placing the input pair under the exits shortened the riser
+from 6.1 to 4.0 fF and most of the drop came from grouping one side's cint columns. With
+the 2.4 times capacitors and the planned array, the extraction (commit e82ac80) carries
+423 fF on sp and 440 fF on sn, including cint's own plate-to-plate part (259 and 279 fF
+without it). A bottom-aligned plan of the same units carried 418 and 389 fF; the planned
+array's column order puts sn beside more of the other parts' top plates.
 
 The first floorplan interleaved the parts in a two-dimensional array, with every net on
 a full-width track that also ran under the plates. Its extraction put 1.2 pF of wiring
@@ -418,10 +501,12 @@ drawn int1 is now 26.6 to 35.0 MHz in p2 and 49 to 86 MHz in p1, with 90.6 to 10
 of margin over the three corners.
 
 The drawn units carry about 0.5 fF each of plate-to-plate wiring (0.48 to 0.51 fF in the
-extraction, 2 % of a unit). With 4.09 um units sized from the targets alone, the drawn cin
-was 2.3 % large, and the trim LSB of the whole filter fell to 0.957 mV at tt against the
-0.952 mV floor of the reach row, 0.975 mV on the schematic. The unit is now sized to the
-target less that wiring (4.05 um).
+extraction of the 4.05 um units, 2 % of a unit). With 4.09 um units sized from the targets
+alone, the drawn cin was 2.3 % large, and the trim LSB of the whole filter fell to 0.957 mV
+at tt against the 0.952 mV floor of the reach row, 0.975 mV on the schematic. The unit is
+sized to the target less that wiring. The 6.33 um units carry 0.76 to 0.81 fF each, 1.2 %
+of a unit for every part alike, so the ratios keep their rounding errors and the absolute
+values are about 0.5 % large; ip/ladder_caps.py still subtracts 0.5 fF.
 
 Smaller failures met while drawing int1, each with its fix:
 
@@ -615,6 +700,20 @@ with bcs (E).
      - 0.141
      - 0.127
 
+Response bench
+--------------
+
+The response bench is one command bench (bench/response.py). It runs the response deck
+once at its corner and takes the block runs and the ladder model at the same corner, so
+the gain rows and model_agreement come from one transistor run; the agreement bench,
+which ran the response deck a second time, is gone. The response and distortion decks and
+the trim bench include one fixture deck, bench/fixture.sp. Its clock comes from a 200 ohm
+switch driver that runs from the supply, so the clock follows a stepped supply. On the
+netlist of commit b545d29 (int1 extracted) the fixture change moved the gain at 500 kHz
+from -3.2014 to -3.2011 dB, the attenuation at 1.5 MHz from 28.232 to 28.232 dB and HD3 at
+slow_cold from -67.790 to -67.785 dBc. HD3 at tt moved from -93.9 to -99.7 dBc, a third
+harmonic of a few microvolts at the numerical floor of reltol = 1e-3.
+
 Ladder model
 ------------
 
@@ -787,9 +886,10 @@ Second circuit fault
 --------------------
 
 tests/faults/int3_termination_copied.patch draws the delayed half of int3's load
-termination with int1's source-termination size (22.55 um squares in place of
-16.85 um), as a copy from int1_net would leave it. The model moves the 500 kHz gain
-from -3.16 dB to -3.77 dB, and the response bench at tt on the patched netlist read
--3.81 dB. The fault is aimed at the row gain_500k_tt, which runs at tt alone, because
-aimed at gain_500k it reran the response bench at three corners and took the CI run to
-198.9 CPU-minutes.
+termination with int1's source-termination size (35.24 um squares in place of 26.13 um
+since the capacitor scale; 22.55 and 16.85 um before), as a copy from int1_net would leave
+it. The model moves the 500 kHz gain from -3.15 dB to -3.77 dB on the scaled netlist. The
+response bench at tt on the patched first netlist read -3.81 dB. The fault is aimed at the
+row gain_500k_tt, which runs at tt alone, because aimed at gain_500k it reran the response
+bench at three corners and took the CI run to 198.9 CPU-minutes. The patch of the DAC fault
+(bridge nodes reset to vcmi) was written again for the scaled trimdac.spice.

@@ -1,5 +1,6 @@
 * bias: cascoded nmos sinks for the three otas and the low virtual ground vcmi
-* ib1 and ib3 sink 23.3 uA for the settling of int1 and of int3 with the 2 pF load, ib2 sinks 10 uA
+* ib1 and ib3 sink 23.3 uA for the settling of int1 and of int3 with the 2 pF load; ib2 sinks
+* 16.7 uA, because at 10 uA int2 left HD3 at -54.8 dBc (ss, -20 C, 1.32 V, wcs)
 
 .subckt bias ibias vref ib1 ib2 ib3 vcmi vdd vss
 
@@ -33,13 +34,17 @@ xmc14 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
 xmc15 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
 xmc16 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
 xmc17 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
-* ib2, 10 uA
+* ib2, 16.7 uA from five units
 xm21 x2 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm22 x2 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm23 x2 ibias vss vss sg13_lv_nmos w=4u l=2u
+xm24 x2 ibias vss vss sg13_lv_nmos w=4u l=2u
+xm25 x2 ibias vss vss sg13_lv_nmos w=4u l=2u
 xmc21 ib2 vcas x2 vss sg13_lv_nmos w=4u l=1u
 xmc22 ib2 vcas x2 vss sg13_lv_nmos w=4u l=1u
 xmc23 ib2 vcas x2 vss sg13_lv_nmos w=4u l=1u
+xmc24 ib2 vcas x2 vss sg13_lv_nmos w=4u l=1u
+xmc25 ib2 vcas x2 vss sg13_lv_nmos w=4u l=1u
 * ib3, 23.3 uA from seven units
 xm31 x3 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm32 x3 ibias vss vss sg13_lv_nmos w=4u l=2u

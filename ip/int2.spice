@@ -18,8 +18,8 @@ xcbip v2p vss cparasitic c=76.8f
 xcbin v2n vss cparasitic c=76.8f
 
 * v1 branch, non-delayed in p1 from the opposite side (k2 a1 / a2)
-xsv1p tap bap cap_cmim w=38.92u l=38.92u $ 2278 fF
-xsv1n tan ban cap_cmim w=38.92u l=38.92u $ 2278 fF
+xsv1p tap bap cap_cmim w=39.11u l=39.11u $ 2301 fF
+xsv1n tan ban cap_cmim w=39.11u l=39.11u $ 2301 fF
 xcbap bap vss cparasitic c=16.8f
 xcban ban vss cparasitic c=16.8f
 * 24u: 2.28 pF settles from the int1 output within the phase at slow_cold
@@ -37,8 +37,8 @@ xmatsp tap p1e sp vss sg13_lv_nmos w=4.8u l=0.13u ng=3
 xmatsn tan p1e sn vss sg13_lv_nmos w=4.8u l=0.13u ng=3
 
 * v3 branch, non-delayed in p1 from the same side (k2 / a2)
-xsv3p tbp bbp cap_cmim w=30.79u l=30.79u $ 1427 fF
-xsv3n tbn bbn cap_cmim w=30.79u l=30.79u $ 1427 fF
+xsv3p tbp bbp cap_cmim w=30.94u l=30.94u $ 1441 fF
+xsv3n tbn bbn cap_cmim w=30.94u l=30.94u $ 1441 fF
 xcbbp bbp vss cparasitic c=9.6f
 xcbbn bbn vss cparasitic c=9.6f
 xmbsnp bp p1 bbp vss sg13_lv_nmos w=14.4u l=1u ng=3

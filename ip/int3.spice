@@ -18,8 +18,8 @@ xcbip v3p vss cparasitic c=48f
 xcbin v3n vss cparasitic c=48f
 
 * v2 branch, non-delayed in p2 from the opposite side (k3 a2)
-xsv2p tap bap cap_cmim w=39.80u l=39.80u $ 2382 fF
-xsv2n tan ban cap_cmim w=39.80u l=39.80u $ 2382 fF
+xsv2p tap bap cap_cmim w=40.00u l=40.00u $ 2406 fF
+xsv2n tan ban cap_cmim w=40.00u l=40.00u $ 2406 fF
 xcbap bap vss cparasitic c=16.8f
 xcban ban vss cparasitic c=16.8f
 xmasnp an p2 bap vss sg13_lv_nmos w=24u l=1u ng=5
@@ -36,8 +36,8 @@ xmatsp tap p2e sp vss sg13_lv_nmos w=4.8u l=0.13u ng=3
 xmatsn tan p2e sn vss sg13_lv_nmos w=4.8u l=0.13u ng=3
 
 * load termination, half in p2 from the own output (non-delayed)
-xsdnp tnp bnp cap_cmim w=26.13u l=26.13u $ 1028 fF
-xsdnn tnn bnn cap_cmim w=26.13u l=26.13u $ 1028 fF
+xsdnp tnp bnp cap_cmim w=26.26u l=26.26u $ 1039 fF
+xsdnn tnn bnn cap_cmim w=26.26u l=26.26u $ 1039 fF
 xcbnp bnp vss cparasitic c=7.2f
 xcbnn bnn vss cparasitic c=7.2f
 xmnsnp v3p p2 bnp vss sg13_lv_nmos w=12u l=1u ng=3
@@ -54,8 +54,8 @@ xmntsp tnp p2e sp vss sg13_lv_nmos w=2.4u l=0.13u ng=3
 xmntsn tnn p2e sn vss sg13_lv_nmos w=2.4u l=0.13u ng=3
 
 * load termination, other half sampled in p1 from the opposite output (delayed)
-xsdlp tlp blp cap_cmim w=26.13u l=26.13u $ 1028 fF
-xsdln tln bln cap_cmim w=26.13u l=26.13u $ 1028 fF
+xsdlp tlp blp cap_cmim w=26.26u l=26.26u $ 1039 fF
+xsdln tln bln cap_cmim w=26.26u l=26.26u $ 1039 fF
 xcblp blp vss cparasitic c=7.2f
 xcbln bln vss cparasitic c=7.2f
 xmlsnp v3n p1 blp vss sg13_lv_nmos w=12u l=1u ng=3

@@ -18,6 +18,11 @@ CINT3 = 6.72e-12
 # recentring target for the gain at fc relative to 100 kHz
 TARGET_GAIN_DB = -3.15
 
+# The transistors' gain at fc sits 0.04 to 0.25 dB below the model's, most at the slow
+# corners, so k2 and k3 are raised by 1 % after the swing scaling (+0.11 dB at fc). int1's
+# ratios, and so its drawn array, stay as they are.
+CENTRING = 1.01
+
 
 def prewarped_k(fc=FC, fs=FS):
     """LDI integrator coefficient wa T = 2 sin(pi fc / fs)."""
@@ -76,6 +81,7 @@ def synthesis():
     k1, k2, k3 = k / PROTOTYPE["c1"], k / PROTOTYPE["l2"], k / PROTOTYPE["c3"]
     swings = peak_swings((k1, k2, k3))
     a1, a2 = swings[0] / swings[2], swings[1] / swings[2]
+    k2, k3 = k2 * CENTRING, k3 * CENTRING
     cint1 = CIN * a1 / (2 * k1)
     caps = {
         "int1.cint": cint1,
