@@ -70,6 +70,19 @@ def gain_needed(caps, parameters):
     return high
 
 
+def least_gain(caps, parameters):
+    """gain_needed, or None with a note where the capacitors alone miss the gain rows.
+
+    A netlist whose capacitors miss the rows (a planted fault, say) must still print its
+    transistor figures, so that the rows read the miss, and only the OTA figure is left out.
+    """
+    try:
+        return gain_needed(caps, parameters)
+    except model.ModelError as error:
+        print(f"response: no least OTA gain is printed, because {error}", file=sys.stderr)
+        return None
+
+
 def main():
     try:
         env = decks.environment()
@@ -79,7 +92,7 @@ def main():
         parameters = model.read_parameters(blocks_file)
         ladder = model.Ladder(caps, parameters)
         predicted = ladder.gain_db(500e3)
-        needed = gain_needed(caps, parameters)
+        needed = least_gain(caps, parameters)
         measured = while_saying("response deck, 15 us of the whole filter", transistor_figures, env)
     except (decks.SimulationError, measure.MeasureError, model.ModelError) as error:
         print(f"response: {error}", file=sys.stderr)
@@ -90,7 +103,8 @@ def main():
     print(f"model_gain_500k_db = {predicted:.4f}")
     print(f"model_atten_1m5_db = {-ladder.gain_db(1.5e6):.4f}")
     print(f"gain_error_db = {abs(predicted - measured['gain_500k_db']):.4f}")
-    print(f"ota_gain_needed_db = {needed:.2f}")
+    if needed is not None:
+        print(f"ota_gain_needed_db = {needed:.2f}")
     for name in model.INTEGRATORS:
         block = parameters["integrators"][name]
         print(f"{name}_ota_gain_db = {measure.db(block['dc_gain']):.2f}")

@@ -592,13 +592,55 @@ rare numerical stop of trapezoidal integration at a clock edge.
 Crossings
 ---------
 
-``make -j6 crossings`` ran each block's shortest bench and the whole filter's response,
-distortion and start-up benches once at five crossings of the ranges, at commit 6d70677
-with int1 drawn and simulated from its merged extraction and every other block a
-schematic (no mismatch). Every row of the project and of the specification held. The
+``make -j4 crossings`` runs each block's shortest bench and the whole filter's response,
+distortion and start-up benches once at six crossings of the ranges, with int1 drawn and
+simulated from its merged extraction and every other block a schematic (no mismatch). The
 crossings are ff, 85 C, 1.08 V with bcs passives (A), ss, -20 C, 1.32 V with wcs (B), tt
-MOS at 27 C and 1.2 V with wcs (C), ff, 85 C, 1.08 V with wcs (D) and ss, -20 C, 1.08 V
-with bcs (E).
+MOS at 27 C and 1.2 V with wcs (C), ff, 85 C, 1.08 V with wcs (D), ss, -20 C, 1.08 V with
+bcs (E) and ss, 85 C, 1.08 V with wcs (F, the least mobility at the lowest supply).
+
+The first run of the scaled design (commit e82ac80, int2's OTA at 10 uA) missed twice. HD3
+at B was -54.8 dBc against the stretch row's -60 (-109.2 before the scale), and the gain at
+500 kHz at F was -3.412 dB, 0.088 dB from the limit and 0.245 dB below the model. The
+residual of B's output after the fundamental was a bump at each signal peak, and every
+state carried about 0.3 mV of third harmonic, with int2's summing node holding more third
+harmonic than fundamental at the end of its holding phase. int2's OTA kept its 200 uA tail
+while its capacitors grew 2.4 times. The same two benches with int2's ib raised gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ib2
+     - HD3 at B, dBc
+     - gain at F, dB
+     - supply power at tt, mW
+   * - 10 uA (three units)
+     - -54.8
+     - -3.412
+     - 2.78
+   * - 13.3 uA (four units)
+     - -71.3
+     - -3.348
+     - not run
+   * - 16.7 uA (five units)
+     - -84.3
+     - -3.315
+     - 2.99
+   * - 23.3 uA (seven units)
+     - -92.6
+     - -3.282
+     - not run
+
+ib2 is 16.7 uA, which keeps the power goal of 3.0 mW. The remaining droop at the slow
+crossings is centred by raising k2 and k3 by 1 % (opaleap/ladder.py, CENTRING), which
+moves the gain at 500 kHz by +0.11 dB and the attenuation at 1.5 MHz by -0.18 dB, and
+leaves int1's ratios and its drawn array as they are. The run of the final netlist:
+
+``make -j4 crossings`` at commit 2dbb378 held all 114 rows of the project and of the
+specification at the six crossings (build/crossings/rows.txt). The gain at 500 kHz keeps at
+least 0.297 dB from its limits (F), HD3 is -71.3 dBc or lower, the model agrees within
+0.147 dB, and the int3 step of the OTA bench settles in 34.6 ns at F, where the landed
+netlist of 2026-12-24 took 41.55 ns.
 
 .. list-table::
    :header-rows: 1
@@ -609,97 +651,133 @@ with bcs (E).
      - C
      - D
      - E
+     - F
    * - ota.a0_db (dB), at least 60
-     - 62.39
-     - 68.33
-     - 66.58
-     - 62.39
-     - 63.52
+     - 69.23
+     - 75.91
+     - 74.06
+     - 69.23
+     - 72.40
+     - 71.07
    * - ota.settle_ns (ns), at most 40
-     - 36.15
-     - 30.88
-     - 34.09
-     - 37.75
-     - 33.07
+     - 27.66
+     - 31.18
+     - 21.18
+     - 31.03
+     - 27.53
+     - 34.64
    * - ota.cm_err_mv (mV), at most 5
-     - 0.11
-     - 0.40
-     - 0.31
-     - 0.06
-     - 0.42
+     - 1.17
+     - 0.88
+     - 1.29
+     - 1.97
+     - 1.26
+     - 2.56
    * - startup.settle_us (us), at most 20
-     - 0.70
-     - 0.78
-     - 0.70
-     - 0.70
-     - 1.00
+     - 0.90
+     - 0.88
+     - 0.90
+     - 0.90
+     - 1.50
+     - 1.50
    * - startup.cm_error_mv (mV), band 10
-     - 1.07
-     - 1.64
-     - 2.11
-     - 1.52
-     - 1.31
+     - 5.65
+     - 3.09
+     - 4.14
+     - 5.46
+     - 3.01
+     - 5.03
    * - response.gain_500k_db (dB), -3.5 to -2.5
-     - -3.214
-     - -3.195
-     - -3.212
-     - -3.247
-     - -3.217
+     - -3.084
+     - -3.067
+     - -3.088
+     - -3.127
+     - -3.089
+     - -3.203
    * - response.atten_1m5_db (dB), at least 26
-     - 28.25
-     - 28.22
-     - 28.26
-     - 28.34
-     - 28.25
+     - 28.08
+     - 28.05
+     - 28.11
+     - 28.21
+     - 28.09
+     - 28.37
+   * - response.gain_error_db (dB), at most 0.3
+     - 0.025
+     - 0.016
+     - 0.034
+     - 0.065
+     - 0.037
+     - 0.147
    * - distortion.hd3_dbc (dBc), at most -50 (stretch -60)
-     - -74.8
-     - -109.2
-     - -90.9
-     - -73.4
-     - -74.0
+     - -87.7
+     - -84.7
+     - -96.1
+     - -84.3
+     - -72.6
+     - -71.3
    * - switch.g_0v55_us (uS), at least 500
-     - 1933
-     - 3855
-     - 2714
-     - 1933
-     - 1424
+     - 4627
+     - 9216
+     - 6491
+     - 4627
+     - 3391
+     - 2938
    * - switch.g_min_us (uS), at least 500
-     - 910
-     - 1265
-     - 982
-     - 910
-     - 556
-   * - clkgen.nonoverlap_ns (ns), 1 to 4
-     - 1.39 to 2.34
-     - 2.00 to 3.06
-     - 1.99 to 3.09
-     - 2.01 to 3.11
-     - 1.68 to 2.75
+     - 2184
+     - 3018
+     - 2351
+     - 2184
+     - 1331
+     - 1447
+   * - clkgen.nonoverlap_ns (ns), at least 1
+     - 1.31
+     - 1.83
+     - 2.00
+     - 1.98
+     - 1.68
+     - 2.23
+   * - clkgen.nonoverlap_max_ns (ns), at most 4
+     - 2.39
+     - 3.00
+     - 3.20
+     - 3.17
+     - 2.83
+     - 3.70
    * - clkgen.lead_margin_ns (ns), at least 0
-     - 0.24
-     - 0.42
-     - 0.42
-     - 0.40
      - 0.25
+     - 0.42
+     - 0.41
+     - 0.43
+     - 0.28
+     - 0.46
    * - clkgen.edge_ns (ns), at most 1
      - 0.55
-     - 0.71
-     - 0.72
-     - 0.71
-     - 0.61
+     - 0.70
+     - 0.84
+     - 0.68
+     - 0.51
+     - 0.87
+   * - clkgen.high_ns (ns), at least 44
+     - 48.5
+     - 48.0
+     - 48.0
+     - 48.0
+     - 48.3
+     - 47.6
    * - trimdac.lsb_mv (mV), 0.9524 to 1.0
-     - 0.980
+     - 0.976
      - 0.972
      - 0.972
+     - 0.970
+     - 0.977
      - 0.971
-     - 0.981
    * - trimdac.bridge_min_v (V), at least 0
-     - 0.144
-     - 0.110
-     - 0.127
-     - 0.141
-     - 0.127
-
+     - 0.131
+     - 0.117
+     - 0.113
+     - 0.128
+     - 0.125
+     - 0.123
 Response bench
 --------------
 
@@ -860,7 +938,44 @@ gate tunnelling shot noise of the summing-node switches and of the pair (175 and
 at int1's output) exceeds every flicker source at the output, but as a current into the
 summing node it adds 1.2 uVrms at the input (R14).
 
-NOISE_RESULT
+The final netlist (commit 2dbb378: int2's OTA at 16.7 uA and k2, k3 raised 1 %, int1
+extracted, ``make datasheet`` runs noise_tt, noise_slow_cold and noise_fast_hot) gives, in
+uVrms over 1 kHz to 500 kHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - total
+     - kT/C (of it the load)
+     - OTA white (of it summing-node current)
+     - OTA flicker
+     - int1, int2, int3 OTAs
+   * - tt
+     - 112.2
+     - 55.4 (21.7)
+     - 91.2 (0.5)
+     - 34.7
+     - 49.6, 54.8, 63.7
+   * - slow_cold
+     - 104.2
+     - 48.9 (19.9)
+     - 86.0 (0.2)
+     - 32.6
+     - 47.4, 51.9, 59.4
+   * - fast_hot
+     - 127.6
+     - 63.3 (23.7)
+     - 103.8 (1.2)
+     - 38.7
+     - 55.3, 62.8, 72.6
+
+Against the budget at fast_hot, kT/C (63.3 of 65) and flicker (38.7 of 55) are inside it and
+OTA white noise (103.8 of 95) is over it by 9 %, so the total of 127.6 uVrms is 15 % under
+the limit and inside the 135 uVrms goal. The drawn int1 reads lower than its schematic
+(55.3 uVrms for its OTA at fast_hot, against 63.0 in the adopted step of the table above, run
+on the schematic), because the schematic's wire loads on the
+OTA's internal nodes are estimates above the extraction's.
 Drift of the trimmed offset
 ---------------------------
 

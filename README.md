@@ -32,65 +32,18 @@ the blocks.
 | t0 to t5 | in | static trim code, offset binary: the output moves by (code - 31.5) LSB |
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) and ground |
 
-## Results
-
-int1 is drawn (doc/int1_layout.png) by layout/int1.py from the kit's PCells, with zero
-DRC errors and an LVS match, 102,890 um2. The source column says where each figure comes
-from: "extracted" is a transistor simulation of the whole filter with int1 from its C-only
-extraction (Magic's, with parallel fingers and capacitor units merged) and every other
-block as its schematic with the kit's junction areas and estimated wire loads; "model" is
-opaleap/model.py, built from the capacitors of that netlist and from each OTA's gain,
-crossover and slew rate measured in place at the same corner. The extracted, model and
-schematic figures are from one run of `.ci/run` on a clean clone on 2026-12-24 at commit
-e60870d (`signoff run` of signoff/int1.toml and signoff/opaleap.toml, 20 mismatch samples
-for the trim rows and 8 for the OTA's common-mode row), whose worst figures equal those of
-the earlier run at a28464a and of `make datasheet` at 4604bac, which the per-corner
-entries come from. The drift figure is from `make drift` on the same day. Each CI run repeats all but the drift run and writes its
-report under build/signoff/. doc/datasheet.rst has the full tables and plots.
-
-| figure | limit | source | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| gain at 500 kHz rel. 100 kHz | -3.5 to -2.5 dB | extracted | -3.20 | -3.26 | -3.13 |
-| attenuation at 1.5 MHz rel. 100 kHz | at least 26 dB | extracted | 28.23 | 28.36 | 28.14 |
-| HD3, 0.4 Vppd at 200 kHz | at most -50 dBc (stretch -60) | extracted | -93.9 | -67.8 | -86.2 |
-| supply power | at most 4 mW at tt | extracted | 1.98 | | |
-| trimmed offset, 20 samples | at most 1.5 mV | extracted | 0.039 to 0.484 | | |
-| trim LSB, 20 samples | at most 1.0 mV | extracted | 0.972 to 0.976 | | |
-| trim reach, 20 samples | at least 30 mV | extracted | 30.61 to 30.75 | | |
-| headroom of the untrimmed offset, 20 samples | at least 0 mV | extracted | 20.4 to 30.7 | | |
-| 31 to 32 carry step, 20 samples | 0.5 to 1.5 LSB | extracted | 0.91 to 1.20 | | |
-| smallest integrator loop phase margin | at least 60 deg | extracted | 95.5 | 99.1 | 91.6 |
-| smallest CMFB loop phase margin | at least 45 deg | extracted | 81.9 | 81.8 | 82.1 |
-| int1 alone, loop phase margin | at least 60 deg | extracted | 96.4 | 104.8 | 90.5 |
-| start-up to output common mode within 10 mV | at most 20 us | extracted | 0.70 | 1.10 | 0.78 |
-| OTA output common-mode error, 8 samples | at most 5 mV | schematic (OTA bench) | 0.08 to 1.54 | | |
-| trimmed offset over supply and temperature, 20 samples (stretch, make drift) | at most 3 mV | extracted | 0.081 to 1.134 | | |
-| input-referred noise, 1 kHz to 500 kHz | at most 150 uVrms | model | 176.3 (not met) | 161.4 (not met) | 207.1 (not met) |
-| model against transistors, gain at 500 kHz | at most 0.3 dB | model and extracted | 0.024 | 0.077 | 0.052 |
-| least OTA gain that keeps the gain rows | (ota_gain row: 60 dB) | model | 38.0 | 38.0 | 37.9 |
-
-The noise row is not met: the estimate from .noise and sampled kT/C is dominated by the
-OTAs, whose folding sinks and PMOS loads add about as much noise as the input pair. Three
-recorded attempts did not reach the limit (doc/design_notes.rst, Noise of the OTAs), and
-the row stands in signoff/pending with its figure. The same netlist held every other row
-at five crossings of the ranges (ff, 85 C, 1.08 V and ss, -20 C, 1.32 V among them), as
-the table in doc/design_notes.rst records. What is not met or not built yet is listed
-with its reason in signoff/pending.
-
-One unit test is a listed miss, kept in and marked as an expected failure:
-tests/test_trim.py::test_step_response_is_short_after_20_periods expected the ladder's
-step response to be still short of its final value 20 periods after a step, but the
-response overshoots by 8.3 % and reads 2.7 % high there (doc/design_notes.rst, Trim
-procedure).
-
 ## Set-up
 
-    make run       # response bench at the typical corner, prints its figures
+    make run       # draws and extracts int1, then the response bench at tt with its steps shown
     make test      # draws and extracts int1, unit tests, rule measurement, the whole sign-off
-    make crossings # each block's shortest bench at the crossings of the ranges (outside CI)
+    make crossings # each block's shortest bench at the six crossings of the ranges (outside CI)
     make drift     # the trim bench with the drift transients of the stretch row (outside CI)
     make records   # the model's response, gain spread over 300 capacitor samples and trim transfer
-    make datasheet # the datasheet's plots, from agreement and noise runs at the three corners
+    make datasheet # the datasheet's plots, from response and noise runs at the three corners
+
+Every bench simulates int1 from its extraction, so ``make run`` first draws and extracts int1
+(``make extract``), then runs the response bench at tt into build/run/response_tt, prints
+its steps while it runs and its figures at the end (about 6 minutes).
 
 The production trim procedure runs against a tester through `opaleap.trim`, and from the
 command line against a simulated or a recorded device:
@@ -104,8 +57,10 @@ signoff/opaleap.limits.toml and signoff/int1.limits.toml. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in signoff/pending with its reason. ngspice 45 with the kit's
 OSDI models, Magic and netgen (through signoff), KLayout's Python module, Python 3 with
-NumPy and pytest, and make are needed as well. `.ci/run` installs what is missing and
+NumPy, matplotlib and pytest, and make are needed as well. `.ci/run` installs what is missing and
 runs `make test`, then prints signoff/pending, its wall time and its CPU time.
+
+RESULTS_PLACEHOLDER
 
 ## Layout of the repository
 
@@ -113,7 +68,7 @@ runs `make test`, then prints signoff/pending, its wall time and its CPU time.
 |---|---|
 | ip/ | one SPICE subcircuit a block (ota, int1, int2, int3, bias, clkgen, trimdac) and the top level opaleap.spice; ladder_caps.py writes ladder_caps.txt |
 | layout/ | the script that draws int1 from the kit's PCells, the merge of its extraction for simulation, the project's own LU.b and wide-metal spacing measurement, the PNG writer |
-| bench/ | every testbench: plain ngspice decks, and the command benches (trim, stability, noise, agreement) with the block runs in place that give the model its parameters |
+| bench/ | every testbench: plain ngspice decks with one shared fixture (fixture.sp), and the command benches (response, trim, stability, noise) with the in-place fixture (inplace.py) and block runs that give the model its parameters |
 | opaleap/ | product code: measurements, ladder synthesis, the ladder model (model.py) and the production trim procedure (trim.py) |
 | signoff/ | sign-off configurations (opaleap.toml of kind models, int1.toml of kind analog), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run, outside CI |
