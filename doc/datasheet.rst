@@ -144,8 +144,8 @@ transistor simulation of the whole filter in which int1 is its C-only extraction
 parallel fingers and capacitor units merged) and every other block is its schematic with
 the kit's junction areas and estimated wire loads. No block other than int1 is drawn
 yet. "model" is opaleap/model.py, the sampled-data model of the ladder, built from the
-capacitors of the simulated netlist and from each OTA's gain, crossover and slew rate
-measured in place at the same corner. The runs are all of 2026-12-24.
+capacitors of the simulated netlist and from each OTA's gain, crossover, slew rate and
+in-place noise measured at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -154,16 +154,16 @@ measured in place at the same corner. The runs are all of 2026-12-24.
    * - run
      - what ran
    * - CI
-     - ``.ci/run`` at commit a28464a: ``signoff run`` of signoff/int1.toml and
-       signoff/opaleap.toml, 20 mismatch samples for the trim rows
+     - ``.ci/run`` on a clean clone with an empty HOME at commit 1f05a95, 2026-12-25:
+       ``signoff run`` of signoff/int1.toml and signoff/opaleap.toml, 20 mismatch samples
+       for the trim rows and 8 for the OTA's common-mode row
    * - drift
-     - ``make drift``: the trim bench with its drift transients, 20 mismatch samples
-   * - agreement
-     - ``make datasheet`` at commit 4604bac: ``signoff sim signoff/opaleap.toml agreement
-       --corner C`` at each corner
-   * - noise
-     - ``make datasheet`` at commit 4604bac: ``signoff sim signoff/opaleap.toml noise
-       --corner C`` at each corner
+     - ``make drift``: the trim bench with its drift transients, 20 mismatch samples, at commit 1f05a95,
+       2026-12-25; 17 samples finished, three stopped in the -20 C drift transient
+   * - response, noise
+     - ``make datasheet`` at commit 2dbb378: ``signoff sim signoff/opaleap.toml response``
+       and ``noise`` at each corner (the same figures as CI, whose netlist differs only in
+       the trim bench's tolerance)
 
 Figures at the three corners:
 
@@ -180,77 +180,84 @@ Figures at the three corners:
      - status
    * - gain at 500 kHz relative to 100 kHz (dB)
      - -3.5 to -2.5
-     - -3.20
-     - -3.26
-     - -3.13
+     - -3.07
+     - -3.14
+     - -2.94
      - extracted, CI
      - met
    * - attenuation at 1.5 MHz relative to 100 kHz (dB)
      - at least 26
-     - 28.23
-     - 28.36
-     - 28.14
+     - 28.07
+     - 28.22
+     - 27.90
      - extracted, CI
      - met
    * - HD3 of a 0.4 Vppd tone at 200 kHz (dBc)
      - at most -50, stretch -60
-     - -93.9
-     - -67.8
-     - -86.2
+     - -100.8
+     - -66.2
+     - -66.3
      - extracted, CI
      - met, stretch met
    * - smallest integrator loop phase margin (deg)
      - at least 60
-     - 95.5
-     - 99.1
-     - 91.6
+     - 98.6
+     - 94.1
+     - 91.1
      - extracted, CI
      - met
    * - smallest CMFB loop phase margin (deg)
      - at least 45
-     - 81.9
-     - 81.8
-     - 82.1
+     - 85.5
+     - 86.4
+     - 85.7
      - extracted, CI
      - met
    * - input-referred noise, 1 kHz to 500 kHz (uVrms)
      - at most 150
-     - 176.3
-     - 161.4
-     - 207.1
+     - 112.2
+     - 104.2
+     - 127.6
+     - model, CI and noise
+     - met
+   * - of which sampled kT/C, with the 2 pF load's (uVrms)
+     -
+     - 55.4
+     - 48.9
+     - 63.3
      - model, noise
-     - not met
-   * - of which sampled kT/C (uVrms)
      -
-     - 79.6
-     - 69.8
-     - 91.6
+   * - of which OTA white noise (uVrms)
+     -
+     - 91.2
+     - 86.0
+     - 103.8
      - model, noise
      -
-   * - of which the OTAs (uVrms)
+   * - of which OTA flicker noise (uVrms)
      -
-     - 157.3
-     - 145.6
-     - 185.8
+     - 34.7
+     - 32.6
+     - 38.7
      - model, noise
      -
    * - model against transistors, magnitude of the difference of the gain at 500 kHz (dB)
      - at most 0.3
-     - 0.024
-     - 0.077
-     - 0.052
-     - model and extracted, agreement
+     - 0.022
+     - 0.088
+     - 0.118
+     - model and extracted, CI
      - met
    * - least DC gain of the three OTAs with which the model keeps both gain rows (dB)
      -
-     - 38.0
-     - 38.0
-     - 38.0
-     - model, agreement
+     - 35.2
+     - 35.2
+     - 35.2
+     - model, response
      -
 
-The OTAs have 62 to 66 dB of DC gain in place (agreement runs), so the response keeps
-more than 20 dB of margin on the OTA gain.
+The OTAs have 65 to 71 dB of DC gain in place (response runs), so the response keeps
+about 30 dB of margin on the OTA gain.
 
 Single figures:
 
@@ -266,54 +273,55 @@ Single figures:
      - status
    * - supply power (mW)
      - at most 4
-     - 1.98
+     - 2.99
      - tt, clock running
      - extracted, CI
      - met
    * - trimmed output offset (mV)
      - at most 1.5
-     - 0.039 to 0.484
+     - 0.008 to 0.482
      - tt, 20 samples
      - extracted, CI
      - met
    * - trim LSB, end codes' difference over 63 (mV)
      - at most 1.0
-     - 0.972 to 0.976
+     - 0.972 to 0.975
      - tt, 20 samples
      - extracted, CI
      - met
    * - trim reach, half the end codes' difference (mV)
      - at least 30
-     - 30.61 to 30.75
+     - 30.62 to 30.72
      - tt, 20 samples
      - extracted, CI
      - met
    * - headroom of the untrimmed offset inside the reach (mV)
      - at least 0
-     - 20.4 to 30.7
+     - 24.7 to 30.6
      - tt, 20 samples
      - extracted, CI
      - met
    * - 31 to 32 carry step (LSB)
      - 0.5 to 1.5
-     - 0.91 to 1.20
+     - 0.85 to 1.12
      - tt, 20 samples
      - extracted, CI
      - met
    * - start-up, supply ramp to every OTA output common mode within 10 mV (us)
      - at most 20
-     - 1.10
+     - 1.80
      - worst of the three corners
      - extracted, CI
      - met
    * - largest trimmed offset over supply and temperature (mV)
      - at most 3 (stretch)
-     - 1.134 (samples 0.081 to 1.134)
+     - 1.040 (samples 0.246 to 1.040, 17 of 20)
      - code found at tt, 27 C, then 1.08 to 1.32 V at -20 C and at 85 C, 20 samples
      - extracted, drift
-     - stretch met
+     - stretch met on 17 samples, 3 not measured
 
-The logs of the drift run report that ngspice ran at -20 C and at 85 C.
+The logs of the drift run report that ngspice ran at -20 C and at 85 C. Samples 4, 6 and 12
+stopped with 'timestep too small' in the -20 C drift transient at reltol = 2e-3.
 
 Layout of int1 (CI):
 
@@ -324,11 +332,11 @@ Layout of int1 (CI):
    * - figure
      - value
    * - drawn area
-     - 102,890 um2
+     - 192,824 um2 (MIM plates 32,480 um2)
    * - DRC errors
      - 0
    * - LVS
-     - match
+     - match (109 devices, 21 ports)
 
 Offset trim procedure
 ---------------------
@@ -344,20 +352,24 @@ clock period (``read``). From the command line it runs against a simulated devic
 2. After every code change, 50 periods (5 us) of samples are read and discarded,
    because the ladder rings for about 3.3 us after a step of half the reach. The next
    64 end-of-p2 samples, whole clock periods, are averaged into the reading of that
-   code.
+   code. A discard shorter than 33 periods, where a half-reach step stays within 0.1 mV,
+   is refused.
 3. The code is found by successive approximation from the MSB (t5) down to t0. A bit is
    kept when the reading with it set is still below zero.
-4. If the resulting code is 63 and still reads below zero, or reads above zero, the
-   offset lies outside the reach and the trim fails, naming the nearer end code.
-5. The code and its neighbour across zero are compared, and the one with the smaller
+4. The code and its neighbour across zero are compared, and the one with the smaller
    reading is set.
+5. The part is judged by the residual at its best code against the tester's limit
+   (1.5 mV by default, ``--limit-mv``). A part whose offset lies just outside the reach
+   passes at an end code when that residual is inside the limit, and the result says that
+   it sits at an end code. A residual beyond the limit fails the trim.
 
 A trim takes at most seven readings of 114 periods, which is 80 us at 10 MHz. Every
 reading is checked. It must hold the number of samples asked for, every sample must be a
 finite number, and none may exceed 0.6 V in magnitude, which the filter's output never
 reaches with its inputs shorted. Any failed check, out-of-range offset or
 tester error stops the search, sets the tester back to the code it held before the
-trim and reports the cause.
+trim and reports the cause. The command line refuses a bad option or recorded file with
+a message that names the option, the file and the line.
 
 Aliasing
 --------
@@ -399,46 +411,47 @@ prefilter at 2 MHz meets the rule with almost no passband loss.
 Open and stretch rows
 ---------------------
 
-The input-referred noise is not met at any corner, and the row stands in
-signoff/pending. The figure is an estimate, because ngspice has no periodic noise
-analysis. The model takes each OTA's .noise in place in both phases, folds its white
-part into 0 to fs/2, and adds the sampled kT/C of every switched capacitor. The OTA
-part dominates, because each OTA's folding sinks and PMOS loads add about as much noise
-as its input pair. The attempts to lower it are recorded in doc/design_notes.rst (Noise
-of the OTAs).
+Every row of the specification that is built is met. The input-referred noise is an
+estimate, because ngspice has no periodic noise analysis: the model takes each OTA's
+.noise in place in both phases, with flicker, white noise and the summing-node gate
+current kept apart, sums the images of each spectrum into 0 to fs/2, and adds the sampled
+kT/C of every switched capacitor and of the 2 pF load. The rows of the 1 MHz channel mode
+and its mode logic are not built yet and stand in signoff/pending.
 
 Both stretch rows, HD3 and the trimmed offset over supply and temperature, are met.
-HD3 is worst at slow_cold. The drift transients of the second row would double the
-length of the trim bench, so they run in ``make drift`` and not in CI.
+HD3 is worst at slow_cold and fast_hot. The drift transients of the second row would
+double the length of the trim bench, so they run in ``make drift`` and not in CI.
 
 Plots
 -----
 
-``make datasheet`` runs the agreement and noise benches at the three corners into
+``make datasheet`` runs the response and noise benches at the three corners into
 build/datasheet/ (they can run in parallel with ``make -j``) and then
-``python3 doc/plots.py build/datasheet``, which writes the three plots below. The
-footer of each plot names the model's commit and, for every corner, the bench, the run
-folder, the date and the netlist. A missing file or figure stops the generator with an
-error, and no plot is written.
+``python3 doc/plots.py build/datasheet``, which draws the three plots below with
+matplotlib. The footer of each plot names the model's commit and, for every corner, the
+bench, the run folder, the date and the netlist. A missing file or figure, or a model that
+disagrees with a run's printed figures, stops the generator with an error, and no plot is
+written.
 
 The plots of this revision were drawn from the runs of ``make datasheet`` at commit
-4604bac (build/datasheet/).
+2dbb378 (build/datasheet/).
 
 .. figure:: response.png
 
    Gain relative to 100 kHz. Curves are the model at the three corners, and markers the
-   transistor simulation (int1 extracted, other blocks schematic) of the same agreement
+   transistor simulation (int1 extracted, other blocks schematic) of the same response
    runs. The right panel enlarges the band edge.
 
 .. figure:: trim.png
 
-   Trim transfer of the model at tt (agreement run at tt), for a device without offset.
+   Trim transfer of the model at tt (response run at tt), for a device without offset.
 
 .. figure:: noise.png
 
-   Input-referred noise density of the model estimate at the three corners (noise runs).
+   Input-referred noise density of the model estimate at the three corners, with its
+   kT/C, OTA white and OTA flicker parts (noise runs).
 
 .. figure:: int1_layout.png
 
-   int1 as drawn by layout/int1.py (102,890 um2), rendered by ``make layout-png`` on
-   2026-12-24 from build/layout/int1.gds.
+   int1 as drawn by layout/int1.py (192,824 um2), rendered by ``make layout-png`` on
+   2026-12-25 from build/layout/int1.gds.

@@ -303,6 +303,14 @@ The first start-up bench drove the clock through two switches of one polarity, s
 clock never toggled and p2 stayed high. The pull-down switch now has its own inverted
 control.
 
+With the scaled design, 8 mismatch samples of the start-up bench at tt (``signoff sim
+signoff/opaleap.toml startup --corner tt --samples 8``, commit 2dbb378, int1 extracted)
+gave start-up times of 0.80 to 0.90 us and a final common-mode error of 3.01 to 5.04 mV
+against the 10 mV band. CI's OTA bench ran its 8 samples at tt (commit 1f05a95): the
+common-mode error the clocked CMFB leaves is 0.05 to 2.11 mV against 5 mV. The crossings'
+start-up runs (no mismatch) reached 5.65 mV at ff, 85 C, 1.08 V with bcs passives, the
+largest of any run.
+
 Trim bench
 ----------
 
@@ -402,6 +410,64 @@ lies near the middle between codes 33 and 34, whose residuals are 0.38 and 0.41 
 two schedules pick neighbouring codes. A 1 us one-code segment moved the carry step by
 0.11 LSB and was not taken.
 
+The first CI run of the scaled design (commit 2dbb378, a clean clone with an empty HOME)
+took 27 minutes on the 8 cores and 175.2 CPU-minutes, above the 150 aimed at. The run
+folders' first and last file times put 122 minutes of it in the trim bench, 24 in response,
+23 in distortion, 10 in start-up and under 3 in each other bench. One code transient of that
+run (sample 1, 14 us) was repeated with other tolerances, one run beside the other:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tolerance
+     - time points
+     - CPU time, s
+     - levels at codes 0, 31, 32, 63 (mV)
+   * - reltol = 1e-3 (CI)
+     - 17,653
+     - 282
+     - -29.2821, 0.9352, 1.9201, 32.0275
+   * - reltol = 1e-3, trtol = 20
+     - 11,287
+     - 164
+     - -29.2725, 0.9595, 1.9262, 32.0568
+   * - reltol = 2e-3
+     - 12,620
+     - 173
+     - -29.2860, 0.9143, 1.9056, 32.0064
+
+With reltol = 2e-3 every level moved by at most 0.021 mV, the untrimmed offset by 0.013 mV,
+the LSB by 0.0003 mV and the carry step by 0.007 LSB, so the trim bench now runs at
+reltol = 2e-3 (trim_reltol in signoff/opaleap.toml); ``make trim-check`` still compares it
+with reltol = 1e-4 and half the step.
+
+CI at commit 1f05a95 (a clean clone with an empty HOME) then took 28.2 minutes on the 8
+cores and 147.9 CPU-minutes, with SIGNOFF PASS for int1 and every row of
+signoff/opaleap.toml met. By the run folders' first and last file times its share was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - minutes of one core
+   * - trim (20 samples)
+     - 77.8
+   * - response (3 corners, block runs included)
+     - 28.8
+   * - distortion (3 corners)
+     - 28.2
+   * - start-up (3 corners)
+     - 10.2
+   * - ota, power, noise, trimdac, stability, clkgen, switch
+     - 6.8 together
+   * - faults (the response bench at tt on the patched netlist, and the DAC bench)
+     - about 6.6
+
+The agreement bench, which ran the response deck a second time at every corner, is gone
+(21.5 minutes of one core in the CI run of 2026-12-24), and the trim bench fell from 105 to
+about 78 minutes. The last minutes of the fault check shared the machine with a ``make
+drift`` run at the lowest priority.
+
 Loop gain of the drawn int1
 ---------------------------
 
@@ -496,9 +562,11 @@ from 36.6 to 13.9 MHz in p2, where the integrator then settles only to about 2 %
 phase. The column array, with no track under a plate, brought the summing nodes to
 190 fF, the outputs to 350 to 360 fF and the cross-coupling to under 1 fF. Two columns
 of one part side by side first put a top-plate wire beside the same part's bottom plate
-(cdamp_now n at +0.60 %), so the second of such a pair is mirrored. The crossover of the
-drawn int1 is now 26.6 to 35.0 MHz in p2 and 49 to 86 MHz in p1, with 90.6 to 104.8 deg
-of margin over the three corners.
+(cdamp_now n at +0.60 %), so the second of such a pair is mirrored. The crossover of that
+drawn int1 was 26.6 to 35.0 MHz in p2 and 49 to 86 MHz in p1, with 90.6 to 104.8 deg of
+margin over the three corners. The drawn int1 of the scaled design crosses over at 29.9 to
+41.3 MHz in p2 (response runs of ``make datasheet``, commit 2dbb378), with 86.1 to 104.4 deg
+of margin (CI at commit 1f05a95).
 
 The drawn units carry about 0.5 fF each of plate-to-plate wiring (0.48 to 0.51 fF in the
 extraction of the 4.05 um units, 2 % of a unit). With 4.09 um units sized from the targets
@@ -800,8 +868,8 @@ simulated (the merged extraction of int1 and the schematics of int2 and int3), a
 capacitor section that the corner's header loads. Each OTA's DC gain, loop crossover and
 slew rate come from block runs in place (bench/blocks.py). The DC gain is three times
 the loop gain at 1 Hz, where the fixture's dc resistors alone feed back a third of the
-output. The agreement bench ran at the three corners on 2026-12-24 (int1 extracted, other
-blocks schematic):
+output. The response bench prints the model beside the transistors. ``make datasheet`` ran
+it at the three corners at commit 2dbb378 (int1 extracted, other blocks schematic):
 
 .. list-table::
    :header-rows: 1
@@ -811,39 +879,47 @@ blocks schematic):
      - transistors, dB
      - difference, dB
      - OTA gain in place, dB
+     - crossover in place, MHz (int1, int2, int3)
    * - tt
-     - -3.177
-     - -3.201
-     - 0.024
-     - 64.9 to 66.0
+     - -3.052
+     - -3.074
+     - 0.022
+     - 70.3 to 71.4
+     - 31.3, 79.6, 51.7
    * - slow_cold
-     - -3.184
-     - -3.261
-     - 0.077
-     - 61.6 to 63.4
+     - -3.054
+     - -3.143
+     - 0.088
+     - 68.2 to 69.9
+     - 41.3, 152.4, 73.5
    * - fast_hot
-     - -3.180
-     - -3.129
-     - 0.052
-     - 62.9 to 63.7
+     - -3.056
+     - -2.938
+     - 0.118
+     - 65.4 to 66.4
+     - 29.9, 73.1, 47.9
 
-The same bench ran once at the two crossings of the ranges (crossings/crossings.toml, no
-mismatch): 0.027 dB at ff, 85 C, 1.08 V with bcs passives (OTA gain in place from 60.7 dB)
-and 0.019 dB at ss, -20 C, 1.32 V with wcs passives, both inside 0.3 dB.
+The same bench at the six crossings agreed within 0.147 dB (ss, 85 C, 1.08 V with wcs
+passives), inside the 0.3 dB row. The model's gain sits within 0.01 dB at every corner,
+while the transistors move by 0.2 dB, so the model does not hold the mechanism that moves
+the transistors' gain between corners; before int2's ib was raised the difference reached
+0.245 dB at that crossing, and it shrank as int2's OTA got faster.
 
 With the capacitors of each corner, the model keeps the gain rows (500 kHz gain within
--3.5 to -2.5 dB and 26 dB at 1.5 MHz) down to 38.0 dB of OTA gain at every corner, so
-the project's ota_gain row of 60 dB leaves 22 dB of margin. The capacitor spread over
-300 fixed-seed samples of the kit's cap_cmim mismatch (`make records`, tt) moves the
-500 kHz gain by 0.0028 dB (one sigma, -3.184 to -3.169 dB). The model's trim transfer
-gives an LSB of 0.975 mV and a 31 to 32 step of 0.89 LSB, against 0.972 to 0.976 mV and
-0.91 to 1.20 LSB from the trim bench.
+-3.5 to -2.5 dB and 26 dB at 1.5 MHz) down to 35.2 dB of OTA gain at every corner, so
+the project's ota_gain row of 60 dB leaves about 25 dB of margin. The capacitor spread over
+300 fixed-seed samples of the kit's cap_cmim mismatch (``make records`` at commit 1f05a95,
+tt) moves the 500 kHz gain by 0.0019 dB (one sigma, -3.057 to -3.046 dB); the 2.4 times
+capacitors took it from 0.0028 dB. The model's trim transfer gives an LSB of 0.973 mV and a
+31 to 32 step of 0.88 LSB, against the trim bench's figures in the datasheet.
 
 The model's first rule for the white floor of an OTA's noise took the lowest density up
 to half of its loop's crossover. Its test with a single-pole spectrum (30 MHz corner)
 folded 7.7 times where 9.4 is right, because at half the crossover the density is already
 falling, so part of the white noise was counted as flicker and left unfolded. The floor
-is now the lowest density up to a tenth of the crossover, which reads within 1 % there.
+was then the lowest density up to a tenth of the crossover, which read within 1 % there.
+That rule is gone: the model now sums the images of each spectrum into 0 to fs/2 and takes
+flicker from the devices' own flicker sources (design review, R10 to R14).
 
 Noise of the OTAs
 -----------------
@@ -987,6 +1063,15 @@ held at its 27 C value and the supply stepped from 1.08 to 1.32 V, the largest t
 offset was 1.134 mV (sample 12) and the smallest 0.081 mV, inside the stretch limit of
 3 mV. The other trim figures of that run equal those of CI.
 
+``make drift`` ran again on the scaled design at commit 1f05a95 (2026-12-25, trim bench at
+reltol = 2e-3, int1 extracted). 17 of the 20 samples finished, all reporting -20 C and
+85 C, with the largest trimmed offset over supply and temperature from 0.246 to 1.040 mV
+(sample 20) against the stretch limit of 3 mV. Samples 4, 6 and 12 stopped with 'timestep
+too small' in the -20 C drift transient, where the supply steps from 1.08 to 1.32 V, so the
+row is not measured on them. That run was not repeated at reltol = 1e-3 here. An earlier
+attempt of the same run, started beside ``make crossings`` and CI at a low priority, lost
+its first eight samples to the bench's 45-minute limit and was stopped.
+
 Trim procedure
 --------------
 
@@ -1001,10 +1086,14 @@ Second circuit fault
 --------------------
 
 tests/faults/int3_termination_copied.patch draws the delayed half of int3's load
-termination with int1's source-termination size (35.24 um squares in place of 26.13 um
+termination with int1's source-termination size (35.24 um squares in place of 26.26 um
 since the capacitor scale; 22.55 and 16.85 um before), as a copy from int1_net would leave
-it. The model moves the 500 kHz gain from -3.15 dB to -3.77 dB on the scaled netlist. The
-response bench at tt on the patched first netlist read -3.81 dB. The fault is aimed at the
+it. The model moves the 500 kHz gain from -3.04 dB to -3.67 dB on the final netlist. The
+response bench at tt on the patched first netlist read -3.81 dB. On the scaled netlist the
+first CI run (commit 2dbb378) did not see the fault, because the response bench stopped when
+its model found no OTA gain that keeps the gain rows, so the rows read no value instead of
+a miss; the bench now leaves out only that figure and prints the transistors' gain
+(tests/test_response_bench.py). The fault is aimed at the
 row gain_500k_tt, which runs at tt alone, because aimed at gain_500k it reran the response
 bench at three corners and took the CI run to 198.9 CPU-minutes. The patch of the DAC fault
 (bridge nodes reset to vcmi) was written again for the scaled trimdac.spice.

@@ -207,7 +207,8 @@ new user would.
      - medium
      - ``make run`` depends on the extraction and prints the response bench's steps
        while it runs.
-     - the Makefile, run on a fresh clone
+     - ``make run`` on a fresh clone of commit 1f05a95 with an empty HOME (exit 0, the
+       bench's steps shown, -3.0738 dB at 500 kHz)
    * - T12
      - bench/response.sp and bench/distortion.sp repeated 35 lines of fixture, which could
        drift apart.

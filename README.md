@@ -60,7 +60,58 @@ OSDI models, Magic and netgen (through signoff), KLayout's Python module, Python
 NumPy, matplotlib and pytest, and make are needed as well. `.ci/run` installs what is missing and
 runs `make test`, then prints signoff/pending, its wall time and its CPU time.
 
-RESULTS_PLACEHOLDER
+## Results
+
+int1 is drawn (doc/int1_layout.png) by layout/int1.py from the kit's PCells, with zero
+DRC errors and an LVS match, 192,824 um2. The source column says where each figure comes
+from: "extracted" is a transistor simulation of the whole filter with int1 from its C-only
+extraction (Magic's, with parallel fingers and capacitor units merged) and every other
+block as its schematic with the kit's junction areas and estimated wire loads; "model" is
+opaleap/model.py, built from the capacitors of that netlist and from each OTA's gain,
+crossover, slew rate and noise measured in place at the same corner. The figures are from
+one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 1f05a95
+(`signoff run` of signoff/int1.toml and signoff/opaleap.toml, 20 mismatch samples for the
+trim rows and 8 for the OTA's common-mode row; SIGNOFF PASS int1, and every built row of
+signoff/opaleap.toml met but the drift stretch row, which runs in `make drift`; 28.2 minutes on 8 cores, 147.9 CPU-minutes). The noise parts
+are from `make datasheet` at commit 2dbb378, whose totals equal those of CI. The drift
+figure is from `make drift` at commit 1f05a95 on 2026-12-25, where 17 of 20 samples finished and three
+stopped with 'timestep too small' in the -20 C drift transient. doc/datasheet.rst has the full tables and plots.
+
+| figure | limit | source | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| gain at 500 kHz rel. 100 kHz | -3.5 to -2.5 dB | extracted | -3.07 | -3.14 | -2.94 |
+| attenuation at 1.5 MHz rel. 100 kHz | at least 26 dB | extracted | 28.07 | 28.22 | 27.90 |
+| HD3, 0.4 Vppd at 200 kHz | at most -50 dBc (stretch -60) | extracted | -100.8 | -66.2 | -66.3 |
+| input-referred noise, 1 kHz to 500 kHz | at most 150 uVrms | model | 112.2 | 104.2 | 127.6 |
+| of it kT/C, OTA white, OTA flicker | | model | 55.4, 91.2, 34.7 | 48.9, 86.0, 32.6 | 63.3, 103.8, 38.7 |
+| supply power | at most 4 mW at tt | extracted | 2.99 | | |
+| trimmed offset, 20 samples | at most 1.5 mV | extracted | 0.008 to 0.482 | | |
+| trim LSB, 20 samples | at most 1.0 mV | extracted | 0.972 to 0.975 | | |
+| trim reach, 20 samples | at least 30 mV | extracted | 30.62 to 30.72 | | |
+| headroom of the untrimmed offset, 20 samples | at least 0 mV | extracted | 24.7 to 30.6 | | |
+| 31 to 32 carry step, 20 samples | 0.5 to 1.5 LSB | extracted | 0.85 to 1.12 | | |
+| smallest integrator loop phase margin | at least 60 deg | extracted | 98.6 | 94.1 | 91.1 |
+| smallest CMFB loop phase margin | at least 45 deg | extracted | 85.5 | 86.4 | 85.7 |
+| int1 alone, loop phase margin | at least 60 deg | extracted | 92.0 | 104.4 | 86.1 |
+| start-up to output common mode within 10 mV | at most 20 us | extracted | 0.90 | 1.80 | 0.88 |
+| OTA output common-mode error, 8 samples | at most 5 mV | schematic (OTA bench) | 0.05 to 2.11 | | |
+| trimmed offset over supply and temperature, 20 samples (stretch, make drift) | at most 3 mV | extracted | 0.246 to 1.040 (17 of 20 samples) | | |
+| model against transistors, gain at 500 kHz | at most 0.3 dB | model and extracted | 0.022 | 0.088 | 0.118 |
+| least OTA gain that keeps the gain rows | (ota_gain row: 60 dB) | model | 35.2 | 35.2 | 35.2 |
+
+The noise row is met at every corner with 15 % of margin at fast_hot, after a corrected
+estimate and a redesign with every ladder capacitor 2.4 times larger and the OTAs scaled
+with them (doc/design_notes.rst, Noise of the OTAs). The same netlist held all 114 rows of
+the project and of the specification at six crossings of the ranges (ff, 85 C, 1.08 V;
+ss, -20 C, 1.32 V; ss, 85 C, 1.08 V with wcs passives among them), with at least 0.297 dB
+of gain margin, as the table in doc/design_notes.rst records. What is not met or not built
+yet (the 1 MHz channel mode and its logic) is listed with its reason in signoff/pending.
+
+One unit test is a listed miss, kept in and marked as an expected failure:
+tests/test_trim.py::test_step_response_is_short_after_20_periods expected the ladder's
+step response to be still short of its final value 20 periods after a step, but the
+response overshoots by 8.3 % and reads 2.7 % high there (doc/design_notes.rst, Trim
+procedure).
 
 ## Layout of the repository
 
