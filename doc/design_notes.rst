@@ -657,6 +657,11 @@ no capacitor or integration method was changed on that evidence. With the drawn 
 the run finishes (-3.196 dB, 28.22 dB). The case stays listed in signoff/pending as a
 rare numerical stop of trapezoidal integration at a clock edge.
 
+On the scaled design the response bench at that crossing finished in every run of
+2026-12-25 (``make crossings`` at commits e82ac80 and 2dbb378, and the ib2 trials),
+so nothing fails under the pending row that recorded the rare stop, and the row is
+withdrawn from signoff/pending.
+
 Crossings
 ---------
 
