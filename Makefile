@@ -63,9 +63,12 @@ CROSSINGS := ff_hot_low_bcs ss_cold_high_wcs tt_wcs ff_hot_low_wcs ss_cold_low_b
 CROSSING_BENCHES := switch clkgen ota trimdac startup response distortion
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
+# the design notes include the table that crossings/table.py writes from the runs' logs
 crossings: $(CROSSING_RUNS)
 	@grep -h '^row ' $(CROSSING_RUNS) | sort | uniq > build/crossings/rows.txt
 	@cat build/crossings/rows.txt
+	$(PYTHON) crossings/table.py build/crossings --corners $(CROSSINGS) --benches $(CROSSING_BENCHES) \
+		--out doc/crossings_table.rst
 
 # a run that fails keeps its log, so its miss is recorded too
 build/crossings/%.log:
@@ -88,9 +91,9 @@ records:
 			--parameters $(RECORD_RUN)/spec/response/tt/blocks.json --out build/records/$$record.csv || exit 1; \
 	done
 
-# response (about 5 minutes a corner) and noise (about 1) at the three corners, then the
-# plots in doc/; the six runs can go in parallel with make -j
-DATASHEET_RUNS := $(foreach bench,response noise,$(foreach corner,tt slow_cold fast_hot,build/datasheet/$(bench)_$(corner)))
+# response (about 5 minutes a corner), noise (about 1) and power (about 2) at the three
+# corners, then the plots in doc/; the nine runs can go in parallel with make -j
+DATASHEET_RUNS := $(foreach bench,response noise power,$(foreach corner,tt slow_cold fast_hot,build/datasheet/$(bench)_$(corner)))
 
 datasheet: $(DATASHEET_RUNS)
 	$(PYTHON) doc/plots.py build/datasheet

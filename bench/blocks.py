@@ -10,10 +10,15 @@ holding phase, with the fixture's resistors noiseless because they are not parts
 The noise runs keep each device's sources apart. Flicker is kept as its own spectrum, because
 the model enters it once as a slow error of the summing node. The gate tunnelling shot noise
 (igs and igd) is a current into the summing node and not a voltage of the OTA's input, so it is
-kept apart too, and the model takes its charge over a period.
+kept apart too, and the model takes its charge over a period. The other sources of the switch
+and capacitor network (the branch switches, the summing-node dummies, the capacitors and the
+trim dac on int1's summing node) are kept apart as well, because the model counts them as the
+kT/C of the branches. Every device of a summary must belong to the OTA (with its cmfb and the
+bias block) or to the network, or the run fails.
 """
 
 import json
+import pathlib
 
 import numpy as np
 
@@ -26,8 +31,15 @@ DC_FEEDBACK = inplace.DC_FEEDBACK
 STEP = 0.5
 
 # noise sources of a device, by the suffix that ngspice gives each in the noise summary
-FLICKER_SOURCES = ("_flicker", "_1overf")
-GATE_CURRENT_SOURCES = ("_igs", "_igd")
+FLICKER_SOURCES = ("flicker", "1overf")
+GATE_CURRENT_SOURCES = ("igs", "igd")
+
+# parts of the in-place decks by instance, with int1 whole as xdut
+OTA, NETWORK, SHORTED = "ota", "network", "shorted"
+INSTANCE_PARTS = {"xnet": NETWORK, "xdac": NETWORK, "xota": OTA, "xcore": OTA, "xcmfb": OTA, "xbias": OTA}
+WHOLE_INSTANCE = "xdut"
+SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "ip"
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 def read_raw(path):
@@ -52,23 +64,139 @@ def read_raw(path):
     return names, values
 
 
-def noise_parts(path):
-    """Frequency, total, flicker and gate-current densities (V2/Hz) of a noise summary."""
+def summary_sources(names):
+    """(device, source, column) of every source vector of a noise summary.
+
+    ngspice writes onoise_DEVICE for each device and onoise_DEVICE_SOURCE for each of its
+    sources, where the device name holds underscores of its own (n.xnet.xmasnp.nsg13_lv_nmos).
+    """
+    present = set(names)
+    found, totals = [], set()
+    for column, name in enumerate(names):
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        cuts = [index for index, letter in enumerate(name) if letter == "_" and name[:index] in present
+                and name[:index] != "onoise"]
+        if cuts:
+            found.append((name[len("onoise_"):cuts[-1]], name[cuts[-1] + 1:], column))
+        else:
+            totals.add(name[len("onoise_"):])
+    bare = totals - {device for device, _source, _column in found}
+    if bare:
+        raise decks.SimulationError(f"devices with no source in the noise summary: {', '.join(sorted(bare))}")
+    return found
+
+
+def flatten(cells, name, prefix="", nets=None, part=None):
+    """Key and part of every transistor and MIM capacitor under a cell, nets named as Magic names them."""
+    ports, body = cells[name]
+    nets = nets or {port: port for port in ports}
+    found = []
+    for words in body:
+        if not words[0].startswith("x"):
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        kind = positional[-1]
+        pins = [nets.get(pin, prefix + pin) for pin in positional[:-1]]
+        owner = part or INSTANCE_PARTS.get(words[0])
+        if kind in cells:
+            found += flatten(cells, kind, f"{prefix}{words[0]}_", dict(zip(cells[kind][0], pins)), owner)
+        elif kind in MOS or kind == "cap_cmim":
+            found.append((device_key(kind, pins, parameters), owner))
+    return found
+
+
+def device_key(kind, pins, parameters):
+    if kind == "cap_cmim":
+        return kind, frozenset(pins)
+    drain, gate, source, bulk = pins
+    return kind, frozenset((drain, source)), gate, bulk, round(model.number(parameters["l"]) * 1e9)
+
+
+def drawn_parts(netlist, schematic=SCHEMATIC):
+    """Part of every device of a flat int1, by instance name, from the device of the schematic
+    with the same nets.
+
+    A device whose terminals all lie on one net is a dummy of the layout and makes no noise.
+    """
+    cells = model.read_subcircuits(pathlib.Path(netlist).read_text())
+    if "int1" not in cells:
+        raise decks.SimulationError(f"{netlist}: no subcircuit int1")
+    reference = {}
+    for path in (schematic / "ota.spice", schematic / "int1.spice"):
+        reference.update(model.read_subcircuits(path.read_text()))
+    owners = {}
+    for key, part in flatten(reference, "int1"):
+        owners.setdefault(key, set()).add(part)
+
+    parts = {}
+    for words in cells["int1"][1]:
+        if not words[0].startswith("x"):
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        kind, pins = positional[-1], positional[:-1]
+        if words[0] in INSTANCE_PARTS:
+            continue
+        if kind not in MOS and kind != "cap_cmim":
+            raise decks.SimulationError(f"{netlist}: int1's {words[0]} is a {kind}, of no part")
+        candidates = owners.get(device_key(kind, pins, parameters), set())
+        if len(candidates) == 1 and None not in candidates:
+            parts[words[0]] = candidates.pop()
+        elif len(set(pins)) == 1:
+            parts[words[0]] = SHORTED
+        else:
+            raise decks.SimulationError(f"{netlist}: int1's {words[0]} ({' '.join(pins)}) matches "
+                                        f"{len(candidates)} parts of the schematic")
+    return parts
+
+
+def device_part(device, drawn):
+    """OTA or NETWORK for a device of the noise summary (instance path between the type letter
+    and the device's own name), SHORTED for a dummy of the drawn int1."""
+    path = device.split(".")[1:-1]
+    if path[:1] == [WHOLE_INSTANCE]:
+        path = path[1:]
+        if path and path[0] not in INSTANCE_PARTS:
+            if path[0] not in drawn:
+                raise decks.SimulationError(f"noise source {device}: no device {path[0]} in the drawn int1")
+            return drawn[path[0]]
+    part = INSTANCE_PARTS.get(path[0]) if path else None
+    if part is None:
+        raise decks.SimulationError(f"noise source {device} is of neither the OTA nor the network")
+    return part
+
+
+def noise_parts(path, drawn=None):
+    """Frequency and the densities (V2/Hz) of a noise summary: total, the OTA's flicker, gate
+    current of every device, and the network's other sources."""
     names, values = read_raw(path)
     if "onoise_spectrum" not in names:
         raise decks.SimulationError(f"{path}: no onoise_spectrum")
     frequency = values[:, 0]
     total = values[:, names.index("onoise_spectrum")] ** 2
-    flicker = np.zeros_like(total)
-    gate = np.zeros_like(total)
-    for index, name in enumerate(names):
-        if name.startswith("onoise_") and name.endswith(FLICKER_SOURCES):
-            flicker += values[:, index] ** 2
-        elif name.startswith("onoise_") and name.endswith(GATE_CURRENT_SOURCES):
-            gate += values[:, index] ** 2
-    if not np.any(flicker > 0):
-        raise decks.SimulationError(f"{path}: the summary holds no flicker source")
-    return frequency, total, flicker, gate
+    parts = {key: np.zeros_like(total) for key in ("flicker", "gate", NETWORK, SHORTED)}
+    summed = np.zeros_like(total)
+    for device, source, column in summary_sources(names):
+        power = values[:, column] ** 2
+        part = device_part(device, drawn or {})
+        if source in GATE_CURRENT_SOURCES:
+            parts["gate"] += power
+        elif part in (NETWORK, SHORTED):
+            parts[part] += power
+        elif source in FLICKER_SOURCES:
+            parts["flicker"] += power
+        summed += power
+
+    if not np.allclose(summed, total, rtol=1e-6, atol=0.0):
+        raise decks.SimulationError(f"{path}: the sources do not add up to the output noise")
+    if np.any(parts[SHORTED] > 1e-9 * total):
+        raise decks.SimulationError(f"{path}: a shorted dummy of int1 makes noise")
+    if not np.any(parts["flicker"] > 0):
+        raise decks.SimulationError(f"{path}: the summary holds no flicker source of the OTA")
+    return {"frequency": frequency, "density": total, "flicker": parts["flicker"], "gate": parts["gate"],
+            "network": parts[NETWORK]}
 
 
 def loop_gain(name, env, control):
@@ -119,11 +247,11 @@ def noise_deck(name, phase, control, readers=0.0):
     return body, tag
 
 
-def noise_spectrum(name, phase, env, control, readers=0.0):
+def noise_spectrum(name, phase, env, control, readers=0.0, drawn=None):
     """Differential output noise of the OTA in place, in one held phase, as noise_parts."""
     body, tag = noise_deck(name, phase, control, readers)
     decks.run(tag, body, env, top=False)
-    return noise_parts(env["folder"] / f"{tag}.raw")
+    return noise_parts(env["folder"] / f"{tag}.raw", drawn)
 
 
 def run(env, caps, noise=False):
@@ -132,6 +260,7 @@ def run(env, caps, noise=False):
     caps are the model's capacitors of the same netlist, for the loads of the holding phase.
     """
     control = stability.control_node(env["netlist"])
+    drawn = drawn_parts(env["netlist"]) if noise else {}
     integrators = {}
     for name in model.INTEGRATORS:
         frequency, gain = loop_gain(name, env, control)
@@ -143,9 +272,8 @@ def run(env, caps, noise=False):
             for role, phase in (("integrating", model.INTEGRATING_PHASE[name]),
                                 ("holding", model.HOLDING_PHASE[name])):
                 load = readers(name, caps) if role == "holding" else 0.0
-                frequency, density, flicker, gate = noise_spectrum(name, phase, env, control, load)
-                block["noise"][role] = {"frequency": frequency.tolist(), "density": density.tolist(),
-                                        "flicker": flicker.tolist(), "gate": gate.tolist()}
+                spectrum = noise_spectrum(name, phase, env, control, load, drawn)
+                block["noise"][role] = {key: value.tolist() for key, value in spectrum.items()}
         integrators[name] = block
     parameters = {"integrators": integrators}
     path = env["folder"] / "blocks.json"

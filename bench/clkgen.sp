@@ -12,21 +12,26 @@ rclk clksrc clk 200
 
 xdut clk p1 p1e p2 p2e p1b p1eb p2b p2eb vdd 0 clkgen
 
-* late switches at vref, nmos and pmos halves
-xload1 mid p1 mid 0 sg13_lv_nmos w=336u l=1u ng=34
-xload2 mid p2 mid 0 sg13_lv_nmos w=336u l=1u ng=34
-xload1b mid p1b mid vdd sg13_lv_pmos w=336u l=1u ng=34
-xload2b mid p2b mid vdd sg13_lv_pmos w=336u l=1u ng=34
+* Each line carries the gate width that ip/ sums on it through int1, int2, int3, the otas'
+* cmfb and the trim dac. The wires are the routing estimate, above the top level's 200 fF.
+
+* late lines
+xload1 mid p1 mid 0 sg13_lv_nmos w=383.52u l=1u ng=40 $ 383.52 um of 1 um nmos gates on p1
+xload2 mid p2 mid 0 sg13_lv_nmos w=407.52u l=1u ng=42 $ 407.52 um of 1 um nmos gates on p2
+xload1b mid p1b mid vdd sg13_lv_pmos w=408u l=1u ng=42 $ 408 um of 1 um pmos gates on p1b
+xload2b mid p2b mid vdd sg13_lv_pmos w=432u l=1u ng=44 $ 432 um of 1 um pmos gates on p2b
 xwire1 p1 0 cparasitic c=0.48p
 xwire2 p2 0 cparasitic c=0.48p
 xwire1b p1b 0 cparasitic c=0.48p
 xwire2b p2b 0 cparasitic c=0.48p
 
-* early switches at vcmi and their pmos halves at vref
-xload1e low p1e low 0 sg13_lv_nmos w=192u l=0.13u ng=38
-xload2e low p2e low 0 sg13_lv_nmos w=192u l=0.13u ng=38
-xload1eb mid p1eb mid vdd sg13_lv_pmos w=24u l=1u ng=5
-xload2eb mid p2eb mid vdd sg13_lv_pmos w=24u l=1u ng=5
+* early lines, nmos at vcmi and the few 1 um gates at vref
+xload1e low p1e low 0 sg13_lv_nmos w=87.84u l=0.13u ng=18 $ 87.84 um of short nmos gates on p1e
+xload1e1 mid p1e mid 0 sg13_lv_nmos w=0.72u l=1u $ and 0.72 um of 1 um nmos gates
+xload2e low p2e low 0 sg13_lv_nmos w=87.84u l=0.13u ng=18 $ 87.84 um of short nmos gates on p2e
+xload1eb low p1eb low 0 sg13_lv_nmos w=9.6u l=0.13u ng=2 $ 9.6 um of short nmos gates on p1eb
+xload1eb1 mid p1eb mid vdd sg13_lv_pmos w=4.8u l=1u $ and 4.8 um of 1 um pmos gates
+xload2eb low p2eb low 0 sg13_lv_nmos w=33.6u l=0.13u ng=7 $ 33.6 um of short nmos gates on p2eb, the summing-node dummies among them
 xwire1e p1e 0 cparasitic c=0.24p
 xwire2e p2e 0 cparasitic c=0.24p
 xwire1eb p1eb 0 cparasitic c=0.12p

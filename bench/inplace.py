@@ -36,7 +36,9 @@ NETWORKS = {
 }
 
 # the filter's sampling load, which int3 drives in p2 only; every bench resets it in p1
-LOAD = "rlp outp lp 100\nrln outn ln 100\nclp lp 0 2p\ncln ln 0 2p\n"
+# The series resistors are noiseless, because their noise is the load's kT/C, which the noise
+# model adds itself.
+LOAD = "rlp outp lp 100 noisy=0\nrln outn ln 100 noisy=0\nclp lp 0 2p\ncln ln 0 2p\n"
 
 LOOP = """\
 vcmsrc vcm 0 {{vref}}
@@ -60,7 +62,7 @@ rsv sense servo 1e9{quiet}
 bsv servo 0 v=v(vbref) - 100*(v(vref) - 0.5*(v(outp) + v(outn)))
 """
 
-# int1 takes its 23.3 uA (seven thirds of ibias, as ib1 of the bias block) and vcmi from sources,
+# int1 takes its 30 uA (nine thirds of ibias, as ib1 of the bias block) and vcmi from sources,
 # because the bias block's cascoded sink into the ota's diode left this operating point to
 # ngspice's transient fallback. The servo of the
 # output common mode is filtered to dc, so it adds no second active path to the two-port.
@@ -69,7 +71,7 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 vref vref 0 {{vref}}
 vcmi vcmi 0 {{vref/3}}
-iib1 ib1 0 {{ibias*7/3}}
+iib1 ib1 0 {{ibias*9/3}}
 vcmsrc vcm 0 {{vref}}
 rsp vcm vip 1k{quiet}
 rsn vcm vin 1k{quiet}

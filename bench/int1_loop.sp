@@ -12,7 +12,8 @@ vss vss 0 0
 vref vref 0 {vref}
 vcmi vcmi 0 {vref/3}
 vcm cm 0 {vref}
-iib ib 0 {ibias}
+* int1's own 30 uA, nine units of the bias block's ib1
+iib ib 0 {ibias*9/3}
 
 * phases, held in p2 first, then in p1
 vp1 p1 0 0

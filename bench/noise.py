@@ -3,8 +3,10 @@
 ngspice has no periodic noise analysis, so the figure is an estimate. Each OTA's .noise is
 taken in place in both phases (bench.blocks) and every switched capacitor adds kT/C in both
 phases, with its capacitance read from the simulated netlist; the 2 pF load adds its own at the
-end of p2. The model aliases each sampled source into 0 to fs/2, and only then takes the band's
-share. The parts are printed so that each is seen against its budget.
+end of p2. The switch and capacitor network's own sources are taken out of the OTAs' spectra,
+because that kT/C already counts them. The model aliases each sampled source into 0 to fs/2,
+and only then takes the band's share. The parts are printed so that each is seen against its
+budget.
 """
 
 import os

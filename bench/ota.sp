@@ -1,12 +1,15 @@
 opaleap ota, open loop and with the int3 and int1 loads
 .param vcmi=0.2
-.param ib1=23.3e-6 ib3=23.3e-6
+* each ota at its own ib from the bias block: nine units in int1, five in int2, seven in int3
+.param ib1={ibias*9/3} ib2={ibias*5/3} ib3={ibias*7/3}
 
 * int3 load per side
 .param cf3=7.78p cs3=4.2p cl3=2.72p
 
-* int1 load per side
-.param cf1=14.0p cs1=10.2p cl1=1.2p
+* int1 load per side, from the drawn int1: cint and cdamp_now with 0.16 pF of extracted sp to v1p;
+* cin, cfb and cdamp_late with 0.26 pF of sp wiring and 0.2 pF of dac and switches; 0.48 pF of
+* v1p wiring and the junctions of its switches
+.param cf1=14.58p cs1=9.95p cl1=0.6p
 
 * input pair gate capacitance for the broken loop
 .param cinr=0.6p
@@ -27,9 +30,9 @@ vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
-* open loop, ib = ibias
+* open loop, int1, ib = 30 uA
 vddol vddol 0 {vdd}
-iibol ibol 0 {ibias}
+iibol ibol 0 {ib1}
 eolp olip vci olacp 0 1
 eoln olin vci olacn 0 1
 efb olfb 0 olop olon 1
@@ -44,6 +47,42 @@ esvol olsv 0 vol='0.6 + 1e4*((v(olop)+v(olon))/2 - v(vcm))'
 rsvol olsv olsvl 1e9
 csvol olsvl 0 1
 rsvolc xol.cmc olsvl 1e9
+
+* open loop, int2, ib = 16.7 uA
+vddot vddot 0 {vdd}
+iibot ibot 0 {ib2}
+eotp otip vci otacp 0 1
+eotn otin vci otacn 0 1
+efbt otfb 0 otop oton 1
+rfbt otfb otfbl 1e9
+cfbt otfbl 0 1
+vacpt otacp 0 dc 0 ac 0.5
+eacnt otacn 0 value={-v(otacp) + v(otfbl)}
+xot otip otin otop oton vcm ibot p1 p2 p1b p2b vddot 0 ota
+xcwot1 otop 0 cparasitic c=5f
+xcwot2 oton 0 cparasitic c=5f
+esvot otsv 0 vol='0.6 + 1e4*((v(otop)+v(oton))/2 - v(vcm))'
+rsvot otsv otsvl 1e9
+csvot otsvl 0 1
+rsvotc xot.cmc otsvl 1e9
+
+* open loop, int3, ib = 23.3 uA
+vddoh vddoh 0 {vdd}
+iiboh iboh 0 {ib3}
+eohp ohip vci ohacp 0 1
+eohn ohin vci ohacn 0 1
+efbh ohfb 0 ohop ohon 1
+rfbh ohfb ohfbl 1e9
+cfbh ohfbl 0 1
+vacph ohacp 0 dc 0 ac 0.5
+eacnh ohacn 0 value={-v(ohacp) + v(ohfbl)}
+xoh ohip ohin ohop ohon vcm iboh p1 p2 p1b p2b vddoh 0 ota
+xcwoh1 ohop 0 cparasitic c=5f
+xcwoh2 ohon 0 cparasitic c=5f
+esvoh ohsv 0 vol='0.6 + 1e4*((v(ohop)+v(ohon))/2 - v(vcm))'
+rsvoh ohsv ohsvl 1e9
+csvoh ohsvl 0 1
+rsvohc xoh.cmc ohsvl 1e9
 
 * loop gain with the int3 load, broken at the ota inputs
 vddlg vddlg 0 {vdd}
@@ -95,7 +134,7 @@ rsvc3 c3sv c3svl 1e9
 csvc3 c3svl 0 1
 rsvc3c xc3.cmc c3svl 1e9
 
-* int1 step, ib = 23.3 uA
+* int1 step, ib = 30 uA
 vddc1 vddc1 0 {vdd}
 iibc1 ibc1 0 {ib1}
 xc1 c1ip c1in c1op c1on vcm ibc1 p1 p2 p1b p2b vddc1 0 ota
@@ -119,9 +158,9 @@ rsvc1 c1sv c1svl 1e9
 csvc1 c1svl 0 1
 rsvc1c xc1.cmc c1svl 1e9
 
-* cmfb clocked at 10 MHz with the int3 load, ib = ibias
+* cmfb clocked at 10 MHz with the int3 load, ib = 23.3 uA
 vddck vddck 0 {vdd}
-iibck ibck 0 {ibias}
+iibck ibck 0 {ib3}
 vk1 k1 0 pulse({vdd} 0 45n 0.5n 0.5n 54.5n 100n)
 vk1b k1b 0 pulse(0 {vdd} 45n 0.5n 0.5n 54.5n 100n)
 vk2 k2 0 pulse(0 {vdd} 50n 0.5n 0.5n 44n 100n)
@@ -153,13 +192,31 @@ set noaskquit
 op
 let supply_ua = -i(vddol)*1e6
 echo "supply_ua = $&supply_ua"
+let supply2_ua = -i(vddot)*1e6
+echo "supply2_ua = $&supply2_ua"
 let supply3_ua = -i(vddc3)*1e6
 echo "supply3_ua = $&supply3_ua"
 
 ac dec 20 1 10g
 let adb = vdb(olop,olon) - vdb(olacp) - 6.0206
-meas ac a0_m find adb at=10
-let a0_db = a0_m
+let adb2 = vdb(otop,oton) - vdb(otacp) - 6.0206
+let adb3 = vdb(ohop,ohon) - vdb(ohacp) - 6.0206
+meas ac a0_ib1_m find adb at=10
+meas ac a0_ib2_m find adb2 at=10
+meas ac a0_ib3_m find adb3 at=10
+let a0_ib1_db = a0_ib1_m
+let a0_ib2_db = a0_ib2_m
+let a0_ib3_db = a0_ib3_m
+let a0_db = a0_ib1_db
+if a0_ib2_db < a0_db
+  let a0_db = a0_ib2_db
+end
+if a0_ib3_db < a0_db
+  let a0_db = a0_ib3_db
+end
+echo "a0_ib1_db = $&a0_ib1_db"
+echo "a0_ib2_db = $&a0_ib2_db"
+echo "a0_ib3_db = $&a0_ib3_db"
 let tlg = -(v(lgrp)-v(lgrn))/(v(lgip)-v(lgin))
 let tdb = db(tlg)
 let tph = 180*cph(tlg)/pi

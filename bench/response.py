@@ -70,17 +70,40 @@ def gain_needed(caps, parameters):
     return high
 
 
+def crossover_needed(caps, parameters):
+    """Least loop crossover of all three OTAs (MHz) that keeps the gain rows, by bisection in log."""
+    def with_crossover(megahertz):
+        scaled = {"integrators": {name: dict(block, crossover_hz=megahertz * 1e6)
+                                  for name, block in parameters["integrators"].items()}}
+        return model.Ladder(caps, scaled)
+
+    low, high = 0.1, 1000.0
+    if not meets_rows(with_crossover(high)):
+        raise model.ModelError("the gain rows fail even with a 1 GHz crossover")
+    for _ in range(40):
+        middle = (low * high) ** 0.5
+        if meets_rows(with_crossover(middle)):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
 def least_gain(caps, parameters):
-    """gain_needed, or None with a note where the capacitors alone miss the gain rows.
+    """gain_needed and crossover_needed, or None with a note where the capacitors alone miss the gain rows.
 
     A netlist whose capacitors miss the rows (a planted fault, say) must still print its
     transistor figures, so that the rows read the miss, and only the OTA figure is left out.
     """
     try:
-        return gain_needed(caps, parameters)
+        return gain_needed(caps, parameters), crossover_needed(caps, parameters)
     except model.ModelError as error:
-        print(f"response: no least OTA gain is printed, because {error}", file=sys.stderr)
+        print(f"response: no least OTA gain or crossover is printed, because {error}", file=sys.stderr)
         return None
+
+
+def wrapped(degrees):
+    return (degrees + 180) % 360 - 180
 
 
 def main():
@@ -103,8 +126,12 @@ def main():
     print(f"model_gain_500k_db = {predicted:.4f}")
     print(f"model_atten_1m5_db = {-ladder.gain_db(1.5e6):.4f}")
     print(f"gain_error_db = {abs(predicted - measured['gain_500k_db']):.4f}")
+    for label, frequency in (("100k", 100e3), ("500k", 500e3), ("1m5", 1.5e6)):
+        print(f"phase_{label}_deg = {measured[f'phase_{label}_deg']:.3f}")
+        print(f"model_phase_{label}_deg = {wrapped(ladder.phase_deg(frequency)):.3f}")
     if needed is not None:
-        print(f"ota_gain_needed_db = {needed:.2f}")
+        print(f"ota_gain_needed_db = {needed[0]:.2f}")
+        print(f"ota_crossover_needed_mhz = {needed[1]:.2f}")
     for name in model.INTEGRATORS:
         block = parameters["integrators"][name]
         print(f"{name}_ota_gain_db = {measure.db(block['dc_gain']):.2f}")

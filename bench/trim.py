@@ -29,8 +29,11 @@ FIRST_SETTLE = 3.5e-6
 STEP_SETTLE = 3.5e-6
 # one code, 31 to 32
 SMALL_SETTLE = 1.5e-6
-# run started at the searched code
+# run started at the searched code, read from 3.5 us: a uic start at code 0 reads 0.445 mV
+# off its settled value from 2 us and 0.05 mV from 3.5 us, so the 2 us window is kept only as
+# a check of how far the read one still moves
 CODE_SETTLE = 2e-6
+CODE_READ = 3.5e-6
 # five end-of-p2 samples
 AVERAGE = 0.5e-6
 # supply ramp between drift levels
@@ -143,6 +146,13 @@ def searched_code(v0, v63):
         return error.code
 
 
+def code_level(name, code, env, accuracy):
+    """Output at code read from CODE_READ after a uic start, and its move since CODE_SETTLE."""
+    early, late = transient(name, [(code, CODE_SETTLE), (code, CODE_READ - CODE_SETTLE - AVERAGE)],
+                            env, **accuracy)
+    return late, late - early
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--drift", choices=["yes", "no"], default="yes",
@@ -158,13 +168,13 @@ def main(argv=None):
                                                      (63, STEP_SETTLE)], env, **accuracy)
         figures = end_code_figures(v0, v63, v31, v32)
         code = searched_code(v0, v63)
-        residual = transient("trim_code", [(code, CODE_SETTLE)], env, **accuracy)[0]
+        residual, shift = code_level("trim_code", code, env, accuracy)
         if abs(residual) > figures["lsb"] / 2:
             neighbour = code - 1 if residual > 0 else code + 1
             if 0 <= neighbour <= 63:
-                other = transient("trim_neighbour", [(neighbour, CODE_SETTLE)], env, **accuracy)[0]
+                other, other_shift = code_level("trim_neighbour", neighbour, env, accuracy)
                 if abs(other) < abs(residual):
-                    code, residual = neighbour, other
+                    code, residual, shift = neighbour, other, other_shift
         drift = [abs(residual)]
         temperatures = []
         for temperature in DRIFT_TEMPERATURES if args.drift == "yes" else ():
@@ -183,6 +193,7 @@ def main(argv=None):
     print(f"dnl_31_32 = {figures['dnl_31_32']:.4f}")
     print(f"code = {code}")
     print(f"offset_trimmed_mv = {abs(residual) * 1e3:.4f}")
+    print(f"code_window_shift_mv = {abs(shift) * 1e3:.4f}")
     if args.drift == "yes":
         print(f"offset_drift_mv = {max(drift) * 1e3:.4f}")
         for index, temperature in enumerate(temperatures):

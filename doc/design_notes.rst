@@ -1102,3 +1102,177 @@ a miss; the bench now leaves out only that figure and prints the transistors' ga
 row gain_500k_tt, which runs at tt alone, because aimed at gain_500k it reran the response
 bench at three corners and took the CI run to 198.9 CPU-minutes. The patch of the DAC fault
 (bridge nodes reset to vcmi) was written again for the scaled trimdac.spice.
+
+Benches at each block's own current
+-----------------------------------
+
+bench/int1_loop.sp and the open loop of bench/ota.sp biased their OTA at the 10 uA of the
+ibias pin, while the bias block gives int1 and int3 seven units (23.3 uA) and int2 five
+(16.7 uA). At 23.3 uA int1's loop read 95.4 deg at slow_cold with its p2 crossover at
+41.0 MHz, against the 104.4 deg and 19.7 MHz benched, and the open-loop gain 68.6 dB
+against 72.4 (``signoff sim signoff/int1.toml int1_loop`` and ``signoff/opaleap.toml ota``,
+int1 extracted). Both benches now take each OTA's current from its units of the bias block.
+The OTA bench runs three open loops, one for each integrator's current, and ota_gain judges
+the lowest. The clocked CMFB of the bench, which carries the int3 load, runs at int3's
+23.3 uA as well.
+
+int1's own step (settle1_ns, 0.1 % of a 0.2 V differential step) had no row. It settled in
+39.65 ns at fast_hot (39.25 to 40.07 ns over the 8 mismatch samples), against the 40 ns
+that int3's row allows, and the project row ota_settling_int1 now holds it at every corner
+and in make crossings. Its load was also taken from the drawn int1: cint and cdamp_now with
+the 0.16 pF of extracted wiring between sp and v1p (14.58 pF in feedback), cin, cfb,
+cdamp_late, the sp wiring, the DAC and the switches on the summing node (9.95 pF), and the
+v1p wiring with its switches' junctions (0.6 pF), in place of 14.0, 10.2 and 1.2 pF. The
+step missed at two crossings, and int1's current was raised:
+
+.. list-table::
+   :header-rows: 1
+
+   * - int1's ib, load
+     - ss, 85 C, 1.08 V, wcs (ns)
+     - ff, 85 C, 1.08 V, wcs (ns)
+     - fast_hot (ns)
+   * - 23.3 uA (7 units), first load
+     - 46.25
+     - 43.35
+     - 39.65
+   * - 26.7 uA (8 units), first load
+     - not run
+     - not run
+     - 36.35
+   * - 30 uA (9 units), first load
+     - 40.57
+     - not run
+     - not run
+   * - 33.3 uA (10 units), first load
+     - 38.45
+     - not run
+     - not run
+   * - 23.3 uA, drawn load
+     - 43.15
+     - not run
+     - not run
+   * - 26.7 uA, drawn load
+     - 40.35
+     - not run
+     - not run
+   * - 30 uA, drawn load
+     - 38.05
+     - 34.43
+     - 30.45
+
+Each line is one ``signoff sim`` of the OTA bench on a scratch copy with ib1 changed,
+without mismatch. int1's OTA now runs at 30 uA (nine units of the bias block), which costs
+0.29 mW at tt (power bench, 2.99 to 3.28 mW). With 8 mismatch samples the step settles in
+26.9 to 28.6 ns at tt, 29.1 to 31.1 ns at slow_cold and 29.9 to 31.0 ns at fast_hot. int1's
+loop keeps 99.2, 90.1 and 91.3 deg of phase margin at the three corners, and the lowest
+open-loop gain is 67.2 dB (30 uA, slow_cold).
+
+The OTA's gain and crossover in place tell how much of that settling the gain rows use. The
+response bench prints the least gain and the least crossover, equal for all three OTAs,
+with which the model still holds both gain rows. At tt they are 35.2 dB and 12.8 MHz, and a
+12.8 MHz crossover leaves about 3 % of a step at the end of the 44 ns phase, so the gain rows
+need far less than the 0.1 % of the settling rows. int1's OTA crosses over at 37.1 MHz in
+place at tt (response bench, commit of this section's runs).
+
+The clocked CMFB at int3's current leaves a larger common-mode error than at 10 uA: the
+worst of 8 samples is 4.55 mV at tt, 3.66 mV at slow_cold and 4.71 mV at fast_hot against
+the 5 mV row, where 10 uA gave 3.71 mV at fast_hot.
+
+Clock bench load
+----------------
+
+bench/clkgen.sp loaded each late phase line with 336 um of 1 um gates, while ip/ puts
+383.52 um of NMOS gates on p1, 407.52 on p2, 408 um of PMOS gates on p1b and 432 on p2b.
+The early lines carried 192 um of short NMOS and 24 um of PMOS gates, well above their own
+(87.84 um of short NMOS gates and 0.72 um of 1 um NMOS gates on p1e, 87.84 um on p2e, 9.6 um
+of short NMOS and 4.8 um of 1 um PMOS gates on p1eb, and 33.6 um of short NMOS gates on
+p2eb, the summing-node dummies among them). Each line now carries its own sum. The slowest
+edge at slow_cold moved from 0.846 ns, an early line under its surplus load, to 0.698 ns,
+a late line. The clock power at tt rose from 0.153 to 0.165 mW and the lead margin at
+fast_hot is 0.29 ns (``signoff sim signoff/opaleap.toml clkgen`` at each corner).
+
+Trim code window
+----------------
+
+The trim bench starts the run of the searched code from its uic state, and read it from
+2 us. At code 0 at tt that window read 0.445 mV off the settled value, and a window from
+3.5 us read 0.05 mV off, because a uic start at the end code settles like a step of the
+whole offset. The run of the searched code (and of its neighbour) now lasts 4 us and is read
+from 3.5 us, and the 2 us window is read as well, so the bench prints how far the read level
+still moved (code_window_shift_mv). The ladder's slowest envelope is 0.64 us, so what is left
+at 3.5 us is about a tenth of that move. The cost is 1.5 us more of each code and neighbour
+run, about 22 s of one core each at 14.6 s a simulated us, or 7 to 11 CPU-minutes over the
+20 samples of CI.
+
+Noise counted once
+------------------
+
+Two sources of the in-place decks were also counted by the model's kT/C. The 100 ohm
+resistors of the 2 pF load made noise in int3's p2 deck, and the model adds 2 kT / CL for
+the same load. The branch switches' channel noise stayed in the integrating-phase spectra,
+where the model took it as OTA white noise beside the branches' kT/C. The load's resistors
+are now noiseless in every deck. The block runs place every device of ngspice's noise
+summary in the OTA (core, CMFB and the bias block) or in the switch and capacitor network
+(the branch switches, the summing-node dummies, the capacitors and the trim DAC on int1's
+summing node). The drawn int1 stands flat in its deck, so each merged device takes the part
+of the schematic device with the same nets. A device whose terminals all lie on one net is a
+layout dummy and must carry no noise, and a device of neither part fails the run. The model
+takes the network's sources out of both phases' spectra. Flicker, kT/C and the summing-node
+current are unchanged, and the stability bench gives the same figures.
+
+Over the .noise sweep at tt the network carried 22.0 % of int1's p2 output noise power,
+8.2 % of its p1, 15.6 % of int2's p1, none of int2's p2, 11.6 % of int3's p2 and 5.5 % of its
+p1, and the load's resistors 11.2 % of int3's p2. On the netlist of commit dcd7711 (int1 at
+23.3 uA, int1 extracted, other blocks schematic) the noise bench gave, in uVrms over 1 kHz
+to 500 kHz, before and after the change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - total
+     - kT/C (of it the load)
+     - OTA white (of it summing-node current)
+     - OTA flicker
+     - int1, int2, int3 OTAs
+   * - tt, before
+     - 112.2
+     - 55.4 (21.7)
+     - 91.2 (0.5)
+     - 34.7
+     - 49.6, 54.8, 63.7
+   * - tt, after
+     - 105.4
+     - 55.4 (21.7)
+     - 82.6 (0.5)
+     - 34.7
+     - 46.0, 51.2, 57.4
+   * - slow_cold, before
+     - 104.2
+     - 48.9 (19.9)
+     - 86.0 (0.2)
+     - 32.6
+     - 47.4, 51.9, 59.4
+   * - slow_cold, after
+     - 98.3
+     - 48.9 (19.9)
+     - 78.8 (0.2)
+     - 32.6
+     - 44.1, 49.2, 53.8
+   * - fast_hot, before
+     - 127.6
+     - 63.3 (23.7)
+     - 103.8 (1.2)
+     - 38.7
+     - 55.3, 62.8, 72.6
+   * - fast_hot, after
+     - 119.9
+     - 63.3 (23.7)
+     - 94.2 (1.2)
+     - 38.7
+     - 51.3, 58.7, 65.6
+
+Silencing the load alone gives 110.6, 102.6 and 125.9 uVrms, and the rest of the fall comes
+from the network's split. The figures of the present netlist, with int1 at 30 uA, are in the
+datasheet.

@@ -215,3 +215,55 @@ new user would.
      - low
      - Both decks and the trim bench include one fixture, bench/fixture.sp.
      - tests/test_trim_bench.py (both decks hold the same fixture)
+   * - R15
+     - bench/int1_loop.sp biased int1's OTA at 10 uA where the bias block gives it
+       23.3 uA, so the loop read 104.4 deg at slow_cold with its crossover at half its
+       true value (19.7 against 41.0 MHz).
+     - medium
+     - The bench takes int1's own current from its units of the bias block
+       ({ibias*9/3}, 30 uA since int1's step was repaired, R16).
+     - int1_phase_margin at every corner (``signoff sim signoff/int1.toml int1_loop``:
+       95.4 deg at slow_cold at 23.3 uA, 90.1 deg at 30 uA)
+   * - R16
+     - bench/ota.sp took its open-loop gain at 10 uA, which no OTA uses (72.4 dB at
+       slow_cold against 68.6 dB at 23.3 uA), and int1's own step had no row while it
+       settled in 39.65 ns at fast_hot and 46.25 ns at ss, 85 C, 1.08 V (wcs) against
+       the 40 ns that int3's row allows.
+     - medium
+     - The open loop runs at each OTA's own current and ota_gain judges the lowest of
+       the three. int1's step has the project row ota_settling_int1 (40 ns) with the
+       load taken from the drawn int1, and int1's current was raised from seven to nine
+       units of the bias block (30 uA, 0.29 mW more at tt) to meet it at the crossings.
+     - ota_gain and ota_settling_int1 at every corner, and in make crossings
+   * - R17
+     - The in-place noise decks counted two sources that the model's kT/C already
+       holds. The 100 ohm resistors of the 2 pF load made noise in int3's p2 deck while
+       the model adds 2 kT / CL, and the branch switches' channel noise stayed in the
+       OTAs' spectra as white noise. Over the .noise sweep at tt the load resistors
+       gave 11.2 % of int3's p2 output noise and the network 11.6 % of it, 15.6 % of
+       int2's p1 and 22.0 % of int1's p2. OTA white noise read 91.2 uVrms where 82.6
+       is right, and the total 112.2 where 105.4 is right (netlist of commit dcd7711).
+     - medium
+     - The load's resistors are noiseless in every deck. The block runs place every
+       device of the noise summary in the OTA (core, CMFB, bias block) or in the
+       switch and capacitor network, the drawn int1's merged devices through the
+       schematic device with the same nets, and fail on a device of neither part. The
+       model takes the network's sources out of both phases' spectra.
+     - tests/test_blocks.py (a synthetic summary with a known network share, a device
+       of no part, an extracted device without a schematic device), tests/test_model.py
+       (a network part leaves OTA white unchanged, the load's resistors noiseless), and
+       the noise bench's parts
+   * - R18
+     - bench/clkgen.sp loaded every late phase line with 336 um of 1 um gates where
+       the netlists hold 383.5 to 432 um, and every early line with more than its own.
+     - low
+     - Each line carries the gate width that ip/ sums on it, given beside each load.
+     - clock_edge, clock_lead and clock_power at every corner (edge 0.70 ns at
+       slow_cold, clock power 0.165 mW at tt)
+   * - R19
+     - The switch.g_min_us row of the crossings table listed 0.113 to 0.128 uS where
+       the runs gave 1447 to 2351 uS, because the table was typed by hand.
+     - low
+     - make crossings writes doc/crossings_table.rst from its logs with
+       crossings/table.py, and the design notes include it.
+     - make crossings

@@ -41,7 +41,9 @@ ATTENUATION_MIN = 26.0
 REACH_MIN_MV = 30.0
 NOISE_MAX_UVRMS = 150.0
 
-RESPONSE_FIGURES = ("gain_500k_db", "atten_1m5_db", "model_gain_500k_db", "model_atten_1m5_db", "gain_error_db")
+RESPONSE_FIGURES = ("gain_500k_db", "atten_1m5_db", "model_gain_500k_db", "model_atten_1m5_db", "gain_error_db",
+                    "phase_100k_deg", "phase_500k_deg", "phase_1m5_deg", "model_phase_500k_deg")
+PHASE_POINTS = (("100k", 100e3), ("500k", 500e3), ("1m5", 1.5e6))
 NOISE_FIGURES = ("input_noise_uvrms", "ktc_uvrms", "ota_white_uvrms", "ota_flicker_uvrms")
 
 DPI = 100
@@ -292,6 +294,55 @@ def response_plot(runs):
     return sheet
 
 
+def unwrapped_near(degrees, reference):
+    """degrees shifted by whole turns to lie within half a turn of reference."""
+    return degrees - 360 * round((degrees - reference) / 360)
+
+
+def phase_plot(runs):
+    frequency = np.geomspace(1e3, 5e6, 600)
+    curves, delays, points = {}, {}, {}
+    for corner, run in runs.items():
+        _, _, ladder = run.ladder()
+        phase = np.degrees(np.unwrap(np.radians([ladder.phase_deg(f) for f in frequency])))
+        curves[corner] = phase
+        # group delay from the slope of the unwrapped phase, in us
+        delays[corner] = -np.gradient(np.radians(phase), 2 * np.pi * frequency) * 1e6
+        run.compare("model_phase_500k_deg", unwrapped_near(ladder.phase_deg(500e3), run.figure("model_phase_500k_deg")),
+                    0.05)
+        points[corner] = ([f for _, f in PHASE_POINTS],
+                          [unwrapped_near(run.figure(f"phase_{label}_deg"), np.interp(f, frequency, phase))
+                           for label, f in PHASE_POINTS])
+
+    sheet = Sheet(7.6, 3.7, [f"Curves: model ({model_version()}), on each run's netlist capacitors and OTA block "
+                             "parameters, output read at the end of p2 against the input tone at that instant.",
+                             "Markers: transistor simulation printed by the same run (response deck).",
+                             *[run.source() for run in runs.values()]])
+    sheet.title("opaleap phase and group delay, model and transistors")
+
+    left = sheet.axes(0.72, 0.45, 3.72, 3.28)
+    log_frequency_axis(left, 1e3, 5e6)
+    left.set_ylabel("phase (deg)")
+    grid(left)
+    for corner in runs:
+        left.plot(frequency, curves[corner], color=COLOURS[corner], linewidth=WIDTHS[corner])
+    for corner in runs:
+        left.plot(*points[corner], linestyle="none", **MARKER_STYLE[corner])
+    handles = [Line2D([], [], color=COLOURS[corner], linewidth=1.6, label=run.conditions(), **MARKER_STYLE[corner])
+               for corner, run in runs.items()]
+    handles.append(Line2D([], [], linestyle="none", label="line: model, marker: transistors"))
+    left.legend(handles=handles, loc="lower left", fontsize=8, framealpha=1)
+
+    right = sheet.axes(4.42, 0.45, 7.3, 3.28)
+    log_frequency_axis(right, 1e3, 5e6)
+    right.set_ylabel("group delay (us)")
+    grid(right)
+    for corner in runs:
+        right.plot(frequency, delays[corner], color=COLOURS[corner], linewidth=WIDTHS[corner])
+    right.axvline(500e3, color=LIMIT_COLOUR, linewidth=1, linestyle="--")
+    return sheet
+
+
 def trim_plot(run):
     capacitors, _, ladder = run.ladder()
     codes, outputs = model.trim_transfer(ladder, model.trim_dac(capacitors), run.vref)
@@ -386,6 +437,7 @@ def main(argv=None):
         response_runs = find_runs(response, "response", RESPONSE_FIGURES)
         noise_runs = find_runs(noise, "noise", NOISE_FIGURES)
         sheets = {"response.png": response_plot(response_runs),
+                  "phase.png": phase_plot(response_runs),
                   "trim.png": trim_plot(response_runs["tt"]),
                   "noise.png": noise_plot(noise_runs)}
         files = {}

@@ -1,6 +1,7 @@
 * bias: cascoded nmos sinks for the three otas and the low virtual ground vcmi
-* ib1 and ib3 sink 23.3 uA for the settling of int1 and of int3 with the 2 pF load; ib2 sinks
-* 16.7 uA, because at 10 uA int2 left HD3 at -54.8 dBc (ss, -20 C, 1.32 V, wcs)
+* ib1 sinks 30 uA, because at 23.3 uA int1's step took 46 ns at ss, 85 C, 1.08 V against 40;
+* ib3 sinks 23.3 uA for the settling of int3 with the 2 pF load; ib2 sinks 16.7 uA, because at
+* 10 uA int2 left HD3 at -54.8 dBc (ss, -20 C, 1.32 V, wcs)
 
 .subckt bias ibias vref ib1 ib2 ib3 vcmi vdd vss
 
@@ -19,7 +20,7 @@ xmpk1 pk pk vdd vdd sg13_lv_pmos w=2u l=2u
 xmpk2 vcas pk vdd vdd sg13_lv_pmos w=2u l=2u
 xmb vcas vcas vss vss sg13_lv_nmos w=1u l=4u
 
-* ib1, 23.3 uA from seven units
+* ib1, 30 uA from nine units
 xm11 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm12 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm13 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
@@ -27,6 +28,8 @@ xm14 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm15 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm16 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm17 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
+xm18 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
+xm19 x1 ibias vss vss sg13_lv_nmos w=4u l=2u
 xmc11 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
 xmc12 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
 xmc13 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
@@ -34,6 +37,8 @@ xmc14 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
 xmc15 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
 xmc16 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
 xmc17 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
+xmc18 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
+xmc19 ib1 vcas x1 vss sg13_lv_nmos w=4u l=1u
 * ib2, 16.7 uA from five units
 xm21 x2 ibias vss vss sg13_lv_nmos w=4u l=2u
 xm22 x2 ibias vss vss sg13_lv_nmos w=4u l=2u

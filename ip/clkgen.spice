@@ -59,12 +59,12 @@ xg2e clkbd gapbd p2en vdd vss clkgen_nand $ unit, light early driver
 xg2eb clkt gap p2ebn vdd vss clkgen_nor $ unit, light early driver
 
 * line drivers
-xd1 p1n p1 vdd vss clkgen_inv wn=16u wp=32u ng=8 $ 336 um of 1 um gates and 0.48 pF
+xd1 p1n p1 vdd vss clkgen_inv wn=16u wp=32u ng=8 $ 384 to 408 um of 1 um gates and 0.48 pF
 xd1b p1bn p1b vdd vss clkgen_inv wn=18u wp=28u ng=8 $ the pmos load falls slower, so the nmos is wider
 xd2 p2n p2 vdd vss clkgen_inv wn=16u wp=32u ng=8 $ as xd1
 xd2b p2bn p2b vdd vss clkgen_inv wn=18u wp=28u ng=8 $ as xd1b
-xd1e p1en p1e vdd vss clkgen_inv wn=6u wp=12u ng=4 $ 192 um of short gates and 0.24 pF
-xd1eb p1ebn p1eb vdd vss clkgen_inv wn=4u wp=8u ng=2 $ 24 um of 1 um gates and 0.12 pF
+xd1e p1en p1e vdd vss clkgen_inv wn=6u wp=12u ng=4 $ 88 um of short gates and 0.24 pF
+xd1eb p1ebn p1eb vdd vss clkgen_inv wn=4u wp=8u ng=2 $ 14 to 34 um of gates and 0.12 pF
 xd2e p2en p2e vdd vss clkgen_inv wn=6u wp=12u ng=4 $ as xd1e
 xd2eb p2ebn p2eb vdd vss clkgen_inv wn=4u wp=8u ng=2 $ as xd1eb
 

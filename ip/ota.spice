@@ -9,7 +9,7 @@ xcmfb vop von vcm cmc vbref p1 p2 p1b p2b vdd vss ota_cmfb
 .subckt ota_core vip vin vop von cmc vbref ib vdd vss
 
 * tail, a 20:1 mirror of the ib diode; every current below is a multiple of ib
-xmpd  ib ib vdd vdd sg13_lv_pmos w=9.6u l=0.5u ng=3 $ one unit of the tail, ib (10 uA in int2, 23.3 uA in int1 and int3)
+xmpd  ib ib vdd vdd sg13_lv_pmos w=9.6u l=0.5u ng=3 $ one unit of the tail, ib (30 uA in int1, 16.7 uA in int2, 23.3 uA in int3)
 xmt   tail ib vdd vdd sg13_lv_pmos w=192u l=0.5u ng=24 $ 20 ib, 0.35 V across it at slow_cold
 
 * input pair, bulk to source
@@ -37,7 +37,7 @@ xml2  pp cmc vdd vdd sg13_lv_pmos w=144u l=0.75u ng=36 $ 5 ib, 0.75 um for flick
 * sink reference, a twentieth of a folding branch with its own booster
 xmb1  vbn ib vdd vdd sg13_lv_pmos w=9.6u l=0.5u ng=3 $ ib copy of the ib diode
 xmbn  fr vbn vss vss sg13_lv_nmos w=19.2u l=2u ng=5 $ one sink unit
-xmbc  vbn gr fr vss sg13_lv_nmos w=4.8u l=0.5u ng=3 $ a twentieth of the cascode
+xmbc  vbn gr fr vss sg13_lv_nmos w=4.8u l=0.5u ng=3 $ a tenth of the cascode
 xmgr  gr fr vss vss sg13_lv_nmos w=9.6u l=1u ng=3 $ same booster as the branches
 xmglr gr ib vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=3 $ same booster load as the branches
 

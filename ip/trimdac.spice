@@ -44,7 +44,7 @@ xup5d mainp platep5 vss trimdac_unit
 * bridge
 * sized as (8 cells + 1.95 fF of bridge node) / 7, the node parasitic found from the 31 to 32 step
 * at tt (dnl 1.003), and its top plate faces the floating node
-xcbp bridgep mainp cap_cmim w=3.46u l=3.46u   $ 7.71 fF with the perimeter
+xcbp bridgep mainp cap_cmim w=3.46u l=3.46u   $ 18.5 fF with the perimeter
 xcbpb mainp vss cparasitic c=0.13f      $ bottom plate, 0.7 % of the bridge
 xcwbp bridgep vss cparasitic c=2.4f      $ top-plate wiring of nine cells and the reset switch
 xcwmp mainp vss cparasitic c=4.8f        $ top-plate wiring of the main section
@@ -86,7 +86,7 @@ xresetn bridgen vref p1e p1eb vdd vss trimdac_tg
 
 
 .subckt trimdac_unit top bottom vss
-xc top bottom cap_cmim w=3.17u l=3.17u   $ 6.51 fF with the perimeter, one eighth of it is the lsb at 0.6 V
+xc top bottom cap_cmim w=3.17u l=3.17u   $ 15.6 fF with the perimeter, one eighth of it is the lsb at 0.6 V
 xcb bottom vss cparasitic c=0.11f     $ bottom plate, 0.7 % of the cell
 .ends trimdac_unit
 

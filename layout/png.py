@@ -5,6 +5,11 @@ import os
 import pathlib
 
 import klayout.lay as lay
+from PIL import Image, ImageDraw
+
+# scale bar below the drawing: a round length near a quarter of the cell's width
+BAR_LENGTHS_UM = (10, 20, 50, 100, 200, 500, 1000)
+BAR_STRIP = 26
 
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
@@ -31,6 +36,20 @@ def render(gds, png, width):
     bbox = view.active_cellview().cell.dbbox()
     height = max(1, round(width * bbox.height() / bbox.width()))
     view.save_image_with_options(str(png), width, height, 0, 2, 0, bbox, False)
+    add_scale_bar(png, bbox.width() / width)
+
+
+def add_scale_bar(png, um_per_pixel):
+    drawing = Image.open(png).convert("RGB")
+    sheet = Image.new("RGB", (drawing.width, drawing.height + BAR_STRIP), "white")
+    sheet.paste(drawing, (0, 0))
+    length = min(BAR_LENGTHS_UM, key=lambda um: abs(um / um_per_pixel - drawing.width / 4))
+    pixels = round(length / um_per_pixel)
+    top = drawing.height + 8
+    pen = ImageDraw.Draw(sheet)
+    pen.rectangle((6, top, 6 + pixels, top + 4), fill="black")
+    pen.text((12 + pixels, top - 4), f"{length} um", fill="black")
+    sheet.quantize(64).save(png, optimize=True)
 
 
 def main():

@@ -136,6 +136,11 @@ def whole_period_average(time, value, start, period, count):
 
 
 def differential_samples(path, skip, count, vdd):
+    return sampled_differential(path, skip, count, vdd)[1]
+
+
+def sampled_differential(path, skip, count, vdd):
+    """End-of-p2 samples of the differential output after skip, with the instants they were taken at."""
     names = ["v(outp)", "v(outn)", "v(xdut.p2)", "v(xdut.p2e)"]
     time, columns = read_wrdata(path, names)
     instants = end_of_p2_times(time, columns["v(xdut.p2e)"], columns["v(xdut.p2)"], vdd / 2)
@@ -143,14 +148,34 @@ def differential_samples(path, skip, count, vdd):
     if len(instants) < count:
         raise MeasureError(f"{len(instants)} samples after {skip * 1e6:.2f} us, {count} wanted")
     instants = instants[:count]
-    return sample(time, columns["v(outp)"] - columns["v(outn)"], instants)
+    return instants, sample(time, columns["v(outp)"] - columns["v(outn)"], instants)
+
+
+def phases(instants, samples, frequencies):
+    """Phase (deg, -180 to 180) of each tone of the samples against a sine of zero phase at t = 0.
+
+    The reference is taken at the instants themselves, so the figure holds the delay from the
+    input to the end-of-p2 sample as well as the filter's own phase.
+    """
+    instants = np.asarray(instants, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    result = []
+    for frequency in frequencies:
+        term = np.sum(samples * np.exp(-2j * np.pi * frequency * instants))
+        if abs(term) == 0:
+            raise MeasureError(f"no tone at {frequency:g} Hz to take a phase from")
+        # a sine of phase zero gives a sum along -j
+        result.append(math.degrees(np.angle(term * 1j)))
+    return np.array(result)
 
 
 def response(path, vdd, skip=5e-6, count=100, amplitudes=(0.05, 0.05, 0.1)):
-    """Gain at 500 kHz and attenuation at 1.5 MHz, both relative to 100 kHz."""
-    out = differential_samples(path, skip, count, vdd)
+    """Gain at 500 kHz and attenuation at 1.5 MHz, both relative to 100 kHz, and the phase of each tone."""
+    instants, out = sampled_differential(path, skip, count, vdd)
     y100, y500, y1500 = coherent_amplitudes(out, (1, 5, 15)) / np.array(amplitudes)
-    return {"gain_500k_db": db(y500 / y100), "atten_1m5_db": db(y100 / y1500)}
+    phase100, phase500, phase1500 = phases(instants, out, (100e3, 500e3, 1.5e6))
+    return {"gain_500k_db": db(y500 / y100), "atten_1m5_db": db(y100 / y1500),
+            "phase_100k_deg": phase100, "phase_500k_deg": phase500, "phase_1m5_deg": phase1500}
 
 
 def distortion(path, vdd, skip=5e-6, count=100):

@@ -269,6 +269,9 @@ class Capacitors:
 # block parameters
 
 PARAMETER_KEYS = ("dc_gain", "crossover_hz", "slew_v_per_s")
+# spectra of each noise run: the output's total, the OTA's flicker, every device's gate current
+# and the switch and capacitor network's other sources
+NOISE_PARTS = ("density", "flicker", "gate", "network")
 
 
 def read_parameters(path):
@@ -294,7 +297,7 @@ def read_parameters(path):
             frequency = np.asarray(spectrum.get("frequency", []), dtype=float)
             if len(frequency) < 10 or np.any(np.diff(frequency) <= 0):
                 raise ModelError(f"{path}: {name} noise in {phase} is not a spectrum")
-            for key in ("density", "flicker", "gate"):
+            for key in NOISE_PARTS:
                 density = np.asarray(spectrum.get(key, []), dtype=float)
                 if frequency.shape != density.shape or not np.all(np.isfinite(density)) or np.any(density < 0):
                     raise ModelError(f"{path}: {name} noise in {phase} has no {key} spectrum")
@@ -377,6 +380,13 @@ class Ladder:
 
     def gain_db(self, frequency, reference=REFERENCE):
         return 20 * math.log10(abs(self.response(frequency)) / abs(self.response(reference)))
+
+    def phase_deg(self, frequency):
+        """Phase of the end-of-p2 output against the input tone at the same instant.
+
+        int1's input branch samples at the end of p1, half a period before the output is read.
+        """
+        return math.degrees(np.angle(self.response(frequency))) - 180 * frequency / FS
 
     def dc_gain_from_charge(self, row):
         """Output per unit of charge put into one integrator every period, at DC."""
@@ -499,6 +509,10 @@ def noise(ladder, parameters, temperature_c, dac_capacitance=0.0):
     kT/C: every branch samples in both phases on both sides, and the 2 pF load samples the
     output at the end of p2. These are white sequences of one sample a period.
 
+    The in-place runs hold the switch and capacitor network's own noise apart (the branch
+    switches' channel noise, chiefly). Its sampled value is the branches' kT/C, so it is taken
+    out of both phases' spectra and never enters as OTA noise.
+
     OTA, fast part: with e the OTA's noise at the summing node at the end of the integrating
     phase, the charge that Cint keeps is e (Co - Cp Cnow / Cint), because the damping branch Cnow
     lies in parallel with Cint in that phase. e is the integrating-phase output noise over the
@@ -538,7 +552,7 @@ def noise(ladder, parameters, temperature_c, dac_capacitance=0.0):
         if not spectra:
             raise ModelError(f"no noise spectra for {name}")
         for role in ("integrating", "holding"):
-            missing = [key for key in ("frequency", "density", "flicker", "gate") if key not in spectra.get(role, {})]
+            missing = [key for key in ("frequency", *NOISE_PARTS) if key not in spectra.get(role, {})]
             if missing:
                 raise ModelError(f"{name} {role} noise has no {', '.join(missing)}")
         cint, cp = caps[f"{name}.cint"], caps[f"{name}.parasitic"]
@@ -552,7 +566,8 @@ def noise(ladder, parameters, temperature_c, dac_capacitance=0.0):
         frequency = np.asarray(spectrum["frequency"], float)
         flicker = np.asarray(spectrum["flicker"], float)
         slow = np.where(frequency < FS / 2, flicker, 0.0)
-        fast = np.asarray(spectrum["density"], float) - np.asarray(spectrum["gate"], float) - slow
+        fast = np.asarray(spectrum["density"], float) - np.asarray(spectrum["gate"], float) - slow \
+            - np.asarray(spectrum["network"], float)
         density = alias(frequency, fast, grid) / gain ** 2
         kept = others - cp * now / cint
         direct = 1 + cp / cint if name == "int3" else 0.0
@@ -578,7 +593,8 @@ def noise(ladder, parameters, temperature_c, dac_capacitance=0.0):
         spectrum = spectra["holding"]
         frequency = np.asarray(spectrum["frequency"], float)
         slow = np.where(frequency < FS / 2, np.asarray(spectrum["flicker"], float), 0.0)
-        fast = np.asarray(spectrum["density"], float) - np.asarray(spectrum["gate"], float) - slow
+        fast = np.asarray(spectrum["density"], float) - np.asarray(spectrum["gate"], float) - slow \
+            - np.asarray(spectrum["network"], float)
         readers = [(b, spec) for b, spec in BRANCHES.items() if spec[2] == row and spec[5] == HOLDING_PHASE[name]]
 
         def reading(zi, readers=readers):

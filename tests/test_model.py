@@ -126,8 +126,8 @@ def test_a_spectrum_below_half_the_clock_stays_where_it_is():
 SPECTRUM = np.geomspace(1e3, 10e9, 141)
 
 
-def spectra(integrating=None, holding=None, flicker=None, gate=None):
-    """Noise of every OTA in both phases: density, flicker and gate parts (V2/Hz at the output)."""
+def spectra(integrating=None, holding=None, flicker=None, gate=None, network=None):
+    """Noise of every OTA in both phases: density, flicker, gate and network parts (V2/Hz at the output)."""
     zero = np.zeros_like(SPECTRUM)
     parts = {"integrating": integrating, "holding": holding}
     block = {}
@@ -135,7 +135,8 @@ def spectra(integrating=None, holding=None, flicker=None, gate=None):
         density = zero if parts[role] is None else parts[role]
         block[role] = {"frequency": SPECTRUM, "density": density,
                        "flicker": zero if flicker is None or role == "holding" and holding is None else flicker,
-                       "gate": zero if gate is None or role == "holding" else gate}
+                       "gate": zero if gate is None or role == "holding" else gate,
+                       "network": zero if network is None or parts[role] is None else network}
     return block
 
 
@@ -207,6 +208,8 @@ def test_int3_holds_without_the_load_that_the_benches_reset():
     holding = inplace.deck("int3", "p1", load=False)
     integrating = inplace.deck("int3", "p2", load=True)
     assert "clp" not in holding and "clp lp 0 2p" in integrating
+    # the load's kT/C is the model's own term, so its resistors make no noise in the deck
+    assert "rlp outp lp 100 noisy=0" in integrating and "rln outn ln 100 noisy=0" in integrating
     assert blocks.noise_deck("int3", "p1", "xdut.xota.cmc")[0].count("clp") == 0
     assert blocks.noise_deck("int3", "p2", "xdut.xota.cmc")[0].count("clp lp 0 2p") == 1
     with pytest.raises(ValueError, match="drives no sampling load"):
@@ -227,6 +230,38 @@ def test_summing_node_current_is_charge_and_not_voltage():
     expected = math.sqrt(np.trapezoid(current * model.PERIOD / 2 / 5e6 * output, grid))
     assert result["gate"] == pytest.approx(expected, rel=0.02)
     assert result["ota_flicker"] == 0.0 and result["ota_white"] == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("name", model.INTEGRATORS)
+def test_network_noise_is_left_to_the_kt_over_c(name):
+    # R17: the branch switches' channel noise in the in-place spectra is the branches' kT/C,
+    # which the model counts, so only the OTA's share enters as OTA noise
+    caps = ideal_caps()
+    white = np.where(SPECTRUM < 100e6, 1e-17, 0.0)
+    switches = np.where(SPECTRUM < 100e6, 0.4e-17, 0.0)
+    alone = ota_only(caps, name, spectra(integrating=white, holding=white))
+    both = ota_only(caps, name, spectra(integrating=white + switches, holding=white + switches, network=switches))
+    assert both["ota_white"] == pytest.approx(alone["ota_white"], rel=1e-9)
+    assert both["total"] == pytest.approx(alone["total"], rel=1e-9)
+    assert both["ktc"] == pytest.approx(alone["ktc"], rel=1e-12)
+    unsplit = ota_only(caps, name, spectra(integrating=white + switches, holding=white + switches))
+    assert unsplit["ota_white"] == pytest.approx(alone["ota_white"] * math.sqrt(1.4), rel=1e-6)
+
+
+def test_spectrum_without_its_network_part_fails(tmp_path):
+    block = spectra(integrating=np.full_like(SPECTRUM, 1e-17))
+    for role in block.values():
+        del role["network"]
+    with pytest.raises(model.ModelError, match="has no network"):
+        ota_only(ideal_caps(), "int2", block)
+    path = tmp_path / "blocks.json"
+    data = uniform(1000.0, crossover=30e6, slew=3e8)
+    for name in model.INTEGRATORS:
+        data["integrators"][name]["noise"] = {role: {key: np.asarray(value).tolist() for key, value in spectrum.items()}
+                                              for role, spectrum in block.items()}
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="has no network spectrum"):
+        model.read_parameters(path)
 
 
 def test_capacitors_come_from_the_netlist():

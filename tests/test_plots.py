@@ -71,6 +71,8 @@ def runs(tmp_path, monkeypatch):
                       flags=re.M)
         text = re.sub(r"^model_atten_1m5_db = .*$", f"model_atten_1m5_db = {-ladder.gain_db(1.5e6):.4f}", text,
                       flags=re.M)
+        text = re.sub(r"^model_phase_500k_deg = .*$", f"model_phase_500k_deg = {ladder.phase_deg(500e3):.3f}", text,
+                      flags=re.M)
         run.log.write_text(text)
     monkeypatch.setattr(model, "noise", fake_noise)
     return folder
@@ -85,7 +87,8 @@ def draw(runs, tmp_path, *options):
 def test_plots_are_small_pngs_with_their_footers(runs, tmp_path, capsys):
     status, out = draw(runs, tmp_path)
     assert status == 0, capsys.readouterr().err
-    for name, width_range in (("response.png", (700, 800)), ("trim.png", (600, 700)), ("noise.png", (900, 1000))):
+    for name, width_range in (("response.png", (700, 800)), ("phase.png", (700, 800)), ("trim.png", (600, 700)),
+                              ("noise.png", (900, 1000))):
         data = (out / name).read_bytes()
         assert data.startswith(PNG)
         width, height = struct.unpack(">II", data[16:24])
@@ -95,6 +98,7 @@ def test_plots_are_small_pngs_with_their_footers(runs, tmp_path, capsys):
         assert b"every block schematic" in data
         assert b"model.py" in data
     assert b"bench response" in (out / "response.png").read_bytes()
+    assert b"bench response" in (out / "phase.png").read_bytes()
     assert b"bench noise" in (out / "noise.png").read_bytes()
     assert str(runs / "response_tt").encode() in (out / "trim.png").read_bytes()
 
@@ -108,6 +112,7 @@ def test_response_option_names_the_runs(runs, tmp_path, capsys):
 
 @pytest.mark.parametrize("run, bench, figure", [
     ("response_slow_cold", "response", "atten_1m5_db"),
+    ("response_fast_hot", "response", "phase_1m5_deg"),
     ("response_tt", "response", "gain_error_db"),
     ("noise_fast_hot", "noise", "ota_flicker_uvrms"),
 ])
