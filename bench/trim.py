@@ -138,12 +138,20 @@ class Line:
 
 
 def searched_code(v0, v63):
-    """Code that the production search picks on the line through the end codes."""
+    """Code that the production search picks on the line through the end codes.
+
+    A line whose steps the search refuses (an LSB outside the DAC's rows) still gets its
+    nearest code, so that the bench prints the figures that the rows then judge.
+    """
     # the line needs no settling, and an offset beyond the reach keeps its nearer end code
     try:
         return trim.search(Line(v0, v63), discard=0, average=1).code
     except trim.OutOfRange as error:
         return error.code
+    except trim.PartFailure as error:
+        print(f"trim: the production search refuses the line through the end codes ({error}), "
+              f"so the nearest code on it is run", file=sys.stderr)
+        return min(range(trim.CODES), key=lambda code: abs(v0 + (v63 - v0) * code / (trim.CODES - 1)))
 
 
 def code_level(name, code, env, accuracy):

@@ -338,8 +338,8 @@ Layout of int1 (CI):
    * - LVS
      - match (109 devices, 21 ports)
 
-Offset trim procedure
----------------------
+Production trim
+---------------
 
 The production trim is opaleap/trim.py. It runs against a tester channel that sets the
 trim pins (``set_code``) and returns end-of-p2 samples of the differential output, one a
@@ -349,34 +349,96 @@ clock period (``read``). From the command line it runs against a simulated devic
 1. The filter inputs are shorted before the trim starts and stay shorted until it ends,
    so every sample is the output offset at the code held. The tester holds code 32
    when the search starts.
-2. After every code change, 50 periods (5 us) of samples are read and discarded,
-   because the ladder rings for about 3.3 us after a step of half the reach. The next
-   64 end-of-p2 samples, whole clock periods, are averaged into the reading of that
-   code. A discard shorter than 33 periods, where a half-reach step stays within 0.1 mV,
-   is refused.
-3. The code is found by successive approximation from the MSB (t5) down to t0. A bit is
-   kept when the reading with it set is still below zero.
-4. The code and its neighbour across zero are compared, and the one with the smaller
-   reading is set.
-5. The part is judged by the residual at its best code against the tester's limit
-   (1.5 mV by default, ``--limit-mv``). A part whose offset lies just outside the reach
-   passes at an end code when that residual is inside the limit, and the result says that
-   it sits at an end code. A residual beyond the limit fails the trim.
+2. After every code change, 50 periods (5 us) of samples are discarded, because the
+   ladder rings for about 3.3 us after a step of half the reach. The next 64 samples
+   are averaged into the reading of that code. A discard shorter than 33 periods is
+   refused.
+3. The code is found by successive approximation from t5 down to t0. A bit is kept
+   when the reading with it set is still below zero. The code and its neighbour across
+   zero are then compared, and the one with the smaller reading is set.
+4. Every step between two readings must move the output by the codes stepped times the
+   LSB, within the tolerance below. A part whose steps do not fails with its reason.
+5. The residual at the best code is judged against the tester's limit (1.5 mV by
+   default, ``--limit-mv``). A part just outside the reach passes at an end code when
+   its residual is inside the limit. A limit above 15.37 mV, half the reach, is refused
+   as a typing error.
+
+A step of n codes must read n times 0.9524 to 1.0 mV (the DAC's LSB row), widened on
+each side by 0.69 mV. Of that, 0.5 LSB comes from the carry row, which bounds the error
+of the largest bit, 0.1 mV is the settling left after the discard, and 0.09 mV is five
+standard deviations of the difference of two readings at 0.1 mV rms a sample. A
+16-code step must read 14.55 to 16.69 mV and a one-code step 0.26 to 1.69 mV. The 20
+extracted samples at tt (LSB 0.972 to 0.975 mV, carry step 0.85 to 1.12 LSB, CI at
+commit 1f05a95) use less than a third of the carry allowance. Note that t5 is only
+switched when code 32 reads above zero, so a broken t5 on a part whose code 32 reads
+below zero is not seen.
 
 A trim takes at most seven readings of 114 periods, which is 80 us at 10 MHz. Every
-reading is checked. It must hold the number of samples asked for, every sample must be a
-finite number, and none may exceed 0.6 V in magnitude, which the filter's output never
-reaches with its inputs shorted. Any failed check, out-of-range offset or
-tester error stops the search, sets the tester back to the code it held before the
-trim and reports the cause. The command line refuses a bad option or recorded file with
-a message that names the option, the file and the line.
+reading must hold the number of samples asked for, every sample must be a finite number,
+and none may exceed 0.6 V in magnitude. Any failure sets the tester back to the code it
+held before the trim.
+
+A recording is a CSV file in UTF-8 with one row a code, in the order that the search
+read them. A row holds the code (0 to 63) and then the end-of-p2 samples of the
+differential output (outp - outn) in volts, one a clock period, that followed the
+change to that code: 114 with the default discard and average. Lines that start with
+# are comments, and the first one names the device. A code that the search reads and
+the file lacks makes the input unusable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 60
+
+   * - exit status
+     - meaning
+     - output
+   * - 0
+     - trimmed
+     - ``code``, ``offset_trimmed_mv`` and ``end_code`` on standard output
+   * - 1
+     - failed part
+     - ``reason`` on standard output, with ``nearest_end_code`` for a part beyond the
+       reach, and the cause on standard error
+   * - 2
+     - usage error
+     - the option at fault on standard error
+   * - 3
+     - input that can't be used: a missing, unreadable or garbled file, a code missing,
+       a bad reading or a tester fault
+     - the file, line or reading on standard error. The part is not judged and is
+       tested again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - reason
+     - cause
+   * - no_response
+     - the output does not follow the code: a dead tester channel (noise or 0 V) or
+       stuck trim pins
+   * - wrong_sign
+     - every step moves the output against the code: the output polarity is swapped
+   * - wrong_bit
+     - one bit moves the output the wrong way, not at all or by the wrong amount. The
+       bit is named, or two when the steps can't tell them apart.
+   * - wrong_step
+     - steps outside their tolerance that no single bit explains
+   * - beyond_reach
+     - the offset lies beyond the reach by more than the limit
+   * - beyond_limit
+     - the residual at the best code inside the reach exceeds the limit
+
+In Python, ``search`` raises ``PartFailure`` (with ``reason``) for status 1, and
+``OutOfRange``, a kind of ``PartFailure``, also carries the end code. It raises
+``UnusableInput`` for status 3. Both derive from ``TrimError``.
 
 Aliasing
 --------
 
 The input is sampled at fs = 10 MHz. A tone within 500 kHz of fs (or of any multiple of
 it) folds into the passband and reaches the output with the passband's gain, so the
-source must attenuate such tones itself. The 1 kOhm source and the 2 pF input capacitor
+source must attenuate such tones itself. The 1 kOhm source and the 4.8 pF input capacitor
 settle with a time constant of about 5 ns and give less than 1 dB at 10 MHz.
 
 To keep an alias at least as far down as the stopband requirement (26 dB at 1.5 MHz),

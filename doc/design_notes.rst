@@ -1084,8 +1084,23 @@ opaleap/trim.py tests its search on a synthetic device whose output follows the 
 step response, iterated from the ideal network. That response overshoots by 8.3 %
 (8 % on the transistors) and has a DC group delay of 0.60 us, so 20 periods after a
 step it reads 2.7 % above its final value instead of short of it. The test that expected
-it short stays in tests/test_trim.py as a listed miss. A search that reads without the
-50-period discard still ends one code off on that device (48 in place of 47).
+it short stays in tests/test_trim.py as a listed miss. Without a discard the first
+16-code step reads 0.91 of its move (14.16 mV against a least 14.55 mV), so the step check
+fails a part read too early.
+
+Recordings made from the recorded case passed with exit 0 when the tester channel was
+dead or the trim pins stuck, because the search only compared each reading with zero. The
+search now checks every step between two readings against the DAC's LSB row, widened by
+half an LSB for the carry row, the settling left after the discard and the reading noise,
+and fails the part with its reason (tests/cases/trim_cases.py writes the broken-part
+recordings from the recorded case and the ladder's step response). One gap is left. The
+search switches t5 only when code 32 reads above zero, so a part whose code 32 reads below
+zero is trimmed in codes 32 to 63 with t5 held, and a dead or reversed t5 passes at a code
+whose residual is inside the limit. In a sweep of the synthetic device (ideal ladder,
+0.1 mV noise, 600 offsets each) a reversed t5 passed 310 times and a dead t5 343 times,
+while every fault of t0 to t4 failed. Closing it needs one more reading with t5 flipped (a
+32-code step, which settles within the discard), and a row for that code that the recorded
+cases do not hold, so tests/test_trim.py keeps test_broken_msb_fails as a listed miss.
 
 Second circuit fault
 --------------------

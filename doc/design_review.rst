@@ -267,3 +267,33 @@ new user would.
      - make crossings writes doc/crossings_table.rst from its logs with
        crossings/table.py, and the design notes include it.
      - make crossings
+   * - R20
+     - Recordings of a dead tester channel (noise, or 0 V at every code) and of stuck
+       trim pins on a part at +0.5 or -0.5 mV were accepted with exit 0 at codes 20, 0,
+       0 and 63. With the pins working, code 63 on the -0.5 mV part leaves about 30 mV.
+       The recorded part with t1 reversed passed at code 47 with -1.26 mV left.
+     - high
+     - Every step between two readings must move the output by the codes stepped times
+       0.9524 to 1.0 mV, widened by 0.69 mV (carry row, settling, reading noise). A part
+       that misses fails with reason no_response, wrong_sign, wrong_bit (naming the bit)
+       or wrong_step. A broken t5 on a part whose code 32 reads below zero stays unseen
+       (listed miss).
+     - tests/test_trim.py (recordings trim_dead_noise, trim_dead_zero,
+       trim_stuck_positive, trim_stuck_negative, trim_bit_reversed and trim_swapped from
+       tests/cases/trim_cases.py, each passing with the check patched out; good parts at
+       the edges of the DAC rows; every bit reversed and dead; test_broken_msb_fails
+       xfail)
+   * - R21
+     - An offset beyond the reach, a file with a code missing and a garbled file all
+       exited 1 with a 'trim:' line, so a tester could not sort scrap from retest.
+       ``--offset-mv 100 --limit-mv 1500`` (a limit typed in uV) passed a part at code 0
+       with 69.2 mV left.
+     - medium
+     - Exit statuses 0 trimmed, 1 failed part (reason and, beyond the reach, the nearest
+       end code on standard output), 2 usage error, 3 unusable input. In Python,
+       PartFailure and UnusableInput under TrimError. A limit above 15.37 mV, half the
+       reach, is refused.
+     - tests/test_trim.py (test_unusable_recording_exits_3 with trim_missing_code.csv,
+       test_part_beyond_the_reach_gives_its_nearest_end_code,
+       test_limit_beyond_half_the_reach_is_a_usage_error, test_module_exit_statuses,
+       test_help_gives_the_statuses_and_the_recording)

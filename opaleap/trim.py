@@ -30,23 +30,71 @@ LONGEST_READ = 10_000
 # a trimmed part must read no more than this at its best code
 TRIMMED_LIMIT = 1.5e-3
 
-# rms noise of a sample of the simulated device
+# half the end codes' difference
+REACH = 31.5 * LSB
+# A limit this large already passes a part left with half the reach, so a larger one is
+# refused as a typing error (a limit typed in uV).
+LARGEST_LIMIT = REACH / 2
+
+# rms noise of a sample of the simulated device, and the noise that the response check
+# allows for (the settled samples of tests/cases/trim_recorded.csv read 0.07 to 0.09 mV rms)
 NOISE = 0.1e-3
 
 # no differential output of the filter reaches this with its inputs shorted
 LIMIT = 0.6
 
+# response check
+# a good part moves n codes by n LSB with the LSB inside the DAC's row, 0.9524 to 1.0 mV
+LSB_LOW = 0.9524e-3
+LSB_HIGH = 1.0e-3
+# Every step of the search toggles one bit, or one bit and the bit above it. The carry row
+# allows the 31 to 32 step 0.5 to 1.5 LSB, which bounds the error of the MSB, the largest
+# weight, and the same 0.5 LSB is allowed to every step.
+STEP_ERROR = 0.5 * LSB_HIGH
+# a half-reach step is inside 0.1 mV after the least discard
+SETTLED = 0.1e-3
+# the difference of two averaged readings within this many sigma of its noise
+NOISE_SIGMAS = 5
+
+# exit statuses
+TRIMMED = 0
+FAILED = 1
+USAGE = 2
+UNUSABLE = 3
+
+# reasons of a failed part
+REASONS = {
+    "no_response": "the output does not follow the code (dead channel, stuck pins)",
+    "wrong_sign": "every step moves the output against the code (polarity swapped)",
+    "wrong_bit": "one bit moves the wrong way, not at all or by the wrong amount",
+    "wrong_step": "steps outside their tolerance that no single bit explains",
+    "beyond_reach": "offset beyond the reach by more than the limit",
+    "beyond_limit": "output at the best code beyond the limit",
+}
+
 
 class TrimError(RuntimeError):
-    """A reading or a device that no trim code can be taken from."""
+    """A trim that ends without a code, for a failed part or for input that cannot be used."""
 
 
-class OutOfRange(TrimError):
+class PartFailure(TrimError):
+    """The part fails the trim. reason is a key of REASONS."""
+
+    def __init__(self, message, reason):
+        super().__init__(message)
+        self.reason = reason
+
+
+class OutOfRange(PartFailure):
     """The offset lies beyond the reach of the trim by more than the limit. code is the end code nearest to it."""
 
     def __init__(self, message, code):
-        super().__init__(message)
+        super().__init__(message, "beyond_reach")
         self.code = code
+
+
+class UnusableInput(TrimError):
+    """A reading, recording or tester that the part can't be judged from, so the part is tested again."""
 
 
 class Tester(Protocol):
@@ -74,23 +122,23 @@ class Result(NamedTuple):
 
 
 def checked(values, count, code, first=0):
-    """Samples of one reading as floats, or TrimError if the reading is not usable.
+    """Samples of one reading as floats, or UnusableInput if the reading is not usable.
 
     Samples are numbered from first, the position of the reading's first sample.
     """
     try:
         values = list(values)
     except TypeError:
-        raise TrimError(f"code {code}: reading {values!r} is not a list of samples") from None
+        raise UnusableInput(f"code {code}: reading {values!r} is not a list of samples") from None
     if len(values) != count:
-        raise TrimError(f"code {code}: {len(values)} samples where {count} were asked")
+        raise UnusableInput(f"code {code}: {len(values)} samples where {count} were asked")
     for index, value in enumerate(values):
         if isinstance(value, bool) or not isinstance(value, numbers.Real):
-            raise TrimError(f"code {code}: sample {first + index} is {value!r}, not a number")
+            raise UnusableInput(f"code {code}: sample {first + index} is {value!r}, not a number")
         if not math.isfinite(value):
-            raise TrimError(f"code {code}: sample {first + index} is {value}")
+            raise UnusableInput(f"code {code}: sample {first + index} is {value}")
         if abs(value) > LIMIT:
-            raise TrimError(f"code {code}: sample {first + index} reads {value:.4g} V, beyond {LIMIT} V")
+            raise UnusableInput(f"code {code}: sample {first + index} reads {value:.4g} V, beyond {LIMIT} V")
     return np.array(values, dtype=float)
 
 
@@ -105,27 +153,29 @@ def level(tester, code, discard=DISCARD, average=AVERAGE):
 def search(tester, start=START_CODE, discard=DISCARD, average=AVERAGE, limit=TRIMMED_LIMIT):
     """Trim code of the device on tester and its averaged offset (V).
 
-    start is the code that the tester holds before the search. A part passes when the
-    offset at its best code is within limit (V), an end code included. Any failure sets
-    the tester back to start and raises TrimError, or OutOfRange for an offset beyond
-    the reach by more than limit.
+    start is the code that the tester holds before the search. A part passes when every
+    step between two readings moves the output as the trim should and the offset at its
+    best code is within limit (V), an end code included. Any failure sets the tester back
+    to start. A failed part raises PartFailure with its reason (OutOfRange for an offset
+    beyond the reach by more than limit), and a reading or tester that can't be used
+    raises UnusableInput.
     """
     if isinstance(start, bool) or not isinstance(start, int) or not 0 <= start < CODES:
         raise ValueError(f"start code {start!r} is not 0 to {CODES - 1}")
     if average < 1 or discard < 0:
         raise ValueError(f"discard {discard} and average {average} periods")
-    if not limit > 0:
-        raise ValueError(f"limit {limit!r} V is not above zero")
+    if not 0 < limit <= LARGEST_LIMIT:
+        raise ValueError(f"limit {limit!r} V is not above zero and at most {LARGEST_LIMIT:.5f} V, half the reach")
     try:
         return successive_approximation(tester, discard, average, limit)
     except Exception as error:
         try:
             tester.set_code(start)
         except Exception as failure:
-            raise TrimError(f"{error}, and setting code {start} back failed: {failure}") from error
+            raise UnusableInput(f"{error}, and setting code {start} back failed: {failure}") from error
         if isinstance(error, TrimError):
             raise
-        raise TrimError(f"tester: {error}") from error
+        raise UnusableInput(f"tester: {error}") from error
 
 
 def successive_approximation(tester, discard, average, limit):
@@ -161,14 +211,100 @@ def successive_approximation(tester, discard, average, limit):
                 code = neighbour
 
     residual = levels[code]
+    verdict = None
     if abs(residual) > limit:
         reason = f"{beyond} and beyond" if beyond else "beyond"
-        message = f"output at code {code} is {residual * 1e3:.3f} mV, {reason} the {limit * 1e3:g} mV limit"
-        raise OutOfRange(message, code) if beyond else TrimError(message)
+        verdict = f"output at code {code} is {residual * 1e3:.3f} mV, {reason} the {limit * 1e3:g} mV limit"
+
+    # a residual read through a broken trim or channel says nothing of the part, so the
+    # response is judged first
+    fault = response_fault(list(levels.items()), average)
+    if fault:
+        reason, message = fault
+        raise PartFailure(f"{message}, and the {verdict}" if verdict else message, reason)
+    if verdict:
+        raise OutOfRange(verdict, code) if beyond else PartFailure(verdict, "beyond_limit")
 
     if held != code:
         tester.set_code(code)
     return Result(code, levels[code])
+
+
+def step_band(codes, average=AVERAGE):
+    """Lowest and highest move (V) of a good part for a step of codes (not zero)."""
+    noise = NOISE_SIGMAS * NOISE * math.sqrt(2 / average)
+    margin = STEP_ERROR + SETTLED + noise
+    low, high = sorted((codes * LSB_LOW, codes * LSB_HIGH))
+    return low - margin, high + margin
+
+
+def response_fault(readings, average=AVERAGE):
+    """(reason, account) when readings, (code, level) pairs in the order read, don't follow the code.
+
+    None when every step between two readings lies in its step_band.
+    """
+    steps = [(first, second, after - before)
+             for (first, before), (second, after) in zip(readings, readings[1:])]
+    wrong = [step for step in steps if not within(step, average)]
+    if not wrong:
+        return None
+    codes = np.array([second - first for first, second, _ in steps], dtype=float)
+    moves = np.array([moved for _, _, moved in steps])
+    # least-squares ratio of the moves to their nominal, rounded so that it never reads -0.00
+    gain = round(float(moves @ codes / (codes @ codes) / LSB), 2) + 0.0
+
+    # no response
+    if -0.25 < gain < 0.25 or all(abs(moves) < abs(codes) * LSB / 2):
+        first, second, moved = max(steps, key=lambda step: abs(step[1] - step[0]))
+        return "no_response", (f"no response: {account(first, second, moved, average)}, and the steps move "
+                               f"it {gain:.2f} times as far as expected, so the tester channel is dead or the "
+                               f"trim pins are stuck")
+
+    # every step against the code
+    if all(moves * codes < 0) and all(abs(moves) >= abs(codes) * LSB / 2):
+        first, second, moved = steps[0]
+        return "wrong_sign", (f"wrong sign: {account(first, second, moved, average)}, and every step moves "
+                              f"it against the code, so the output polarity is swapped")
+
+    # bit weights that the steps determine
+    toggles = np.array([[(second >> bit & 1) - (first >> bit & 1) for bit in range(BITS)]
+                        for first, second, _ in steps], dtype=float)
+    solver = np.linalg.pinv(toggles)
+    weights = solver @ moves
+    determined = np.isclose(solver @ toggles, np.eye(BITS), atol=1e-9).all(axis=1)
+    nominal = 2.0 ** np.arange(BITS) * LSB
+    broken = [bit for bit in range(BITS) if determined[bit] and abs(weights[bit] - nominal[bit]) > nominal[bit] / 2]
+    if len(broken) == 1:
+        bit = broken[0]
+        if weights[bit] <= -nominal[bit] / 2:
+            how = "moves the output the wrong way"
+        elif weights[bit] < nominal[bit] / 2:
+            how = "does not move the output"
+        else:
+            how = f"moves the output {weights[bit] / nominal[bit]:.2f} times as far as it should"
+        first, second, moved = next(step for step in wrong if (step[0] ^ step[1]) >> bit & 1)
+        return "wrong_bit", f"bit {bit} (t{bit}) {how}: {account(first, second, moved, average)}"
+
+    # a wrong step whose bits the other steps can't tell apart
+    first, second, moved = wrong[0]
+    suspects = [bit for bit in reversed(range(BITS)) if (first ^ second) >> bit & 1 and not determined[bit]]
+    if not broken and suspects:
+        named = " or ".join(f"t{bit}" for bit in suspects)
+        return "wrong_bit", f"{named} moves the output wrongly: {account(first, second, moved, average)}"
+    return "wrong_step", (f"the output does not follow the code: {account(first, second, moved, average)}, "
+                          f"and the steps move it {gain:.2f} times as far as expected")
+
+
+def account(first, second, moved, average):
+    low, high = step_band(second - first, average)
+    return (f"code {first} to {second} moves the output by {moved * 1e3:+.3f} mV, where {low * 1e3:+.3f} to "
+            f"{high * 1e3:+.3f} mV is expected")
+
+
+def within(step, average=AVERAGE):
+    first, second, moved = step
+    low, high = step_band(second - first, average)
+    return low <= moved <= high
 
 
 class Settling:
@@ -243,10 +379,10 @@ class RecordedDevice:
         try:
             lines = self.path.read_text(encoding="utf-8-sig").splitlines()
         except OSError as error:
-            raise TrimError(f"{self.path}: {error.strerror or error}") from None
+            raise UnusableInput(f"{self.path}: {error.strerror or error}") from None
         except UnicodeDecodeError as error:
             line = error.object.count(b"\n", 0, error.start) + 1
-            raise TrimError(f"{self.path}:{line}: not UTF-8 text (byte 0x{error.object[error.start]:02x})") from None
+            raise UnusableInput(f"{self.path}:{line}: not UTF-8 text (byte 0x{error.object[error.start]:02x})") from None
         for number, line in enumerate(lines, start=1):
             if not line.strip() or line.lstrip().startswith("#"):
                 continue
@@ -256,13 +392,13 @@ class RecordedDevice:
             except ValueError:
                 row_code = None
             if row_code is None or not 0 <= row_code < CODES:
-                raise TrimError(f"{self.path}:{number}: code {fields[0]!r} is not 0 to {CODES - 1}")
+                raise UnusableInput(f"{self.path}:{number}: code {fields[0]!r} is not 0 to {CODES - 1}")
             if row_code in self.rows:
-                raise TrimError(f"{self.path}:{number}: second row for code {row_code}")
+                raise UnusableInput(f"{self.path}:{number}: second row for code {row_code}")
             self.rows[row_code] = [number_or_text(field) for field in fields[1:]]
             self.lines[row_code] = number
         if not self.rows:
-            raise TrimError(f"{self.path}: no recorded code")
+            raise UnusableInput(f"{self.path}: no recorded code")
 
     def set_code(self, code):
         self.code = code
@@ -270,18 +406,18 @@ class RecordedDevice:
 
     def read(self, count):
         if self.code not in self.rows:
-            raise TrimError(f"{self.path}: no recording for code {self.code}")
+            raise UnusableInput(f"{self.path}: no recording for code {self.code}")
         row, first = self.rows[self.code], self.position
         values = row[first:first + count]
         self.position += count
         where = f"{self.path}:{self.lines[self.code]}"
         if len(values) < count:
-            raise TrimError(f"{where}: the row of code {self.code} ends after {len(row)} samples, "
+            raise UnusableInput(f"{where}: the row of code {self.code} ends after {len(row)} samples, "
                             f"and the search reads {first + count}")
         try:
             checked(values, count, self.code, first)
-        except TrimError as error:
-            raise TrimError(f"{where}: {error}") from None
+        except UnusableInput as error:
+            raise UnusableInput(f"{where}: {error}") from None
         return values
 
 
@@ -327,6 +463,29 @@ def file_name(text):
     return text
 
 
+EPILOG = f"""\
+recording:
+  A recorded device (--recorded) is a CSV file in UTF-8, one row a code, in the
+  order that the search read them. A row holds the code (0 to {CODES - 1}) and then the
+  end-of-p2 samples of the differential output (outp - outn) in volts, one a
+  clock period, that followed the change to that code. The search discards the
+  first {DISCARD} samples of a row and averages the next {AVERAGE} ({DISCARD + AVERAGE} samples with the
+  default --discard and --average). Lines that start with # are comments, and
+  the first one names the device. A code that the search reads and the file
+  lacks makes the input unusable.
+
+exit status:
+  {TRIMMED}  trimmed: code, offset_trimmed_mv and end_code on standard output
+  {FAILED}  failed part: reason on standard output, with nearest_end_code for a
+     part beyond the reach, and the cause on standard error
+  {USAGE}  usage error
+  {UNUSABLE}  input that can't be used (a missing, unreadable or garbled file, a code
+     missing, a bad reading or a tester fault): the part is not judged
+
+reasons of a failed part:
+""" + "".join(f"  {key:<13} {text}\n" for key, text in REASONS.items())
+
+
 def main(argv=None):
     finite = option_value(float, math.isfinite, "a finite number")
     positive = option_value(float, lambda value: math.isfinite(value) and value > 0, "a number above zero")
@@ -334,8 +493,12 @@ def main(argv=None):
     seed = option_value(int, lambda value: value >= 0, "a whole number from 0")
     code = option_value(int, lambda value: 0 <= value < CODES, f"a code from 0 to {CODES - 1}")
     discard = periods(LEAST_DISCARD, ", which the ladder takes to settle after a half-reach step")
+    largest = LARGEST_LIMIT * 1e3
+    limit = option_value(float, lambda value: math.isfinite(value) and 0 < value <= largest,
+                         f"a limit above zero and at most {largest:.2f} mV, half the trim's reach")
 
-    parser = argparse.ArgumentParser(prog="python -m opaleap.trim", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m opaleap.trim", description=__doc__.splitlines()[0],
+                                     epilog=EPILOG, formatter_class=argparse.RawDescriptionHelpFormatter)
     device = parser.add_mutually_exclusive_group(required=True)
     device.add_argument("--offset-mv", type=finite, help="untrimmed offset of a simulated device")
     device.add_argument("--recorded", type=file_name, help="CSV of a recorded device")
@@ -347,8 +510,9 @@ def main(argv=None):
     parser.add_argument("--discard", type=discard, default=DISCARD,
                         help=f"periods thrown away after a code change (at least {LEAST_DISCARD})")
     parser.add_argument("--average", type=periods(1), default=AVERAGE, help="periods averaged at each code")
-    parser.add_argument("--limit-mv", type=positive, default=TRIMMED_LIMIT * 1e3,
-                        help="largest offset of a passing part at its best code")
+    parser.add_argument("--limit-mv", type=limit, default=TRIMMED_LIMIT * 1e3,
+                        help=f"largest offset of a passing part at its best code (default {TRIMMED_LIMIT * 1e3:g}, "
+                             f"at most {largest:.2f})")
     args = parser.parse_args(argv)
 
     given = [option for option, value in (("--lsb-mv", args.lsb_mv), ("--noise-mv", args.noise_mv),
@@ -365,13 +529,21 @@ def main(argv=None):
                                      NOISE if args.noise_mv is None else args.noise_mv * 1e-3,
                                      args.seed or 0, args.start)
         result = search(tester, args.start, args.discard, args.average, args.limit_mv * 1e-3)
-    except (TrimError, ValueError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
+    except PartFailure as failure:
+        print(f"trim: {failure}", file=sys.stderr)
+        print(f"reason = {failure.reason}")
+        if isinstance(failure, OutOfRange):
+            print(f"nearest_end_code = {failure.code}")
+        return FAILED
+    except TrimError as error:
+        print(f"trim: unusable input: {error}", file=sys.stderr)
+        return UNUSABLE
+    except ValueError as error:
+        parser.error(str(error))
     print(f"code = {result.code}")
     print(f"offset_trimmed_mv = {result.offset * 1e3:.4f}")
     print(f"end_code = {'yes' if result.at_end else 'no'}")
-    return 0
+    return TRIMMED
 
 
 if __name__ == "__main__":

@@ -38,6 +38,52 @@ class Faulty:
         return values
 
 
+class Weighted:
+    """Device whose trim bits carry the weights given (LSB) and whose channel reads sample(output)."""
+
+    def __init__(self, offset, weights, lsb=LSB, noise=trim.NOISE, seed=0, sample=lambda output: output):
+        self.offset = offset
+        self.weights = weights
+        self.lsb = lsb
+        self.noise = noise
+        self.random = np.random.default_rng(seed)
+        self.sample = sample
+        self.code = trim.START_CODE
+        self.integrators = trim.Settling(self.output(self.code))
+
+    def output(self, code):
+        moved = sum(weight for bit, weight in enumerate(self.weights) if code >> bit & 1)
+        return self.offset + (moved - 31.5) * self.lsb
+
+    def set_code(self, code):
+        self.code = code
+        self.integrators.drive(self.output(code))
+
+    def read(self, count):
+        return [self.sample(self.integrators.step() + self.random.normal(0.0, self.noise)) for _ in range(count)]
+
+
+def binary(**changed):
+    """Nominal bit weights (LSB), with bit=weight pairs such as b3=-8."""
+    weights = [2.0 ** bit for bit in range(trim.BITS)]
+    for name, weight in changed.items():
+        weights[int(name[1:])] = weight
+    return weights
+
+
+def carried(step, bridge=0.0):
+    """Weights whose 31 to 32 step is step LSB on the end-code line, bits 0 to 2 scaled by 1 + bridge."""
+    weights = [2.0 ** bit * (1 + bridge if bit < 3 else 1) for bit in range(trim.BITS - 1)]
+    msb = 32 + (step - 1) / 2
+    return [weight * (63 - msb) / sum(weights) for weight in weights] + [msb]
+
+
+def status(capsys, *argv):
+    code = trim.main(list(argv))
+    captured = capsys.readouterr()
+    return code, captured.out.splitlines(), captured.err
+
+
 # known offsets
 
 @pytest.mark.parametrize("offset_mv, code", [(4.2, 27), (-7.3, 39), (0.2, 31), (-0.3, 32)])
@@ -145,9 +191,9 @@ def test_half_reach_step_settles_within_the_discard():
     assert np.max(np.abs(1.0 - response[trim.DISCARD:])) * half_reach < 0.1e-3
 
 
-def test_early_reads_end_on_a_wrong_code():
-    early = trim.search(device_for(47, -0.3, noise=0), discard=0)
-    assert early.code != 47
+def test_early_reads_fail_the_part():
+    with pytest.raises(trim.PartFailure, match="code 32 to 48"):
+        trim.search(device_for(47, -0.3, noise=0), discard=0)
     assert trim.search(device_for(47, -0.3, noise=0)).code == 47
 
 
@@ -236,12 +282,12 @@ def test_command_line_tester_limit(capsys):
 
 
 def test_command_line_recorded_garbled(capsys):
-    assert trim.main(["--recorded", str(CASES / "trim_garbled.csv")]) == 1
+    assert trim.main(["--recorded", str(CASES / "trim_garbled.csv")]) == trim.UNUSABLE
     assert "'ovf', not a number" in capsys.readouterr().err
 
 
 def test_command_line_missing_file(capsys):
-    assert trim.main(["--recorded", str(CASES / "absent.csv")]) == 1
+    assert trim.main(["--recorded", str(CASES / "absent.csv")]) == trim.UNUSABLE
     assert "absent.csv" in capsys.readouterr().err
 
 
@@ -264,18 +310,18 @@ def test_recorded_file_with_a_byte_order_mark(capsys):
 
 
 def test_binary_file_names_the_file(capsys):
-    assert trim.main(["--recorded", str(CASES / "trim_binary.csv")]) == 1
+    assert trim.main(["--recorded", str(CASES / "trim_binary.csv")]) == trim.UNUSABLE
     assert f"{CASES / 'trim_binary.csv'}:1: not UTF-8 text (byte 0xee)" in capsys.readouterr().err
 
 
 def test_truncated_file_names_the_file_and_line(capsys):
-    assert trim.main(["--recorded", str(CASES / "trim_truncated.csv")]) == 1
+    assert trim.main(["--recorded", str(CASES / "trim_truncated.csv")]) == trim.UNUSABLE
     err = capsys.readouterr().err
     assert f"{CASES / 'trim_truncated.csv'}:4: the row of code 40 ends after 71 samples" in err
 
 
 def test_nan_sample_names_the_file_and_line(capsys):
-    assert trim.main(["--recorded", str(CASES / "trim_nan.csv")]) == 1
+    assert trim.main(["--recorded", str(CASES / "trim_nan.csv")]) == trim.UNUSABLE
     assert f"{CASES / 'trim_nan.csv'}:3: code 48: sample 59 is nan" in capsys.readouterr().err
 
 
@@ -332,3 +378,245 @@ def test_module_entry_prints_the_code():
                          cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     assert "code = 44" in run.stdout.splitlines()
+
+
+# response of the trim
+
+@pytest.mark.parametrize("lsb", [trim.LSB_LOW, trim.LSB_HIGH])
+@pytest.mark.parametrize("step, bridge", [(0.5, 0.0), (1.5, 0.0), (0.5, 0.04), (1.5, -0.04)])
+@pytest.mark.parametrize("offset_lsb", [-30.5, -12.8, -0.2, 0.3, 7.6, 30.5])
+def test_good_part_at_the_edges_of_the_dac_rows_passes(lsb, step, bridge, offset_lsb):
+    weights = carried(step, bridge)
+    assert weights[5] - sum(weights[:5]) == pytest.approx(step)
+    device = Weighted(offset_lsb * lsb, weights, lsb=lsb, seed=4)
+    result = trim.search(device)
+    assert abs(result.offset) <= lsb * (0.5 + abs(step - 1))
+
+
+@pytest.mark.parametrize("average", [1, trim.AVERAGE])
+@pytest.mark.parametrize("codes", [-16, -8, -4, -2, -1, 1, 2, 4, 8, 16])
+def test_step_band_holds_every_good_step(average, codes):
+    low, high = trim.step_band(codes, average)
+    for lsb in (trim.LSB_LOW, trim.LSB_HIGH):
+        assert low < codes * lsb - trim.STEP_ERROR and codes * lsb + trim.STEP_ERROR < high
+
+
+@pytest.mark.parametrize("codes", [-16, -8, -4, -2, -1, 1, 2, 4, 8, 16])
+def test_step_band_holds_no_stuck_or_reversed_step(codes):
+    low, high = trim.step_band(codes)
+    assert not low <= 0.0 <= high
+    assert not low <= -codes * LSB <= high
+
+
+def test_single_sample_reading_still_finds_a_dead_first_step():
+    low, high = trim.step_band(16, average=1)
+    assert not low <= 0.0 <= high
+
+
+@pytest.mark.parametrize("offset_mv", [-0.5, 0.5, -1.4, 1.4])
+def test_stuck_trim_pins_fail_with_no_response(offset_mv):
+    device = Weighted(offset_mv * 1e-3, [0.0] * trim.BITS, seed=5)
+    with pytest.raises(trim.PartFailure, match="no response") as failure:
+        trim.search(device)
+    assert failure.value.reason == "no_response"
+    assert device.code == trim.START_CODE
+
+
+@pytest.mark.parametrize("noise", [0.0, trim.NOISE, 3 * trim.NOISE])
+@pytest.mark.parametrize("offset_mv", [-12.5, 3.0])
+def test_dead_channel_fails_with_no_response(noise, offset_mv):
+    channel = np.random.default_rng(6)
+    device = Weighted(offset_mv * 1e-3, binary(), sample=lambda output: channel.normal(0.0, noise))
+    with pytest.raises(trim.PartFailure, match="tester channel is dead or the trim pins are stuck") as failure:
+        trim.search(device)
+    assert failure.value.reason == "no_response"
+
+
+@pytest.mark.parametrize("offset_mv", [-12.5, -0.2, 4.2, 20.0])
+def test_swapped_polarity_fails_with_wrong_sign(offset_mv):
+    device = Weighted(offset_mv * 1e-3, binary(), seed=9, sample=lambda output: -output)
+    with pytest.raises(trim.PartFailure, match="polarity is swapped") as failure:
+        trim.search(device)
+    assert failure.value.reason == "wrong_sign"
+
+
+@pytest.mark.parametrize("bit", range(5))
+@pytest.mark.parametrize("offset_mv", [-12.5, -3.0, 4.2, 10.0])
+def test_reversed_bit_fails_and_is_named(bit, offset_mv):
+    device = Weighted(offset_mv * 1e-3 + 2 ** bit * LSB, binary(**{f"b{bit}": -2.0 ** bit}), seed=bit)
+    with pytest.raises(trim.PartFailure) as failure:
+        trim.search(device)
+    assert failure.value.reason == "wrong_bit"
+    assert f"t{bit}" in str(failure.value).split(":")[0]
+
+
+@pytest.mark.parametrize("bit", range(5))
+def test_dead_bit_fails_and_is_named(bit):
+    device = Weighted(-3e-3 + 2 ** (bit - 1) * LSB, binary(**{f"b{bit}": 0.0}), seed=bit)
+    with pytest.raises(trim.PartFailure) as failure:
+        trim.search(device)
+    assert failure.value.reason == "wrong_bit"
+    assert f"t{bit}" in str(failure.value).split(":")[0]
+
+
+@pytest.mark.xfail(strict=True, reason="the search toggles t5 only when code 32 reads above zero, so a part "
+                                       "whose code 32 reads below zero is trimmed in codes 32 to 63 and a "
+                                       "broken t5 is never read")
+@pytest.mark.parametrize("offset_mv, weight", [(12.0, 0.0), (45.0, -32.0)], ids=["dead", "reversed"])
+def test_broken_msb_fails(offset_mv, weight):
+    device = Weighted(offset_mv * 1e-3, binary(b5=weight), seed=10)
+    assert device.output(32) < 0
+    with pytest.raises(trim.PartFailure):
+        trim.search(device)
+
+
+def test_broken_msb_fails_when_the_search_crosses_it():
+    device = Weighted(40e-3, binary(b5=0.0), seed=10)
+    assert device.output(32) > 0
+    with pytest.raises(trim.PartFailure, match="t5") as failure:
+        trim.search(device)
+    assert failure.value.reason == "wrong_bit"
+
+
+def test_oversized_lsb_fails_with_wrong_step():
+    with pytest.raises(trim.PartFailure, match="4.10 times as far as expected") as failure:
+        trim.search(trim.SimulatedDevice(4e-3, lsb=4e-3, code=32))
+    assert failure.value.reason == "wrong_step"
+
+
+def test_garbled_reading_is_unusable_input_and_not_a_failed_part():
+    device = trim.SimulatedDevice(-12.5e-3, code=32)
+    with pytest.raises(trim.UnusableInput):
+        trim.search(Faulty(device, 2, lambda values: values[:3] + ["0.1V"] + values[4:]))
+
+
+def test_tester_fault_is_unusable_input():
+    device = trim.SimulatedDevice(3e-3, code=20)
+
+    def timeout(values):
+        raise OSError("channel 3 timed out")
+
+    with pytest.raises(trim.UnusableInput):
+        trim.search(Faulty(device, 4, timeout), start=20)
+
+
+@pytest.mark.parametrize("limit", [0.0, trim.LARGEST_LIMIT * 1.001, 1.5])
+def test_limit_beyond_half_the_reach_is_refused(limit):
+    with pytest.raises(ValueError):
+        trim.search(trim.SimulatedDevice(0.0), limit=limit)
+
+
+# broken parts and channels, recorded
+
+BROKEN = [
+    ("trim_dead_noise.csv", "no_response"),
+    ("trim_dead_zero.csv", "no_response"),
+    ("trim_stuck_positive.csv", "no_response"),
+    ("trim_stuck_negative.csv", "no_response"),
+    ("trim_bit_reversed.csv", "wrong_bit"),
+    ("trim_swapped.csv", "wrong_sign"),
+]
+
+
+@pytest.mark.parametrize("name, reason", BROKEN)
+def test_broken_recording_fails_with_its_reason(capsys, name, reason):
+    code, out, err = status(capsys, "--recorded", str(CASES / name))
+    assert code == trim.FAILED
+    assert out == [f"reason = {reason}"]
+    assert err.startswith("trim: ") and "unusable" not in err
+
+
+def test_reversed_bit_recording_names_the_bit(capsys):
+    code, out, err = status(capsys, "--recorded", str(CASES / "trim_bit_reversed.csv"))
+    assert "bit 1 (t1) moves the output the wrong way: code 44 to 46" in err
+
+
+@pytest.mark.parametrize("name", [name for name, reason in BROKEN if name != "trim_swapped.csv"])
+def test_broken_recording_passes_without_the_response_check(monkeypatch, capsys, name):
+    monkeypatch.setattr(trim, "response_fault", lambda readings, average: None)
+    code, out, err = status(capsys, "--recorded", str(CASES / name))
+    assert code == trim.TRIMMED
+    assert any(line.startswith("code = ") for line in out)
+
+
+def test_recorded_part_just_inside_the_reach_passes(capsys):
+    code, out, err = status(capsys, "--recorded", str(CASES / "trim_end_of_reach.csv"))
+    assert code == trim.TRIMMED
+    assert "code = 63" in out and "end_code = yes" in out
+
+
+def test_recorded_good_part_passes(capsys):
+    code, out, err = status(capsys, "--recorded", str(CASES / "trim_recorded.csv"))
+    assert code == trim.TRIMMED
+    assert out == ["code = 44", "offset_trimmed_mv = -0.3138", "end_code = no"]
+
+
+@pytest.mark.parametrize("name, found", [
+    ("absent.csv", "absent.csv"),
+    ("trim_garbled.csv", "not a number"),
+    ("trim_missing_code.csv", "no recording for code 40"),
+    ("trim_truncated.csv", "ends after 71 samples"),
+])
+def test_unusable_recording_exits_3(capsys, name, found):
+    code, out, err = status(capsys, "--recorded", str(CASES / name))
+    assert code == trim.UNUSABLE
+    assert out == []
+    assert err.startswith("trim: unusable input: ") and found in err
+
+
+def test_generated_recordings_say_so():
+    for name, reason in BROKEN + [("trim_end_of_reach.csv", None), ("trim_missing_code.csv", None)]:
+        lines = (CASES / name).read_text().splitlines()
+        assert lines[1].startswith("# generated by tests/cases/trim_cases.py"), name
+
+
+# exit statuses
+
+def test_part_beyond_the_reach_gives_its_nearest_end_code(capsys):
+    code, out, err = status(capsys, "--offset-mv", "-33", "--noise-mv", "0")
+    assert code == trim.FAILED
+    assert out == ["reason = beyond_reach", "nearest_end_code = 63"]
+    assert "still below zero" in err
+
+
+def test_residual_beyond_a_tight_limit_fails_without_an_end_code(capsys):
+    code, out, err = status(capsys, "--offset-mv", "4.5", "--noise-mv", "0", "--limit-mv", "0.1")
+    assert code == trim.FAILED
+    assert out == ["reason = beyond_limit"]
+    assert "code 27 is 0.108 mV, beyond the 0.1 mV limit" in err
+
+
+@pytest.mark.parametrize("value", ["1500", "15.38", "0"])
+def test_limit_beyond_half_the_reach_is_a_usage_error(capsys, value):
+    assert "argument --limit-mv:" in refused(capsys, "--offset-mv", "100", "--limit-mv", value)
+
+
+def test_limit_of_half_the_reach_is_taken(capsys):
+    code, out, err = status(capsys, "--offset-mv", "4.2", "--limit-mv", "15.37")
+    assert code == trim.TRIMMED
+
+
+def test_help_gives_the_statuses_and_the_recording(capsys):
+    with pytest.raises(SystemExit) as stop:
+        trim.main(["--help"])
+    assert stop.value.code == 0
+    out = capsys.readouterr().out
+    for line in ("  0  trimmed", "  1  failed part", "  2  usage error", "  3  input that can't be used"):
+        assert line in out
+    assert "differential output (outp - outn) in volts" in out
+    assert f"first {trim.DISCARD} samples of a row and averages the next {trim.AVERAGE}" in out
+    for reason in trim.REASONS:
+        assert f"  {reason} " in out
+
+
+@pytest.mark.parametrize("argv, expected", [
+    (["--recorded", str(CASES / "trim_recorded.csv")], 0),
+    (["--recorded", str(CASES / "trim_stuck_negative.csv")], 1),
+    (["--offset-mv", "100", "--limit-mv", "1500"], 2),
+    (["--recorded", str(CASES / "trim_missing_code.csv")], 3),
+])
+def test_module_exit_statuses(argv, expected):
+    run = subprocess.run([sys.executable, "-m", "opaleap.trim", *argv],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert run.returncode == expected, run.stderr
+    assert "Traceback" not in run.stderr

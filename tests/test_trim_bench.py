@@ -58,6 +58,14 @@ def test_searched_code_is_the_nearest_code_on_the_line():
             assert trim_bench.searched_code(*line(offset, lsb)) == expected
 
 
+def test_line_that_the_search_refuses_still_gets_its_nearest_code(capsys):
+    # an LSB of 1.2 mV is beyond the DAC's rows, so the search fails the steps
+    lsb = 1.2e-3
+    offset = -(20 - 31.5) * lsb
+    assert trim_bench.searched_code(*line(offset, lsb)) == 20
+    assert "refuses the line" in capsys.readouterr().err
+
+
 def test_searched_code_rejects_a_broken_line():
     with pytest.raises(trim.TrimError):
         trim_bench.searched_code(0.7, 0.8)
