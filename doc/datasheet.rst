@@ -355,10 +355,13 @@ clock period (``read``). From the command line it runs against a simulated devic
    refused.
 3. The code is found by successive approximation from t5 down to t0. A bit is kept
    when the reading with it set is still below zero. The code and its neighbour across
-   zero are then compared, and the one with the smaller reading is set.
-4. Every step between two readings must move the output by the codes stepped times the
+   zero are then compared, and the one with the smaller reading is taken.
+4. When code 32 reads below zero, every reading so far holds t5 set. The code found
+   minus 32 is then read as well, so that t5 is stepped once, and the tester is set
+   back to the code found.
+5. Every step between two readings must move the output by the codes stepped times the
    LSB, within the tolerance below. A part whose steps do not fails with its reason.
-5. The residual at the best code is judged against the tester's limit (1.5 mV by
+6. The residual at the best code is judged against the tester's limit (1.5 mV by
    default, ``--limit-mv``). A part just outside the reach passes at an end code when
    its residual is inside the limit. A limit above 15.37 mV, half the reach, is refused
    as a typing error.
@@ -369,11 +372,10 @@ of the largest bit, 0.1 mV is the settling left after the discard, and 0.09 mV i
 standard deviations of the difference of two readings at 0.1 mV rms a sample. A
 16-code step must read 14.55 to 16.69 mV and a one-code step 0.26 to 1.69 mV. The 20
 extracted samples at tt (LSB 0.972 to 0.975 mV, carry step 0.85 to 1.12 LSB, CI at
-commit 1f05a95) use less than a third of the carry allowance. Note that t5 is only
-switched when code 32 reads above zero, so a broken t5 on a part whose code 32 reads
-below zero is not seen.
+commit 1f05a95) use less than a third of the carry allowance.
 
-A trim takes at most seven readings of 114 periods, which is 80 us at 10 MHz. Every
+A trim takes at most seven readings of 114 periods, which is 80 us at 10 MHz, because
+the neighbour above the code found is always a trial already read. Every
 reading must hold the number of samples asked for, every sample must be a finite number,
 and none may exceed 0.6 V in magnitude. Any failure sets the tester back to the code it
 held before the trim.

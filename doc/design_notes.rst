@@ -1093,14 +1093,21 @@ dead or the trim pins stuck, because the search only compared each reading with 
 search now checks every step between two readings against the DAC's LSB row, widened by
 half an LSB for the carry row, the settling left after the discard and the reading noise,
 and fails the part with its reason (tests/cases/trim_cases.py writes the broken-part
-recordings from the recorded case and the ladder's step response). One gap is left. The
-search switches t5 only when code 32 reads above zero, so a part whose code 32 reads below
-zero is trimmed in codes 32 to 63 with t5 held, and a dead or reversed t5 passes at a code
-whose residual is inside the limit. In a sweep of the synthetic device (ideal ladder,
-0.1 mV noise, 600 offsets each) a reversed t5 passed 310 times and a dead t5 343 times,
-while every fault of t0 to t4 failed. Closing it needs one more reading with t5 flipped (a
-32-code step, which settles within the discard), and a row for that code that the recorded
-cases do not hold, so tests/test_trim.py keeps test_broken_msb_fails as a listed miss.
+recordings from the recorded case and the ladder's step response).
+
+The search switches t5 only when code 32 reads above zero, so a part whose code 32 reads
+below zero was trimmed in codes 32 to 63 with t5 held, and a dead or reversed t5 passed at
+a code whose residual was inside the limit (310 and 343 of 600 offsets of the synthetic
+device). A search whose readings all hold t5 set now reads the code found minus 32 as
+well and then sets the code found again. The step into that reading is 32 codes, or 33
+from the neighbour above, and settles within the 50-period discard. The trim still takes
+at most seven readings, because the neighbour above the code found is always the last
+trial refused and is already read. A dead t5 pulls the least-squares gain of the steps
+down to about 0.25, where it read as no response, so a single bit off its weight is now
+named before the gain is judged. In a sweep of the synthetic device (ideal ladder, 0.1 mV
+noise, 600 offsets from -40 to 40 mV) every dead and every reversed t5 failed with
+wrong_bit naming t5. The recorded cases hold the extra code as a generated row that
+tests/cases/trim_cases.py appends with a note, and the rows recorded are unchanged.
 
 Second circuit fault
 --------------------

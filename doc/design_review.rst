@@ -276,13 +276,13 @@ new user would.
      - Every step between two readings must move the output by the codes stepped times
        0.9524 to 1.0 mV, widened by 0.69 mV (carry row, settling, reading noise). A part
        that misses fails with reason no_response, wrong_sign, wrong_bit (naming the bit)
-       or wrong_step. A broken t5 on a part whose code 32 reads below zero stays unseen
-       (listed miss).
+       or wrong_step. A search that holds t5 reads the code found minus 32 as well, so a
+       broken t5 fails with wrong_bit.
      - tests/test_trim.py (recordings trim_dead_noise, trim_dead_zero,
        trim_stuck_positive, trim_stuck_negative, trim_bit_reversed and trim_swapped from
        tests/cases/trim_cases.py, each passing with the check patched out; good parts at
-       the edges of the DAC rows; every bit reversed and dead; test_broken_msb_fails
-       xfail)
+       the edges of the DAC rows; every bit reversed and dead; dead and reversed t5 on
+       parts whose code 32 reads below zero)
    * - R21
      - An offset beyond the reach, a file with a code missing and a garbled file all
        exited 1 with a 'trim:' line, so a tester could not sort scrap from retest.

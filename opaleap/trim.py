@@ -13,6 +13,7 @@ from opaleap import model
 
 CODES = 64
 BITS = 6
+MSB = 1 << BITS - 1
 START_CODE = 32
 LSB = 0.976e-3
 
@@ -153,10 +154,11 @@ def level(tester, code, discard=DISCARD, average=AVERAGE):
 def search(tester, start=START_CODE, discard=DISCARD, average=AVERAGE, limit=TRIMMED_LIMIT):
     """Trim code of the device on tester and its averaged offset (V).
 
-    start is the code that the tester holds before the search. A part passes when every
-    step between two readings moves the output as the trim should and the offset at its
-    best code is within limit (V), an end code included. Any failure sets the tester back
-    to start. A failed part raises PartFailure with its reason (OutOfRange for an offset
+    start is the code that the tester holds before the search. A search whose readings all
+    hold t5 set reads the code found with t5 cleared as well, so that t5 is stepped once. A
+    part passes when every step between two readings moves the output as the trim should
+    and the offset at its best code is within limit (V), an end code included, and the
+    tester is left at that code. Any failure sets the tester back to start. A failed part raises PartFailure with its reason (OutOfRange for an offset
     beyond the reach by more than limit), and a reading or tester that can't be used
     raises UnusableInput.
     """
@@ -210,6 +212,11 @@ def successive_approximation(tester, discard, average, limit):
             if 0 <= neighbour < CODES and abs(reading(neighbour)) < abs(residual):
                 code = neighbour
 
+    # A part whose code 32 reads below zero keeps t5 set in every reading, so its t5 would
+    # never be stepped. One more reading with t5 cleared gives the response check that step.
+    if all(read & MSB for read in levels):
+        reading(code - MSB)
+
     residual = levels[code]
     verdict = None
     if abs(residual) > limit:
@@ -250,6 +257,29 @@ def response_fault(readings, average=AVERAGE):
         return None
     codes = np.array([second - first for first, second, _ in steps], dtype=float)
     moves = np.array([moved for _, _, moved in steps])
+
+    # bit weights that the steps determine
+    toggles = np.array([[(second >> bit & 1) - (first >> bit & 1) for bit in range(BITS)]
+                        for first, second, _ in steps], dtype=float)
+    solver = np.linalg.pinv(toggles)
+    weights = solver @ moves
+    determined = np.isclose(solver @ toggles, np.eye(BITS), atol=1e-9).all(axis=1)
+    nominal = 2.0 ** np.arange(BITS) * LSB
+    broken = [bit for bit in range(BITS) if determined[bit] and abs(weights[bit] - nominal[bit]) > nominal[bit] / 2]
+
+    # A single bit off its weight is named before the gain is judged, because the 32-code
+    # step of a dead t5 pulls the gain of a search down to about 0.25.
+    if len(broken) == 1:
+        bit = broken[0]
+        if weights[bit] <= -nominal[bit] / 2:
+            how = "moves the output the wrong way"
+        elif weights[bit] < nominal[bit] / 2:
+            how = "does not move the output"
+        else:
+            how = f"moves the output {weights[bit] / nominal[bit]:.2f} times as far as it should"
+        first, second, moved = next(step for step in wrong if (step[0] ^ step[1]) >> bit & 1)
+        return "wrong_bit", f"bit {bit} (t{bit}) {how}: {account(first, second, moved, average)}"
+
     # least-squares ratio of the moves to their nominal, rounded so that it never reads -0.00
     gain = round(float(moves @ codes / (codes @ codes) / LSB), 2) + 0.0
 
@@ -265,25 +295,6 @@ def response_fault(readings, average=AVERAGE):
         first, second, moved = steps[0]
         return "wrong_sign", (f"wrong sign: {account(first, second, moved, average)}, and every step moves "
                               f"it against the code, so the output polarity is swapped")
-
-    # bit weights that the steps determine
-    toggles = np.array([[(second >> bit & 1) - (first >> bit & 1) for bit in range(BITS)]
-                        for first, second, _ in steps], dtype=float)
-    solver = np.linalg.pinv(toggles)
-    weights = solver @ moves
-    determined = np.isclose(solver @ toggles, np.eye(BITS), atol=1e-9).all(axis=1)
-    nominal = 2.0 ** np.arange(BITS) * LSB
-    broken = [bit for bit in range(BITS) if determined[bit] and abs(weights[bit] - nominal[bit]) > nominal[bit] / 2]
-    if len(broken) == 1:
-        bit = broken[0]
-        if weights[bit] <= -nominal[bit] / 2:
-            how = "moves the output the wrong way"
-        elif weights[bit] < nominal[bit] / 2:
-            how = "does not move the output"
-        else:
-            how = f"moves the output {weights[bit] / nominal[bit]:.2f} times as far as it should"
-        first, second, moved = next(step for step in wrong if (step[0] ^ step[1]) >> bit & 1)
-        return "wrong_bit", f"bit {bit} (t{bit}) {how}: {account(first, second, moved, average)}"
 
     # a wrong step whose bits the other steps can't tell apart
     first, second, moved = wrong[0]
@@ -470,9 +481,10 @@ recording:
   end-of-p2 samples of the differential output (outp - outn) in volts, one a
   clock period, that followed the change to that code. The search discards the
   first {DISCARD} samples of a row and averages the next {AVERAGE} ({DISCARD + AVERAGE} samples with the
-  default --discard and --average). Lines that start with # are comments, and
-  the first one names the device. A code that the search reads and the file
-  lacks makes the input unusable.
+  default --discard and --average). The search reads at most seven codes, the
+  last one with t5 cleared when every code before it held t5 set. Lines that
+  start with # are comments, and the first one names the device. A code that
+  the search reads and the file lacks makes the input unusable.
 
 exit status:
   {TRIMMED}  trimmed: code, offset_trimmed_mv and end_code on standard output

@@ -459,15 +459,13 @@ def test_dead_bit_fails_and_is_named(bit):
     assert f"t{bit}" in str(failure.value).split(":")[0]
 
 
-@pytest.mark.xfail(strict=True, reason="the search toggles t5 only when code 32 reads above zero, so a part "
-                                       "whose code 32 reads below zero is trimmed in codes 32 to 63 and a "
-                                       "broken t5 is never read")
 @pytest.mark.parametrize("offset_mv, weight", [(12.0, 0.0), (45.0, -32.0)], ids=["dead", "reversed"])
 def test_broken_msb_fails(offset_mv, weight):
     device = Weighted(offset_mv * 1e-3, binary(b5=weight), seed=10)
     assert device.output(32) < 0
-    with pytest.raises(trim.PartFailure):
+    with pytest.raises(trim.PartFailure, match="t5") as failure:
         trim.search(device)
+    assert failure.value.reason == "wrong_bit"
 
 
 def test_broken_msb_fails_when_the_search_crosses_it():
@@ -476,6 +474,118 @@ def test_broken_msb_fails_when_the_search_crosses_it():
     with pytest.raises(trim.PartFailure, match="t5") as failure:
         trim.search(device)
     assert failure.value.reason == "wrong_bit"
+
+
+class Logged:
+    """Tester that logs the codes set and the codes read of the device that it wraps."""
+
+    def __init__(self, device):
+        self.device = device
+        self.set = []
+        self.read_codes = []
+
+    def set_code(self, code):
+        self.set.append(code)
+        self.device.set_code(code)
+
+    def read(self, count):
+        if not self.read_codes or self.read_codes[-1][1] != len(self.set):
+            self.read_codes.append((self.set[-1], len(self.set)))
+        return self.device.read(count)
+
+    @property
+    def readings(self):
+        return [code for code, _ in self.read_codes]
+
+
+# the reading with t5 cleared
+
+@pytest.mark.parametrize("code, residual", [(32, -0.3), (33, -0.3), (33, 0.3), (44, -0.3), (44, 0.3),
+                                            (62, -0.3), (62, 0.3), (63, -0.3), (63, 0.3)])
+def test_search_holding_t5_reads_it_cleared_and_ends_at_its_code(code, residual):
+    tester = Logged(device_for(code, residual, seed=11))
+    result = trim.search(tester)
+    assert result.code == code
+    assert all(read & trim.MSB for read in tester.readings[:-1])
+    assert tester.readings[-1] == code - 32
+    assert tester.set[-1] == code and tester.device.code == code
+
+
+@pytest.mark.parametrize("code, residual", [(0, -0.3), (1, 0.3), (16, -0.3), (31, 0.3), (32, 0.3)])
+def test_search_that_clears_t5_reads_nothing_more(code, residual):
+    tester = Logged(device_for(code, residual, seed=11))
+    assert trim.search(tester).code == code
+    assert 16 in tester.readings
+    assert tester.device.code == code
+
+
+@pytest.mark.parametrize("code, residual", [(63, -0.2), (63, -1.5), (32, -0.45), (0, 0.2), (0, 1.5)])
+def test_good_part_at_each_end_of_the_reach_passes(code, residual):
+    tester = Logged(device_for(code, residual, seed=12))
+    result = trim.search(tester)
+    assert result.code == code and result.at_end == (code != 32)
+    assert (tester.readings[-1] == code - 32) == (code >= 32)
+    assert tester.device.code == code
+
+
+def test_at_most_seven_readings():
+    # the neighbour above a code is always the last trial refused, so the reading with t5
+    # cleared is at most the seventh, as is the reading of code 0
+    counts = {}
+    for index, offset in enumerate(np.linspace(-33e-3, 33e-3, 661)):
+        tester = Logged(trim.SimulatedDevice(offset, seed=index))
+        try:
+            trim.search(tester)
+        except trim.PartFailure:
+            pass
+        counts[len(tester.readings)] = counts.get(len(tester.readings), 0) + 1
+    assert max(counts) == 7 and min(counts) == 6
+
+
+def test_least_discard_settles_the_t5_reading():
+    for code in (32, 45, 62):
+        device = device_for(code, -0.3, noise=0)
+        assert trim.search(device, discard=trim.LEAST_DISCARD, average=1).code == code
+
+
+# at 1.5, 11.5 and 23 mV the dead t5 takes the gain of the steps to 0.25
+@pytest.mark.parametrize("offset_mv", [1.0, 1.5, 6.0, 11.5, 12.0, 20.0, 23.0, 28.0])
+def test_dead_msb_fails_and_is_named(offset_mv):
+    tester = Logged(Weighted(offset_mv * 1e-3, binary(b5=0.0), seed=13))
+    assert tester.device.output(32) < 0
+    with pytest.raises(trim.PartFailure, match="does not move the output") as failure:
+        trim.search(tester)
+    assert failure.value.reason == "wrong_bit"
+    assert "t5" in str(failure.value).split(":")[0]
+    assert tester.device.code == trim.START_CODE
+
+
+@pytest.mark.parametrize("offset_mv", [33.0, 40.0, 45.0, 55.0, 60.0])
+def test_reversed_msb_fails_and_is_named(offset_mv):
+    tester = Logged(Weighted(offset_mv * 1e-3, binary(b5=-32.0), seed=14))
+    assert tester.device.output(32) < 0
+    with pytest.raises(trim.PartFailure, match="moves the output the wrong way") as failure:
+        trim.search(tester)
+    assert failure.value.reason == "wrong_bit"
+    assert "t5" in str(failure.value).split(":")[0]
+    assert tester.device.code == trim.START_CODE
+
+
+def test_recorded_part_reads_code_12_and_ends_at_44():
+    tester = Logged(trim.RecordedDevice(CASES / "trim_recorded.csv"))
+    assert trim.search(tester).code == 44
+    assert tester.readings == [32, 48, 40, 44, 46, 45, 12]
+    assert tester.device.code == 44
+
+
+def test_appended_rows_say_so():
+    for name in ("trim_recorded.csv", "trim_bom.csv", "trim_missing_code.csv", "trim_bit_reversed.csv",
+                 "trim_end_of_reach.csv", "trim_stuck_negative.csv"):
+        lines = (CASES / name).read_text(encoding="utf-8-sig").splitlines()
+        note = next(number for number, line in enumerate(lines) if line.startswith("# appended by"))
+        assert "generated" in lines[note] and "t5 cleared" in lines[note], name
+        assert lines[note + 1].split(",")[0] in lines[note], name
+        assert note + 2 == len(lines), name
 
 
 def test_oversized_lsb_fails_with_wrong_step():
@@ -605,6 +715,7 @@ def test_help_gives_the_statuses_and_the_recording(capsys):
         assert line in out
     assert "differential output (outp - outn) in volts" in out
     assert f"first {trim.DISCARD} samples of a row and averages the next {trim.AVERAGE}" in out
+    assert "at most seven codes" in out
     for reason in trim.REASONS:
         assert f"  {reason} " in out
 
