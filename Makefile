@@ -71,10 +71,15 @@ crossings: $(CROSSING_RUNS)
 		--out doc/crossings_table.rst
 
 # a run that fails keeps its log, so its miss is recorded too
-build/crossings/%.log:
+build/crossings/%.log: | build/crossings/revision.txt
 	@mkdir -p $(dir $@)
 	-signoff sim crossings/crossings.toml $(notdir $(basename $@)) --corner $(notdir $(patsubst %/,%,$(dir $@))) \
 		--samples 0 --out $(basename $@) > $@ 2>&1
+
+# the commit that the runs simulate, for the table
+build/crossings/revision.txt:
+	@mkdir -p $(dir $@)
+	@echo "commit $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')" > $@
 
 # trim bench once with half the time step and a tenth of the tolerance
 trim-check:

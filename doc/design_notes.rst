@@ -710,147 +710,19 @@ moves the gain at 500 kHz by +0.11 dB and the attenuation at 1.5 MHz by -0.18 dB
 leaves int1's ratios and its drawn array as they are. The run of the final netlist:
 
 ``make -j4 crossings`` at commit 2dbb378 held all 114 rows of the project and of the
-specification at the six crossings (build/crossings/rows.txt). The gain at 500 kHz keeps at
-least 0.297 dB from its limits (F), HD3 is -71.3 dBc or lower, the model agrees within
-0.147 dB, and the int3 step of the OTA bench settles in 34.6 ns at F, where the landed
-netlist of 2026-12-24 took 41.55 ns.
+specification at the six crossings, with at least 0.297 dB of gain margin (F). Its table was
+typed into these notes by hand, and its switch.g_min_us row held figures that no run gave
+(0.113 to 0.128 uS at C to F, where the runs gave 1447 to 2351 uS). make crossings now
+writes the table from its logs with crossings/table.py, into doc/crossings_table.rst, which
+is included below. A row that missed, or a run that printed no row, is written as such.
 
-.. list-table::
-   :header-rows: 1
+The run with int1 at 30 uA and int1's step row (``make -j4 crossings`` at commit 582d034,
+int1 extracted, other blocks schematic, no mismatch) held all 120 rows. The gain at 500 kHz
+keeps at least 0.318 dB from its limits (F), HD3 is -71.2 dBc or lower, the model agrees
+within 0.125 dB, and int1's step settles in 38.05 ns at F.
 
-   * - figure and limit
-     - A
-     - B
-     - C
-     - D
-     - E
-     - F
-   * - ota.a0_db (dB), at least 60
-     - 69.23
-     - 75.91
-     - 74.06
-     - 69.23
-     - 72.40
-     - 71.07
-   * - ota.settle_ns (ns), at most 40
-     - 27.66
-     - 31.18
-     - 21.18
-     - 31.03
-     - 27.53
-     - 34.64
-   * - ota.cm_err_mv (mV), at most 5
-     - 1.17
-     - 0.88
-     - 1.29
-     - 1.97
-     - 1.26
-     - 2.56
-   * - startup.settle_us (us), at most 20
-     - 0.90
-     - 0.88
-     - 0.90
-     - 0.90
-     - 1.50
-     - 1.50
-   * - startup.cm_error_mv (mV), band 10
-     - 5.65
-     - 3.09
-     - 4.14
-     - 5.46
-     - 3.01
-     - 5.03
-   * - response.gain_500k_db (dB), -3.5 to -2.5
-     - -3.084
-     - -3.067
-     - -3.088
-     - -3.127
-     - -3.089
-     - -3.203
-   * - response.atten_1m5_db (dB), at least 26
-     - 28.08
-     - 28.05
-     - 28.11
-     - 28.21
-     - 28.09
-     - 28.37
-   * - response.gain_error_db (dB), at most 0.3
-     - 0.025
-     - 0.016
-     - 0.034
-     - 0.065
-     - 0.037
-     - 0.147
-   * - distortion.hd3_dbc (dBc), at most -50 (stretch -60)
-     - -87.7
-     - -84.7
-     - -96.1
-     - -84.3
-     - -72.6
-     - -71.3
-   * - switch.g_0v55_us (uS), at least 500
-     - 4627
-     - 9216
-     - 6491
-     - 4627
-     - 3391
-     - 2938
-   * - switch.g_min_us (uS), at least 500
-     - 2184
-     - 3018
-     - 2351
-     - 2184
-     - 1331
-     - 1447
-   * - clkgen.nonoverlap_ns (ns), at least 1
-     - 1.31
-     - 1.83
-     - 2.00
-     - 1.98
-     - 1.68
-     - 2.23
-   * - clkgen.nonoverlap_max_ns (ns), at most 4
-     - 2.39
-     - 3.00
-     - 3.20
-     - 3.17
-     - 2.83
-     - 3.70
-   * - clkgen.lead_margin_ns (ns), at least 0
-     - 0.25
-     - 0.42
-     - 0.41
-     - 0.43
-     - 0.28
-     - 0.46
-   * - clkgen.edge_ns (ns), at most 1
-     - 0.55
-     - 0.70
-     - 0.84
-     - 0.68
-     - 0.51
-     - 0.87
-   * - clkgen.high_ns (ns), at least 44
-     - 48.5
-     - 48.0
-     - 48.0
-     - 48.0
-     - 48.3
-     - 47.6
-   * - trimdac.lsb_mv (mV), 0.9524 to 1.0
-     - 0.976
-     - 0.972
-     - 0.972
-     - 0.970
-     - 0.977
-     - 0.971
-   * - trimdac.bridge_min_v (V), at least 0
-     - 0.131
-     - 0.117
-     - 0.113
-     - 0.128
-     - 0.125
-     - 0.123
+.. include:: crossings_table.rst
+
 Response bench
 --------------
 
