@@ -7,7 +7,8 @@ with its fix and with the test or run that covers it. A second reading of the pl
 added case N1. Cases R10 to R14 were found by reading the noise model and the block
 runs against a rerun of the noise bench at tt and a device summary of int1's in-place
 noise deck, and cases T1 to T10 by running the trim command and the plot script as a
-new user would.
+new user would. Cases R15 to R22 were found by reading the scaled design against its
+benches, its notes and the trim command.
 
 .. list-table::
    :header-rows: 1
