@@ -3,7 +3,7 @@ CONFIG := signoff/opaleap.toml
 CORNER ?= tt
 BENCH ?= response
 
-.PHONY: run sim test unit rules signoff caps clean drift trim-check crossings layout extract layout-png records datasheet
+.PHONY: run sim test unit rules signoff caps clean drift trim-check crossings layout extract layout-png records datasheet linearity
 
 # response bench at the typical corner on the extracted int1, which make extract writes first;
 # the bench's steps are shown from its log while it runs, and its figures at the end
@@ -112,3 +112,17 @@ $(DATASHEET_RUNS):
 	@mkdir -p build/datasheet
 	-signoff sim $(CONFIG) $(firstword $(subst _, ,$(notdir $@))) \
 		--corner $(patsubst $(firstword $(subst _, ,$(notdir $@)))_%,%,$(notdir $@)) --out $@ > $@.log 2>&1
+
+# HD3 at four tone amplitudes and the three corners, outside CI: twelve distortion runs of
+# about 5 minutes, three at a time, then doc/linearity.txt and doc/linearity.png with the noise
+# of the make datasheet runs. The larger tones miss the hd3 rows by design, so the status of
+# signoff sim is ignored, and doc/linearity.py stops on a run that printed no figures
+LINEARITY_RUN := build/linearity
+LINEARITY_NOISE := $(filter build/datasheet/noise_%,$(DATASHEET_RUNS))
+
+linearity: $(LINEARITY_NOISE)
+	rm -rf $(LINEARITY_RUN)
+	@mkdir -p build
+	-signoff sim $(CONFIG) distortion --corner tt,slow_cold,fast_hot --at tone_vppd=0.2,0.4,0.8,1.2 \
+		-j 3 --out $(LINEARITY_RUN) > $(LINEARITY_RUN).log 2>&1
+	$(PYTHON) doc/linearity.py $(LINEARITY_RUN) --noise 'build/datasheet/noise_{corner}' --command 'make linearity'

@@ -1,9 +1,11 @@
-opaleap distortion, one 0.4 Vppd tone at 200 kHz
+opaleap distortion, one 200 kHz tone of tone_vppd differential (0.4 Vppd for the row)
 .include fixture.sp
 
-* 0.1 V peak a side
-vap sigp cm sin(0 100m 200k)
-van sign cm sin(0 100m 200k 0 0 180)
+.param tone_vppd=0.4
+
+* a quarter of the differential peak-to-peak a side
+vap sigp cm sin(0 {tone_vppd/4} 200k)
+van sign cm sin(0 {tone_vppd/4} 200k 0 0 180)
 
 .control
 set wr_singlescale

@@ -22,6 +22,10 @@ xsv1p tap bap cap_cmim w=39.11u l=39.11u $ 2301 fF
 xsv1n tan ban cap_cmim w=39.11u l=39.11u $ 2301 fF
 xcbap bap vss cparasitic c=16.8f
 xcban ban vss cparasitic c=16.8f
+* The late gate's channel charge pulls the open plates down by up to 0.45 V at the end of p1
+* (fast_hot), and a top plate below ground turns on the early switch to the holding summing node.
+xctap tap vss cap_cmim w=8u l=8u $ 97 fF, keeps the top plate above ground at fast_hot
+xctan tan vss cap_cmim w=8u l=8u $ as xctap
 * 24u: 2.28 pF settles from the int1 output within the phase at slow_cold
 xmasnp an p1 bap vss sg13_lv_nmos w=24u l=1u ng=5
 xmaspp an p1b bap vdd sg13_lv_pmos w=24u l=1u ng=5
@@ -41,6 +45,8 @@ xsv3p tbp bbp cap_cmim w=30.94u l=30.94u $ 1441 fF
 xsv3n tbn bbn cap_cmim w=30.94u l=30.94u $ 1441 fF
 xcbbp bbp vss cparasitic c=9.6f
 xcbbn bbn vss cparasitic c=9.6f
+xctbp tbp vss cap_cmim w=8u l=8u $ as xctap
+xctbn tbn vss cap_cmim w=8u l=8u $ as xctap
 xmbsnp bp p1 bbp vss sg13_lv_nmos w=14.4u l=1u ng=3
 xmbspp bp p1b bbp vdd sg13_lv_pmos w=14.4u l=1u ng=3
 xmbsnn bn p1 bbn vss sg13_lv_nmos w=14.4u l=1u ng=3
