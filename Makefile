@@ -79,7 +79,8 @@ build/crossings/%.log: | build/crossings/revision.txt
 # the commit that the runs simulate, for the table
 build/crossings/revision.txt:
 	@mkdir -p $(dir $@)
-	@echo "commit $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')" > $@
+	@changed=$$(git status --porcelain --untracked-files=no | awk '{print $$2}' | paste -sd ' ' -); \
+	echo "commit $$(git rev-parse --short HEAD)$${changed:+, changed in the work tree: $$changed}" > $@
 
 # trim bench once with half the time step and a tenth of the tolerance
 trim-check:

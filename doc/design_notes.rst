@@ -54,10 +54,13 @@ device above threshold settles slowly and nonlinearly.
 
 L = 1 um is the shortest length that keeps one device at least 100 mV above threshold
 over the whole swing, so every transmission gate at the signal common mode uses it. The
-input gate of int1 is 20 um a side, which gives at least 580 uS over the swing at
-slow_cold, so the 2 pF input cap behind the 1 kohm source settles with a 5.4 ns time
-constant. The switch bench keeps the conductance of that gate at 0.55 V, and its lowest
-value over the swing, as figures at every corner.
+input gate of int1 was first 20 um a side behind a 2 pF input capacitor. Since the
+capacitor scale it is 48 um a side behind 4.8 pF, about 10 um a pF. At its lowest
+conductance in make crossings (1331 uS, ss, -20 C, 1.08 V, bcs) the input branch settles
+behind the 1 kohm source with an 8.4 ns time constant, more than five of them within the
+phase. The switch bench keeps
+the conductance of that gate at 0.55 V, and its lowest value over the swing, as figures at
+every corner.
 
 Ladder synthesis
 ----------------
@@ -716,10 +719,12 @@ typed into these notes by hand, and its switch.g_min_us row held figures that no
 writes the table from its logs with crossings/table.py, into doc/crossings_table.rst, which
 is included below. A row that missed, or a run that printed no row, is written as such.
 
-The run with int1 at 30 uA and int1's step row (``make -j4 crossings`` at commit 582d034,
-int1 extracted, other blocks schematic, no mismatch) held all 120 rows. The gain at 500 kHz
-keeps at least 0.318 dB from its limits (F), HD3 is -71.2 dBc or lower, the model agrees
-within 0.125 dB, and int1's step settles in 38.05 ns at F.
+The run with int1 at 30 uA, int1's step row and the top-plate capacitors of int2
+(``make -j3 crossings`` at commit d500bab, int1 extracted, other blocks schematic, no
+mismatch) held all 120 rows. The gain at 500 kHz keeps at least 0.318 dB from its limits
+(F), HD3 is -71.1 dBc or lower, the model agrees within 0.126 dB, and int1's step settles in
+38.05 ns at F. The same run without the capacitors in int2 (commit 582d034) also held all
+120 rows, with HD3 at D of -84.3 dBc where the capacitors give -82.9.
 
 .. include:: crossings_table.rst
 
@@ -1067,7 +1072,7 @@ response bench prints the least gain and the least crossover, equal for all thre
 with which the model still holds both gain rows. At tt they are 35.2 dB and 12.8 MHz, and a
 12.8 MHz crossover leaves about 3 % of a step at the end of the 44 ns phase, so the gain rows
 need far less than the 0.1 % of the settling rows. int1's OTA crosses over at 37.1 MHz in
-place at tt (response bench, commit of this section's runs).
+place at tt (response run of make datasheet at commit d500bab).
 
 The clocked CMFB at int3's current leaves a larger common-mode error than at 10 uA: the
 worst of 8 samples is 4.55 mV at tt, 3.66 mV at slow_cold and 4.71 mV at fast_hot against
@@ -1170,3 +1175,144 @@ to 500 kHz, before and after the change:
 Silencing the load alone gives 110.6, 102.6 and 125.9 uVrms, and the rest of the fall comes
 from the network's split. The figures of the present netlist, with int1 at 30 uA, are in the
 datasheet.
+
+Distortion at slow_cold and fast_hot
+------------------------------------
+
+HD3 of the 0.4 Vppd tone at 200 kHz was -100.6 dBc at tt and -66.4 and -66.2 dBc at
+slow_cold and fast_hot (distortion deck, netlist of commit 582d034). The two corners have
+different causes, and both lie in the switches rather than in the OTAs.
+
+Each state is taken at the instant it is read (v1 and v3 at the end of p2, v2 at the end of
+p1) over 50 samples from 5 to 10 us. The ladder model's charge equations at 600 kHz turn the
+three third harmonics into the third-harmonic charge that each integrator receives every
+period, given below as a voltage on its own integrating capacitor. At 200 kHz the same
+equations leave a residual under 0.6 % of each state. The runs used the distortion deck with
+int1 extracted on the netlist of commit dcd7711 (int1 at 23.3 uA), with one change each, and
+read -66.5 dBc at both corners without a change. Ideal parts appear only in these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - change
+     - HD3 of v3 (dBc)
+     - charge of int1, int2, int3 (uV)
+   * - slow_cold
+     - none
+     - -66.5
+     - 30.8, 6.8, 16.0
+   * - slow_cold
+     - supply 1.2 V
+     - -88.4
+     - 5.8, 1.0, 0.7
+   * - slow_cold
+     - clock generator and phase lines at 1.2 V, other blocks at 1.08 V
+     - -88.9
+     - 4.5, 1.0, 0.6
+   * - slow_cold
+     - 10 ohm source a side in place of 1 kohm
+     - -67.8
+     - 21.5, 6.5, 15.5
+   * - slow_cold
+     - int1 input gates 192 um wide in place of 48 um
+     - -71.1
+     - 44.0, 7.0, 15.8
+   * - slow_cold
+     - every int3 transmission gate twice as wide
+     - -70.4
+     - 30.6, 6.6, 2.8
+   * - fast_hot
+     - none
+     - -66.5
+     - 11.0, 35.4, 9.7
+   * - fast_hot
+     - clock generator and phase lines at 1.08 V, other blocks at 1.32 V
+     - -75.6
+     - 4.8, 9.1, 5.5
+   * - fast_hot
+     - int2's eight early switches ideal
+     - -90.6
+     - 3.6, 1.0, 2.6
+   * - fast_hot
+     - ib2 23.3 uA in place of 16.7 uA
+     - -66.2
+     - 11.1, 35.3, 9.4
+   * - fast_hot
+     - int2's output common mode 50 mV higher
+     - -70.9
+     - 10.8, 35.4, 27.9
+   * - fast_hot
+     - vcmi from an ideal source
+     - -66.5
+     - 10.7, 34.4, 8.8
+   * - fast_hot
+     - early-to-late lead 0.8 ns longer, gap as much longer
+     - -65.7
+     - 9.9, 31.8, 9.0
+   * - fast_hot
+     - ideal CMFB switches in int2
+     - -70.1
+     - 11.9, 39.2, 33.2
+   * - fast_hot
+     - ideal CMFB switches in int3
+     - -69.8
+     - 8.1, 22.0, 5.4
+   * - fast_hot
+     - ideal CMFB switches in int2 and int3
+     - -92.9
+     - 8.1, 24.5, 24.3
+   * - fast_hot
+     - int3's v2-branch gates 12 um in place of 24 um
+     - -67.8
+     - 11.1, 35.7, 12.8
+   * - fast_hot
+     - p1b and p2b driver PMOS 12 um in place of 28 um
+     - -79.8
+     - 7.1, 16.1, 7.6
+
+At slow_cold, phase lines alone at 1.2 V remove the distortion as fully as the whole supply,
+so OTA headroom plays no part. At 1.08 V, ss, -20 C both devices of a 1 um transmission gate
+sit near threshold around the common mode, and each branch settles by a signal-dependent
+amount. int1 carries the largest share. Its input gates settle 4.8 pF behind the 1 kohm
+source, which accounts for a third of it, and a four times wider gate changes the sign of the
+share because its junction capacitance on the input node is nonlinear too. int3's share falls
+with its gates' width.
+
+At fast_hot int2's output moved during its hold by 34.6 uV of third harmonic. At the end of
+p1 the late gates of int2's branches open after the early switches and leave their NMOS
+channel charge on the floating bottom plates, which fell from 0.54 to 0.62 V to 0.05 to
+0.26 V while the top plates followed to -0.29 V. Until p2e closes, 1 to 1.5 ns later, the
+early switches between those plates and int2's holding summing node conduct below threshold
+and their junctions are forward biased. The charge taken depends on how deep the signal
+pushes each plate, so HD3 rose steeply with the tone (-81.7 dBc at 0.2 Vppd, -66.2 at
+0.4 Vppd). A lower supply shrinks the channel charge, which is why ff, 85 C reads -87.7 dBc at
+1.08 V. A 97 fF MIM capacitor from each of int2's four top plates to ground now keeps them
+above ground. On the netlist of commit dee405c it gave -85.7 dBc at 0.4 Vppd and -71.7 at
+0.8 Vppd at fast_hot, and left slow_cold at -66.3 dBc, for 256 um2 of MIM and no power. The
+model counts the four capacitors in int2's summing-node parasitic. Each also samples its own
+kT/C at vcmi and hands it to the summing node, about 4 % of the kT/C power of its branch,
+which the model's kT/C does not hold.
+
+slow_cold has no repair of that cost. Every int3 gate twice as wide, with top-plate capacitors
+in int3 as well, gave -69.4 dBc at 0.4 Vppd and -57.2 at 0.8 Vppd (full scale 0.68 Vppd), put
+fast_hot back to -73.5 dBc, and added about 96 um of 1 um gates to each p2 line and 62 um to
+each p1 line (about 35 uW of clock power and slower edges). What is left is int1's input
+sampling, and changing it means redrawing int1, or phase lines driven above the supply. The
+aim of -70 dBc at 0.4 Vppd and a full-scale input of 0.8 Vppd at every corner is therefore met
+at tt and fast_hot and not at slow_cold. ``make linearity`` at commit d500bab, with the
+capacitors in int2, gives -104.4, -66.3 and -85.7 dBc at 0.4 Vppd and a full-scale input
+above 1.2, of 0.56 and above 1.2 Vppd at tt, slow_cold and fast_hot (datasheet, Linearity).
+The response runs of the same make run read the model's gain gap at fast_hot as 0.017 dB,
+where it was 0.119 dB without the capacitors.
+
+The model's gain gap has the same causes. The residual of each charge equation at 200 kHz,
+relative to the integrator's step Cint (1 - z^-1) X, was +0.81 - 2.12j % (int1) and
+-0.40 + 1.27j % (int3) at slow_cold, and -2.73 + 0.76j %, +0.94 - 0.09j % and +0.69 - 0.39j %
+(int1, int2, int3) at fast_hot. With the phase lines at 1.2 V at slow_cold only
++0.19 - 0.82j % (int1) and -0.11 + 0.44j % (int3) remain, and with the top-plate capacitors at
+fast_hot -0.34 - 0.18j %, -0.03 + 0.28j % and +0.36 - 0.45j %. A branch that settles through
+its gate and source resistance Rb enters the charge equation as Cb (1 + eb) Xb with
+eb = -exp(-t / (Rb Cb)) over the 44 ns phase, plus -j 2 pi f Rb Cb where it tracks the moving
+input. That term is not in opaleap/model.py yet, because Rb at each corner would come from the
+switch bench and its nonlinear part needs the time-domain model.

@@ -298,3 +298,18 @@ benches, its notes and the trim command.
        test_part_beyond_the_reach_gives_its_nearest_end_code,
        test_limit_beyond_half_the_reach_is_a_usage_error, test_module_exit_statuses,
        test_help_gives_the_statuses_and_the_recording)
+   * - R22
+     - HD3 of the 0.4 Vppd tone was -66.2 dBc at slow_cold and -66.3 at fast_hot against
+       -100.8 at tt, with no mechanism, and the model's gain gap was largest at the same
+       corners.
+     - low
+     - Two causes, both in the switches (doc/design_notes.rst, Distortion at slow_cold and
+       fast_hot). At slow_cold the 1 um gates conduct weakly and with the signal at 1.08 V,
+       -20 C (int1's input gates behind the source, and int3); phase lines alone at 1.2 V
+       give -88.9 dBc, and no cheap repair was found. At fast_hot the late gates' channel
+       charge pulled int2's top plates to -0.29 V and the early switches drained its holding
+       summing node; 97 fF MIM capacitors from each of int2's four top plates to ground
+       now hold them above ground. The same causes give most of the model's gain gap.
+     - hd3 and hd3_stretch rows at every corner (-85.7 dBc at fast_hot, -66.3 at
+       slow_cold); make linearity (doc/linearity.txt: full-scale input 0.56 Vppd at
+       slow_cold and above 1.2 Vppd at tt and fast_hot)

@@ -234,6 +234,14 @@ def grid(axes):
     axes.set_axisbelow(True)
 
 
+def corner_legend(axes, runs):
+    """Legend of the model's curve and the transistors' marker at each corner."""
+    handles = [Line2D([], [], color=COLOURS[corner], linewidth=1.6, label=run.conditions(), **MARKER_STYLE[corner])
+               for corner, run in runs.items()]
+    handles.append(Line2D([], [], linestyle="none", label="line: model, marker: transistors"))
+    axes.legend(handles=handles, loc="lower left", fontsize=8, framealpha=1)
+
+
 # plots
 
 def response_plot(runs):
@@ -268,10 +276,7 @@ def response_plot(runs):
         wide.plot(frequency, curves[corner][0], color=COLOURS[corner], linewidth=WIDTHS[corner])
     for corner in runs:
         wide.plot(*points[corner], linestyle="none", **MARKER_STYLE[corner])
-    handles = [Line2D([], [], color=COLOURS[corner], linewidth=1.6, label=run.conditions(), **MARKER_STYLE[corner])
-               for corner, run in runs.items()]
-    handles.append(Line2D([], [], linestyle="none", label="line: model, marker: transistors"))
-    wide.legend(handles=handles, loc="lower left", fontsize=8, framealpha=1)
+    corner_legend(wide, runs)
 
     near = sheet.axes(5.3, 0.45, 7.3, 3.28)
     near.set_xlim(450e3, 550e3)
@@ -328,10 +333,7 @@ def phase_plot(runs):
         left.plot(frequency, curves[corner], color=COLOURS[corner], linewidth=WIDTHS[corner])
     for corner in runs:
         left.plot(*points[corner], linestyle="none", **MARKER_STYLE[corner])
-    handles = [Line2D([], [], color=COLOURS[corner], linewidth=1.6, label=run.conditions(), **MARKER_STYLE[corner])
-               for corner, run in runs.items()]
-    handles.append(Line2D([], [], linestyle="none", label="line: model, marker: transistors"))
-    left.legend(handles=handles, loc="lower left", fontsize=8, framealpha=1)
+    corner_legend(left, runs)
 
     right = sheet.axes(4.42, 0.45, 7.3, 3.28)
     log_frequency_axis(right, 1e3, 5e6)
