@@ -145,7 +145,8 @@ parallel fingers and capacitor units merged) and every other block is its schema
 the kit's junction areas and estimated wire loads. No block other than int1 is drawn
 yet. "model" is opaleap/model.py, the sampled-data model of the ladder, built from the
 capacitors of the simulated netlist and from each OTA's gain, crossover, slew rate and
-in-place noise measured at the same corner.
+in-place noise measured at the same corner. "schematic" is a block's own bench on its
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -153,17 +154,26 @@ in-place noise measured at the same corner.
 
    * - run
      - what ran
-   * - CI
-     - ``.ci/run`` on a clean clone with an empty HOME at commit 1f05a95, 2026-12-25:
-       ``signoff run`` of signoff/int1.toml and signoff/opaleap.toml, 20 mismatch samples
-       for the trim rows and 8 for the OTA's common-mode row
+   * - datasheet
+     - ``make -j3 datasheet linearity`` at commit d500bab, 2026-12-25: ``signoff sim
+       signoff/opaleap.toml`` of the response, noise and power benches at each corner, then
+       doc/plots.py
+   * - trim
+     - ``signoff sim signoff/opaleap.toml trim --corner tt`` at commit d500bab, 20 mismatch
+       samples, into build/records/trim_tt
+   * - loops
+     - ``signoff sim signoff/opaleap.toml stability startup`` and ``signoff sim
+       signoff/int1.toml int1_loop`` at the three corners, commit d500bab
+   * - ota
+     - ``signoff sim signoff/opaleap.toml ota`` at each corner with its 8 mismatch samples,
+       on the netlist of commit 582d034 (the OTA, the bias block and the bench are the same
+       at d500bab)
+   * - linearity
+     - ``make linearity`` in the same make run: the distortion deck at 0.2, 0.4, 0.8 and
+       1.2 Vppd at each corner, then doc/linearity.py
    * - drift
-     - ``make drift``: the trim bench with its drift transients, 20 mismatch samples, at commit 1f05a95,
-       2026-12-25; 17 samples finished, three stopped in the -20 C drift transient
-   * - response, noise
-     - ``make datasheet`` at commit 2dbb378: ``signoff sim signoff/opaleap.toml response``
-       and ``noise`` at each corner (the same figures as CI, whose netlist differs only in
-       the trim bench's tolerance)
+     - ``make drift`` (the trim bench with its drift transients, 20 mismatch samples) at
+       commit d500bab, 2026-12-25; every sample finished
 
 Figures at the three corners:
 
@@ -181,83 +191,142 @@ Figures at the three corners:
    * - gain at 500 kHz relative to 100 kHz (dB)
      - -3.5 to -2.5
      - -3.07
-     - -3.14
-     - -2.94
-     - extracted, CI
+     - -3.13
+     - -3.04
+     - extracted, datasheet
      - met
    * - attenuation at 1.5 MHz relative to 100 kHz (dB)
      - at least 26
-     - 28.07
-     - 28.22
-     - 27.90
-     - extracted, CI
+     - 28.05
+     - 28.19
+     - 28.00
+     - extracted, datasheet
      - met
+   * - phase at 500 kHz, output at the end of p2 against the input tone (deg)
+     -
+     - -139.3
+     - -140.0
+     - -138.9
+     - extracted, datasheet
+     -
    * - HD3 of a 0.4 Vppd tone at 200 kHz (dBc)
      - at most -50, stretch -60
-     - -100.8
-     - -66.2
+     - -104.4
      - -66.3
-     - extracted, CI
+     - -85.7
+     - extracted, linearity
      - met, stretch met
    * - smallest integrator loop phase margin (deg)
      - at least 60
      - 98.6
-     - 94.1
-     - 91.1
-     - extracted, CI
+     - 96.8
+     - 91.3
+     - extracted, loops
      - met
    * - smallest CMFB loop phase margin (deg)
      - at least 45
      - 85.5
      - 86.4
      - 85.7
-     - extracted, CI
+     - extracted, loops
+     - met
+   * - int1 alone, loop phase margin (deg)
+     - at least 60
+     - 99.2
+     - 90.1
+     - 91.3
+     - extracted, loops
+     - met
+   * - start-up, supply ramp to every OTA output common mode within 10 mV (us)
+     - at most 20
+     - 0.90
+     - 1.80
+     - 0.88
+     - extracted, loops
      - met
    * - input-referred noise, 1 kHz to 500 kHz (uVrms)
      - at most 150
-     - 112.2
-     - 104.2
-     - 127.6
-     - model, CI and noise
+     - 105.2
+     - 98.0
+     - 119.7
+     - model, datasheet
      - met
    * - of which sampled kT/C, with the 2 pF load's (uVrms)
      -
      - 55.4
      - 48.9
      - 63.3
-     - model, noise
+     - model, datasheet
      -
    * - of which OTA white noise (uVrms)
      -
-     - 91.2
-     - 86.0
-     - 103.8
-     - model, noise
+     - 82.3
+     - 78.3
+     - 93.8
+     - model, datasheet
      -
    * - of which OTA flicker noise (uVrms)
      -
-     - 34.7
-     - 32.6
-     - 38.7
-     - model, noise
+     - 35.1
+     - 32.9
+     - 39.1
+     - model, datasheet
      -
+   * - supply power, clock running (mW)
+     - at most 4 at tt
+     - 3.28
+     - 2.82
+     - 3.77
+     - extracted, datasheet
+     - met
    * - model against transistors, magnitude of the difference of the gain at 500 kHz (dB)
      - at most 0.3
-     - 0.022
-     - 0.088
-     - 0.118
-     - model and extracted, CI
+     - 0.017
+     - 0.077
+     - 0.017
+     - model and extracted, datasheet
      - met
    * - least DC gain of the three OTAs with which the model keeps both gain rows (dB)
      -
+     - 35.3
+     - 35.3
      - 35.2
-     - 35.2
-     - 35.2
-     - model, response
+     - model, datasheet
      -
+   * - least loop crossover of the three OTAs with which the model keeps both gain rows (MHz)
+     -
+     - 12.8
+     - 12.8
+     - 12.8
+     - model, datasheet
+     -
+   * - lowest OTA open-loop DC gain, each OTA at its own current (dB)
+     - at least 60
+     - 70.4
+     - 66.8
+     - 69.9
+     - schematic, ota (8 samples)
+     - met
+   * - int1's 0.2 V step, 0.1 % settling with the int1 load (ns)
+     - at most 40
+     - 28.6
+     - 31.1
+     - 31.0
+     - schematic, ota (8 samples)
+     - met
+   * - output common-mode error left by the clocked CMFB (mV)
+     - at most 5
+     - 4.55
+     - 3.66
+     - 4.71
+     - schematic, ota (8 samples)
+     - met
 
-The OTAs have 65 to 71 dB of DC gain in place (response runs), so the response keeps
-about 30 dB of margin on the OTA gain.
+The OTAs have 65 to 71 dB of DC gain in place and cross over at 35 to 140 MHz (response
+runs), so the response keeps about 30 dB of margin on the OTA gain and about a factor of
+three on the crossover. The transistors' phase trails the model's by 0.3, 1.6 and 4.5 deg at
+100 kHz, 500 kHz and 1.5 MHz at tt, about 9 ns of delay, of which the 1 kOhm source into the
+4.8 pF input branch gives 4.8 ns.
 
 Single figures:
 
@@ -271,59 +340,52 @@ Single figures:
      - conditions
      - source, run
      - status
-   * - supply power (mW)
-     - at most 4
-     - 2.99
-     - tt, clock running
-     - extracted, CI
-     - met
    * - trimmed output offset (mV)
      - at most 1.5
-     - 0.008 to 0.482
+     - 0.042 to 0.475
      - tt, 20 samples
-     - extracted, CI
+     - extracted, trim
      - met
    * - trim LSB, end codes' difference over 63 (mV)
      - at most 1.0
      - 0.972 to 0.975
      - tt, 20 samples
-     - extracted, CI
+     - extracted, trim
      - met
    * - trim reach, half the end codes' difference (mV)
      - at least 30
-     - 30.62 to 30.72
+     - 30.63 to 30.71
      - tt, 20 samples
-     - extracted, CI
+     - extracted, trim
      - met
    * - headroom of the untrimmed offset inside the reach (mV)
      - at least 0
-     - 24.7 to 30.6
+     - 24.6 to 30.5
      - tt, 20 samples
-     - extracted, CI
+     - extracted, trim
      - met
    * - 31 to 32 carry step (LSB)
      - 0.5 to 1.5
-     - 0.85 to 1.12
+     - 0.89 to 1.09
      - tt, 20 samples
-     - extracted, CI
+     - extracted, trim
      - met
-   * - start-up, supply ramp to every OTA output common mode within 10 mV (us)
-     - at most 20
-     - 1.80
-     - worst of the three corners
-     - extracted, CI
-     - met
+   * - move of the trimmed level from 2 us to 3.5 us after the start (mV)
+     -
+     - 0.001 to 0.227
+     - tt, 20 samples
+     - extracted, trim
+     -
    * - largest trimmed offset over supply and temperature (mV)
      - at most 3 (stretch)
-     - 1.040 (samples 0.246 to 1.040, 17 of 20)
+     - 1.068 (samples 0.139 to 1.068)
      - code found at tt, 27 C, then 1.08 to 1.32 V at -20 C and at 85 C, 20 samples
      - extracted, drift
-     - stretch met on 17 samples, 3 not measured
+     - stretch met
 
-The logs of the drift run report that ngspice ran at -20 C and at 85 C. Samples 4, 6 and 12
-stopped with 'timestep too small' in the -20 C drift transient at reltol = 2e-3.
+The logs of the drift run report that ngspice ran at -20 C and at 85 C.
 
-Layout of int1 (CI):
+Layout of int1 alone (int1 is the only block drawn yet; the layout run of ``make extract``):
 
 .. list-table::
    :header-rows: 1
@@ -331,7 +393,7 @@ Layout of int1 (CI):
 
    * - figure
      - value
-   * - drawn area
+   * - drawn area of int1
      - 192,824 um2 (MIM plates 32,480 um2)
    * - DRC errors
      - 0
@@ -371,8 +433,8 @@ each side by 0.69 mV. Of that, 0.5 LSB comes from the carry row, which bounds th
 of the largest bit, 0.1 mV is the settling left after the discard, and 0.09 mV is five
 standard deviations of the difference of two readings at 0.1 mV rms a sample. A
 16-code step must read 14.55 to 16.69 mV and a one-code step 0.26 to 1.69 mV. The 20
-extracted samples at tt (LSB 0.972 to 0.975 mV, carry step 0.85 to 1.12 LSB, CI at
-commit 1f05a95) use less than a third of the carry allowance.
+extracted samples at tt (LSB 0.972 to 0.975 mV, carry step 0.89 to 1.09 LSB, trim run)
+use less than a quarter of the carry allowance.
 
 A trim takes at most seven readings of 114 periods, which is 80 us at 10 MHz, because
 the neighbour above the code found is always a trial already read. Every
@@ -472,39 +534,101 @@ A first-order pole at 500 kHz falls just short of 26 dB at 9.5 MHz and takes a f
 3 dB off the band edge, which the filter's gain row does not include. A second-order
 prefilter at 2 MHz meets the rule with almost no passband loss.
 
+Linearity
+---------
+
+HD3 of a 200 kHz tone grows with its amplitude as below (int1 extracted, other blocks
+schematic, no mismatch). The full-scale input is the amplitude at which HD3 reaches -60 dBc,
+interpolated in dB against the logarithm of the amplitude, and the dynamic range is its
+differential rms over the input-referred noise of the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - HD3 at 0.2 Vppd (dBc)
+     - at 0.4 Vppd
+     - at 0.8 Vppd
+     - at 1.2 Vppd
+     - full-scale input for -60 dBc (Vppd)
+     - input-referred noise (uVrms)
+     - dynamic range (dB)
+   * - tt
+     - -101.7
+     - -104.4
+     - -70.0
+     - -70.2
+     - above 1.2
+     - 105.2
+     - above 72.1
+   * - slow_cold
+     - -75.6
+     - -66.3
+     - -53.2
+     - -47.4
+     - 0.56
+     - 98.0
+     - 66.1
+   * - fast_hot
+     - -77.3
+     - -85.7
+     - -71.7
+     - -62.6
+     - above 1.2
+     - 119.7
+     - above 71.0
+
+HD3 comes from ``make linearity`` at commit d500bab (transistors) and the noise from the
+model estimate of the noise runs of the same make run. doc/linearity.py wrote
+doc/linearity.txt and the plot below. Where HD3 stays below -60 dBc over the whole sweep,
+the full-scale input and the dynamic range are lower bounds. At slow_cold the weakly driven
+1 um transmission gates at 1.08 V, -20 C set HD3 (doc/design_notes.rst), and a tone of
+0.8 Vppd or more misses the -60 dBc stretch figure there.
+
+.. figure:: linearity.png
+
+   HD3 of a 200 kHz tone against its amplitude at the three corners (make linearity).
+
 Open and stretch rows
 ---------------------
 
 Every row of the specification that is built is met. The input-referred noise is an
 estimate, because ngspice has no periodic noise analysis: the model takes each OTA's
 .noise in place in both phases, with flicker, white noise and the summing-node gate
-current kept apart, sums the images of each spectrum into 0 to fs/2, and adds the sampled
-kT/C of every switched capacitor and of the 2 pF load. The rows of the 1 MHz channel mode
-and its mode logic are not built yet and stand in signoff/pending.
+current kept apart and the switch network's own sources left to the kT/C terms, sums the
+images of each spectrum into 0 to fs/2, and adds the sampled kT/C of every switched
+capacitor and of the 2 pF load. The rows of the 1 MHz channel mode and its mode logic are
+not built yet and stand in signoff/pending.
 
 Both stretch rows, HD3 and the trimmed offset over supply and temperature, are met.
-HD3 is worst at slow_cold and fast_hot. The drift transients of the second row would
-double the length of the trim bench, so they run in ``make drift`` and not in CI.
+HD3 is worst at slow_cold and fast_hot (Linearity). The drift transients of the second
+row would double the length of the trim bench, so they run in ``make drift`` and not in CI.
 
 Plots
 -----
 
-``make datasheet`` runs the response and noise benches at the three corners into
+``make datasheet`` runs the response, noise and power benches at the three corners into
 build/datasheet/ (they can run in parallel with ``make -j``) and then
-``python3 doc/plots.py build/datasheet``, which draws the three plots below with
+``python3 doc/plots.py build/datasheet``, which draws the four plots below with
 matplotlib. The footer of each plot names the model's commit and, for every corner, the
 bench, the run folder, the date and the netlist. A missing file or figure, or a model that
 disagrees with a run's printed figures, stops the generator with an error, and no plot is
 written.
 
 The plots of this revision were drawn from the runs of ``make datasheet`` at commit
-2dbb378 (build/datasheet/).
+d500bab (build/datasheet/).
 
 .. figure:: response.png
 
    Gain relative to 100 kHz. Curves are the model at the three corners, and markers the
    transistor simulation (int1 extracted, other blocks schematic) of the same response
    runs. The right panel enlarges the band edge.
+
+.. figure:: phase.png
+
+   Phase of the output read at the end of p2 against the input tone at that instant, and
+   the group delay that its slope gives, for the model at the three corners. Markers are
+   the transistor simulation of the same response runs at 100 kHz, 500 kHz and 1.5 MHz.
 
 .. figure:: trim.png
 
@@ -517,5 +641,5 @@ The plots of this revision were drawn from the runs of ``make datasheet`` at com
 
 .. figure:: int1_layout.png
 
-   int1 as drawn by layout/int1.py (192,824 um2), rendered by ``make layout-png`` on
-   2026-12-25 from build/layout/int1.gds.
+   int1 alone as drawn by layout/int1.py (192,824 um2), rendered with its scale bar by
+   ``make layout-png`` on 2026-12-25 from build/layout/int1.gds.

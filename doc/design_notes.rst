@@ -954,6 +954,13 @@ row is not measured on them. That run was not repeated at reltol = 1e-3 here. An
 attempt of the same run, started beside ``make crossings`` and CI at a low priority, lost
 its first eight samples to the bench's 45-minute limit and was stopped.
 
+With int1 at 30 uA, the trim code read from 3.5 us and the top-plate capacitors of int2,
+``make drift`` at commit d500bab (2026-12-25, ``-j 8``) finished all 20 samples, each
+reporting -20 C and 85 C. The largest trimmed offset over supply and temperature was 0.139
+to 1.068 mV (sample 19), and the other trim figures equal those of the trim bench at the
+same commit. A first start of that run beside the other runs of this revision, three samples
+at a time, was stopped by its process id after six samples to make room.
+
 Trim procedure
 --------------
 
@@ -1103,6 +1110,12 @@ still moved (code_window_shift_mv). The ladder's slowest envelope is 0.64 us, so
 at 3.5 us is about a tenth of that move. The cost is 1.5 us more of each code and neighbour
 run, about 22 s of one core each at 14.6 s a simulated us, or 7 to 11 CPU-minutes over the
 20 samples of CI.
+
+Over the 20 samples of the trim bench at commit d500bab (``signoff sim signoff/opaleap.toml
+trim --corner tt``) the read level moved by 0.0005 to 0.227 mV between the two windows, so the
+2 us window was up to 0.227 mV off. Over the 1.5 us between them the ladder's envelope falls
+to e^(-1.5/0.64) = 0.096 of itself, so what the 3.5 us window still holds is at most
+0.227 x 0.096 / (1 - 0.096) = 0.024 mV, under the 0.05 mV aimed at.
 
 Noise counted once
 ------------------

@@ -36,10 +36,11 @@ the blocks.
 
     make run       # draws and extracts int1, then the response bench at tt with its steps shown
     make test      # draws and extracts int1, unit tests, rule measurement, the whole sign-off
-    make crossings # each block's shortest bench at the six crossings of the ranges (outside CI)
+    make crossings # each block's shortest bench at the six crossings, and doc/crossings_table.rst (outside CI)
     make drift     # the trim bench with the drift transients of the stretch row (outside CI)
     make records   # the model's response, gain spread over 300 capacitor samples and trim transfer
-    make datasheet # the datasheet's plots, from response and noise runs at the three corners
+    make datasheet # the datasheet's plots, from response, noise and power runs at the three corners
+    make linearity # HD3 against tone amplitude at the three corners, for the datasheet (outside CI)
 
 Every bench simulates int1 from its extraction, so ``make run`` first draws and extracts int1
 (``make extract``), then runs the response bench at tt into build/run/response_tt, prints
@@ -50,6 +51,9 @@ command line against a simulated or a recorded device:
 
     python3 -m opaleap.trim --offset-mv 4.2
     python3 -m opaleap.trim --recorded tests/cases/trim_recorded.csv
+
+It exits 0 for a trimmed part, 1 for a failed part (with its reason), 2 for a usage error
+and 3 for input that can't be used; `--help` describes the recording.
 
 `signoff` is a tool the project needs: it is installed on the project's machines
 (`signoff help`) and judges every figure against the locked limits in
@@ -63,49 +67,51 @@ runs `make test`, then prints signoff/pending, its wall time and its CPU time.
 ## Results
 
 int1 is drawn (doc/int1_layout.png) by layout/int1.py from the kit's PCells, with zero
-DRC errors and an LVS match, 192,824 um2. The source column says where each figure comes
-from: "extracted" is a transistor simulation of the whole filter with int1 from its C-only
-extraction (Magic's, with parallel fingers and capacitor units merged) and every other
-block as its schematic with the kit's junction areas and estimated wire loads; "model" is
-opaleap/model.py, built from the capacitors of that netlist and from each OTA's gain,
-crossover, slew rate and noise measured in place at the same corner. The figures are from
-one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 1f05a95
-(`signoff run` of signoff/int1.toml and signoff/opaleap.toml, 20 mismatch samples for the
-trim rows and 8 for the OTA's common-mode row; SIGNOFF PASS int1, and every built row of
-signoff/opaleap.toml met but the drift stretch row, which runs in `make drift`; 28.2 minutes on 8 cores, 147.9 CPU-minutes). The noise parts
-are from `make datasheet` at commit 2dbb378, whose totals equal those of CI. The drift
-figure is from `make drift` at commit 1f05a95 on 2026-12-25, where 17 of 20 samples finished and three
-stopped with 'timestep too small' in the -20 C drift transient. doc/datasheet.rst has the full tables and plots.
+DRC errors and an LVS match. Its own drawn area is 192,824 um2. It is the only block drawn
+yet, so that figure is int1's alone and not the filter's. The source column says where each
+figure comes from: "extracted" is a transistor simulation of the whole filter with int1 from
+its C-only extraction (Magic's, with parallel fingers and capacitor units merged) and every
+other block as its schematic with the kit's junction areas and estimated wire loads;
+"model" is opaleap/model.py, built from the capacitors of that netlist and from each OTA's
+gain, crossover, slew rate and noise measured in place at the same corner; "schematic" is a
+block's own bench. The figures come from runs of 2026-12-25 at commit d500bab, whose
+netlist is the one of this revision: `make -j3 datasheet linearity` (response, noise, power
+and HD3 at the three corners), the trim bench with its 20 mismatch samples, the stability,
+start-up and int1 loop benches at the three corners, and the OTA bench with its 8 samples
+(run at commit 582d034, whose OTA, bias block and bench are the same). The drift figure is
+from `make drift` at commit d500bab, whose 20 samples all finished.
+doc/datasheet.rst names the run of each figure and has the full tables and plots.
 
 | figure | limit | source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| gain at 500 kHz rel. 100 kHz | -3.5 to -2.5 dB | extracted | -3.07 | -3.14 | -2.94 |
-| attenuation at 1.5 MHz rel. 100 kHz | at least 26 dB | extracted | 28.07 | 28.22 | 27.90 |
-| HD3, 0.4 Vppd at 200 kHz | at most -50 dBc (stretch -60) | extracted | -100.8 | -66.2 | -66.3 |
-| input-referred noise, 1 kHz to 500 kHz | at most 150 uVrms | model | 112.2 | 104.2 | 127.6 |
-| of it kT/C, OTA white, OTA flicker | | model | 55.4, 91.2, 34.7 | 48.9, 86.0, 32.6 | 63.3, 103.8, 38.7 |
-| supply power | at most 4 mW at tt | extracted | 2.99 | | |
-| trimmed offset, 20 samples | at most 1.5 mV | extracted | 0.008 to 0.482 | | |
+| gain at 500 kHz rel. 100 kHz | -3.5 to -2.5 dB | extracted | -3.07 | -3.13 | -3.04 |
+| attenuation at 1.5 MHz rel. 100 kHz | at least 26 dB | extracted | 28.05 | 28.19 | 28.00 |
+| HD3, 0.4 Vppd at 200 kHz | at most -50 dBc (stretch -60) | extracted | -104.4 | -66.3 | -85.7 |
+| input-referred noise, 1 kHz to 500 kHz | at most 150 uVrms | model | 105.2 | 98.0 | 119.7 |
+| of it kT/C, OTA white, OTA flicker | | model | 55.4, 82.3, 35.1 | 48.9, 78.3, 32.9 | 63.3, 93.8, 39.1 |
+| supply power, clock running | at most 4 mW at tt | extracted | 3.28 | 2.82 | 3.77 |
+| trimmed offset, 20 samples | at most 1.5 mV | extracted | 0.042 to 0.475 | | |
 | trim LSB, 20 samples | at most 1.0 mV | extracted | 0.972 to 0.975 | | |
-| trim reach, 20 samples | at least 30 mV | extracted | 30.62 to 30.72 | | |
-| headroom of the untrimmed offset, 20 samples | at least 0 mV | extracted | 24.7 to 30.6 | | |
-| 31 to 32 carry step, 20 samples | 0.5 to 1.5 LSB | extracted | 0.85 to 1.12 | | |
-| smallest integrator loop phase margin | at least 60 deg | extracted | 98.6 | 94.1 | 91.1 |
+| trim reach, 20 samples | at least 30 mV | extracted | 30.63 to 30.71 | | |
+| headroom of the untrimmed offset, 20 samples | at least 0 mV | extracted | 24.6 to 30.5 | | |
+| 31 to 32 carry step, 20 samples | 0.5 to 1.5 LSB | extracted | 0.89 to 1.09 | | |
+| smallest integrator loop phase margin | at least 60 deg | extracted | 98.6 | 96.8 | 91.3 |
 | smallest CMFB loop phase margin | at least 45 deg | extracted | 85.5 | 86.4 | 85.7 |
-| int1 alone, loop phase margin | at least 60 deg | extracted | 92.0 | 104.4 | 86.1 |
+| int1 alone, loop phase margin | at least 60 deg | extracted | 99.2 | 90.1 | 91.3 |
 | start-up to output common mode within 10 mV | at most 20 us | extracted | 0.90 | 1.80 | 0.88 |
-| OTA output common-mode error, 8 samples | at most 5 mV | schematic (OTA bench) | 0.05 to 2.11 | | |
-| trimmed offset over supply and temperature, 20 samples (stretch, make drift) | at most 3 mV | extracted | 0.246 to 1.040 (17 of 20 samples) | | |
-| model against transistors, gain at 500 kHz | at most 0.3 dB | model and extracted | 0.022 | 0.088 | 0.118 |
-| least OTA gain that keeps the gain rows | (ota_gain row: 60 dB) | model | 35.2 | 35.2 | 35.2 |
+| lowest OTA open-loop gain, 8 samples | at least 60 dB | schematic (OTA bench) | 70.4 | 66.8 | 69.9 |
+| int1's step, 0.1 % settling, 8 samples | at most 40 ns | schematic (OTA bench) | 28.6 | 31.1 | 31.0 |
+| OTA output common-mode error, 8 samples | at most 5 mV | schematic (OTA bench) | 4.55 | 3.66 | 4.71 |
+| trimmed offset over supply and temperature, 20 samples (stretch, make drift) | at most 3 mV | extracted | 0.139 to 1.068 | | |
+| model against transistors, gain at 500 kHz | at most 0.3 dB | model and extracted | 0.017 | 0.077 | 0.017 |
+| least OTA gain that keeps the gain rows | (ota_gain row: 60 dB) | model | 35.3 | 35.3 | 35.2 |
 
-The noise row is met at every corner with 15 % of margin at fast_hot, after a corrected
-estimate and a redesign with every ladder capacitor 2.4 times larger and the OTAs scaled
-with them (doc/design_notes.rst, Noise of the OTAs). The same netlist held all 114 rows of
-the project and of the specification at six crossings of the ranges (ff, 85 C, 1.08 V;
-ss, -20 C, 1.32 V; ss, 85 C, 1.08 V with wcs passives among them), with at least 0.297 dB
-of gain margin, as the table in doc/design_notes.rst records. What is not met or not built
-yet (the 1 MHz channel mode and its logic) is listed with its reason in signoff/pending.
+The same netlist held all 120 rows of the project and of the specification at six crossings
+of the ranges (ff, 85 C, 1.08 V; ss, -20 C, 1.32 V; ss, 85 C, 1.08 V with wcs passives among
+them) in `make -j3 crossings` at commit d500bab, with at least 0.318 dB of gain margin, as the
+table that make crossings writes (doc/crossings_table.rst) records. What is not met or not
+built yet (the 1 MHz channel mode and its logic) is listed with its reason in
+signoff/pending.
 
 One unit test is a listed miss, kept in and marked as an expected failure:
 tests/test_trim.py::test_step_response_is_short_after_20_periods expected the ladder's
@@ -122,6 +128,6 @@ procedure).
 | bench/ | every testbench: plain ngspice decks with one shared fixture (fixture.sp), and the command benches (response, trim, stability, noise) with the in-place fixture (inplace.py) and block runs that give the model its parameters |
 | opaleap/ | product code: measurements, ladder synthesis, the ladder model (model.py) and the production trim procedure (trim.py) |
 | signoff/ | sign-off configurations (opaleap.toml of kind models, int1.toml of kind analog), the locked limits and the pending list |
-| crossings/ | the configuration of the crossings run, outside CI |
-| doc/ | datasheet, design review, design notes, the datasheet's plots (written by make datasheet) and the drawn int1 (int1_layout.png, written by make layout-png) |
+| crossings/ | the configuration of the crossings run, outside CI, and the writer of its table (doc/crossings_table.rst) |
+| doc/ | datasheet, design review, design notes, the datasheet's plots (written by make datasheet), the linearity table and plot with their writer (make linearity), the crossings table and the drawn int1 (int1_layout.png, written by make layout-png) |
 | tests/ | unit tests; tests/cases holds their input files and tests/faults the planted faults |
