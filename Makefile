@@ -3,7 +3,7 @@ CONFIG := signoff/opaleap.toml
 CORNER ?= tt
 BENCH ?= response
 
-.PHONY: run sim test unit rules signoff caps clean drift trim-check crossings layout extract layout-png records datasheet linearity
+.PHONY: run sim test unit rules signoff caps clean drift trim-check crossings layout extract layout-png records datasheet linearity logic flow mode-spice
 
 # response bench at the typical corner on the extracted int1, which make extract writes first;
 # the bench's steps are shown from its log while it runs, and its figures at the end
@@ -60,7 +60,7 @@ drift:
 # each block's shortest bench, and the whole filter once, at the crossings of the ranges;
 # outside CI, run with make -j3 crossings
 CROSSINGS := ff_hot_low_bcs ss_cold_high_wcs tt_wcs ff_hot_low_wcs ss_cold_low_bcs ss_hot_low_wcs
-CROSSING_BENCHES := switch clkgen ota trimdac startup response distortion
+CROSSING_BENCHES := switch clkgen ota trimdac startup response distortion response_1m distortion_1m
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
 # the design notes include the table that crossings/table.py writes from the runs' logs
@@ -82,6 +82,17 @@ build/crossings/revision.txt:
 	@changed=$$(git status --porcelain --untracked-files=no | awk '{print $$2}' | paste -sd ' ' -); \
 	echo "commit $$(git rev-parse --short HEAD)$${changed:+, changed in the work tree: $$changed}" > $@
 
+# the mode logic's testbench and reset test in Icarus, and the logic through the stock flow
+logic:
+	$(PYTHON) -m bench.logic
+
+flow:
+	bash flow/run.sh
+
+# subcircuit of the synthesised mode logic in the kit's cells, from the flow's netlist
+mode-spice: flow
+	$(PYTHON) flow/spice.py build/flow/results/ihp-sg13g2/mode_ctrl/base/1_2_yosys.v --out ip/mode_ctrl.spice
+
 # trim bench once with half the time step and a tenth of the tolerance
 trim-check:
 	signoff sim $(CONFIG) trim --samples 2 -D trim_step=5n -D trim_reltol=1e-4 --out build/signoff/trim_check
@@ -101,7 +112,9 @@ records:
 # corners, then the plots in doc/; the nine runs can go in parallel with make -j
 DATASHEET_RUNS := $(foreach bench,response noise power,$(foreach corner,tt slow_cold fast_hot,build/datasheet/$(bench)_$(corner)))
 
-datasheet: $(DATASHEET_RUNS)
+DATASHEET_WIDE := $(foreach corner,tt slow_cold fast_hot,build/datasheet/response1m_$(corner))
+
+datasheet: $(DATASHEET_RUNS) $(DATASHEET_WIDE)
 	$(PYTHON) doc/plots.py build/datasheet
 
 # the status of signoff sim is ignored so that a missed row still leaves
@@ -113,6 +126,13 @@ $(DATASHEET_RUNS):
 	@mkdir -p build/datasheet
 	-signoff sim $(CONFIG) $(firstword $(subst _, ,$(notdir $@))) \
 		--corner $(patsubst $(firstword $(subst _, ,$(notdir $@)))_%,%,$(notdir $@)) --out $@ > $@.log 2>&1
+
+# the 1 MHz mode's response bench, about 4 minutes a corner
+.PHONY: $(DATASHEET_WIDE)
+$(DATASHEET_WIDE):
+	rm -rf $@
+	@mkdir -p build/datasheet
+	-signoff sim $(CONFIG) response_1m --corner $(patsubst response1m_%,%,$(notdir $@)) --out $@ > $@.log 2>&1
 
 # HD3 at four tone amplitudes and the three corners, outside CI: twelve distortion runs of
 # about 5 minutes, three at a time, then doc/linearity.txt and doc/linearity.png with the noise

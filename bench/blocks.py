@@ -199,18 +199,19 @@ def noise_parts(path, drawn=None):
             "network": parts[NETWORK]}
 
 
-def loop_gain(name, env, control):
+def loop_gain(name, env, control, wide=False):
     if name == "int1":
         decks.run("blocks_int1_loop", stability.whole_deck("blocks_int1", "dm", control, SWEEP_FROM_DC), env,
                   top=False)
         return measure.two_port_loop(env["folder"] / "blocks_int1_dm.txt")
-    decks.run(f"blocks_{name}_loop", stability.deck(name, "dm", SWEEP_FROM_DC), env, top=False)
+    decks.run(f"blocks_{name}_loop", stability.deck(name, "dm", SWEEP_FROM_DC, wide=wide), env, top=False)
     return stability.read_loop(env["folder"] / f"{name}_dm.txt")
 
 
-def slew_rate(name, env, control):
+def slew_rate(name, env, control, wide=False):
     """Steepest differential output slope after a step of STEP a side on a branch input."""
-    body = inplace.deck(name, inplace.INTEGRATING_PHASE[name], control=control, load=name == "int3", step=STEP)
+    body = inplace.deck(name, inplace.INTEGRATING_PHASE[name], control=control, load=name == "int3", step=STEP,
+                        wide=wide and name != "int1")
     body += (".save v(outp) v(outn)\n.control\nset wr_singlescale\nset wr_vecnames\n"
              f"tran 0.05n 80n\nwrdata blocks_{name}_slew.txt v(outp) v(outn)\n.endc\n")
     decks.run(f"blocks_{name}_slew", body, env, top=False)
@@ -230,16 +231,16 @@ def readers(name, caps):
                if state == row and owner != name and phase == model.HOLDING_PHASE[name])
 
 
-def noise_deck(name, phase, control, readers=0.0):
+def noise_deck(name, phase, control, readers=0.0, wide=False):
     """Deck text and tag of the .noise run of one OTA in place in one held phase.
 
     readers is the capacitance per side that the output drives besides its own cell, to ground
     here, because the branches that read it end on virtual grounds. int3 drives the filter's
     load in p2 only, because every bench resets the load in p1.
     """
-    tag = f"blocks_{name}_{phase}_noise"
+    tag = f"blocks_{name}_{phase}_noise" + ("_1m" if wide else "")
     body = inplace.deck(name, phase, control=control, load=name == "int3" and phase == "p2",
-                        readers=readers, noiseless=True)
+                        readers=readers, noiseless=True, wide=wide and name != "int1")
     # .noise wants an input source, and a detached one refers nothing to the filter's input
     body += "vnoise detached 0 dc 0 ac 1\nrnoise detached 0 1k noisy=0\n"
     body += (f".control\nnoise v(outp, outn) vnoise {NOISE_SWEEP} 1\nsetplot noise1\n"
@@ -247,35 +248,36 @@ def noise_deck(name, phase, control, readers=0.0):
     return body, tag
 
 
-def noise_spectrum(name, phase, env, control, readers=0.0, drawn=None):
+def noise_spectrum(name, phase, env, control, readers=0.0, drawn=None, wide=False):
     """Differential output noise of the OTA in place, in one held phase, as noise_parts."""
-    body, tag = noise_deck(name, phase, control, readers)
+    body, tag = noise_deck(name, phase, control, readers, wide)
     decks.run(tag, body, env, top=False)
     return noise_parts(env["folder"] / f"{tag}.raw", drawn)
 
 
-def run(env, caps, noise=False):
+def run(env, caps, noise=False, wide=False):
     """Parameters of the three OTAs at the run's corner, as the model reads them.
 
     caps are the model's capacitors of the same netlist, for the loads of the holding phase.
+    wide runs int2 and int3 with their added capacitors cut out, as in the 1 MHz mode.
     """
     control = stability.control_node(env["netlist"])
     drawn = drawn_parts(env["netlist"]) if noise else {}
     integrators = {}
     for name in model.INTEGRATORS:
-        frequency, gain = loop_gain(name, env, control)
+        frequency, gain = loop_gain(name, env, control, wide)
         _margin, crossover, _dc = measure.phase_margin(frequency, gain)
         block = {"dc_gain": abs(gain[0]) / DC_FEEDBACK, "crossover_hz": crossover,
-                 "slew_v_per_s": slew_rate(name, env, control)}
+                 "slew_v_per_s": slew_rate(name, env, control, wide)}
         if noise:
             block["noise"] = {}
             for role, phase in (("integrating", model.INTEGRATING_PHASE[name]),
                                 ("holding", model.HOLDING_PHASE[name])):
                 load = readers(name, caps) if role == "holding" else 0.0
-                spectrum = noise_spectrum(name, phase, env, control, load, drawn)
+                spectrum = noise_spectrum(name, phase, env, control, load, drawn, wide)
                 block["noise"][role] = {key: value.tolist() for key, value in spectrum.items()}
         integrators[name] = block
     parameters = {"integrators": integrators}
-    path = env["folder"] / "blocks.json"
+    path = env["folder"] / ("blocks_1m.json" if wide else "blocks.json")
     path.write_text(json.dumps(parameters))
     return path

@@ -36,9 +36,14 @@ def replaced(text, old, new):
     return text.replace(old, new)
 
 
-def fixture(supply=None, codes=None):
-    """The fixture deck, with another supply source line and trim pin sources where given."""
-    text = deck_text(FIXTURE, title=False)
+def fixture(supply=None, codes=None, wide=0):
+    """The fixture deck, with another supply source line and trim pin sources where given.
+
+    wide is 0 for the 500 kHz mode and 1 for the 1 MHz mode.
+    """
+    if wide not in (0, 1):
+        raise SimulationError(f"wide is {wide!r}, not 0 or 1")
+    text = f".param wide={wide}\n" + deck_text(FIXTURE, title=False)
     if supply is not None:
         text = replaced(text, SUPPLY, supply + "\n")
     if codes is not None:

@@ -27,13 +27,17 @@ vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 {vdd}
 
-xdut inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 vdd vss opaleap
+* mode controls at the levels that the mode logic holds between changes, wide = 1 for 1 MHz
+bwide2 wide2 0 v={wide}*v(vdd)
+bwide3 wide3 0 v={wide}*v(vdd)
+
+xdut inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 wide2 wide3 p1 vdd vss opaleap
 
 * 2 pF sampling load a side, connected in p2 and reset to vref in p1
 sldp outp lp xdut.p2 0 sample
 sldn outn ln xdut.p2 0 sample
-srsp lp vref xdut.p1 0 sample
-srsn ln vref xdut.p1 0 sample
+srsp lp vref p1 0 sample
+srsn ln vref p1 0 sample
 clp lp 0 2p
 cln ln 0 2p
 .model sample sw vt={vdd/2} vh=0.05 ron=100 roff=1e12

@@ -31,8 +31,8 @@ xbias ibias vref ib1 ib2 ib3 vcmi vdd vss bias
 
 # bias branch of each ota, and the network with its branch inputs at INPUTP and INPUTN
 NETWORKS = {
-    "int2": ("ib2", f"xnet INPUTP INPUTN vcm vcm sa sb outp outn vref vcmi {PHASE_PORTS} vdd vss int2_net\n"),
-    "int3": ("ib3", f"xnet INPUTP INPUTN sa sb outp outn vref vcmi {PHASE_PORTS} vdd vss int3_net\n"),
+    "int2": ("ib2", f"xnet INPUTP INPUTN vcm vcm sa sb outp outn vref vcmi wide {PHASE_PORTS} vdd vss int2_net\n"),
+    "int3": ("ib3", f"xnet INPUTP INPUTN sa sb outp outn vref vcmi wide {PHASE_PORTS} vdd vss int3_net\n"),
 }
 
 # the filter's sampling load, which int3 drives in p2 only; every bench resets it in p1
@@ -107,7 +107,7 @@ def step_sources(amplitude):
 
 
 def deck(name, phase, control=None, load=False, readers=0.0, noiseless=False, step=None,
-         port=("sp", "sn"), injection=None):
+         port=("sp", "sn"), injection=None, wide=False):
     """One integrator in place with phase held, no analysis.
 
     load puts the filter's 2 pF sampling load on int3's output. readers is the capacitance per
@@ -115,7 +115,8 @@ def deck(name, phase, control=None, load=False, readers=0.0, noiseless=False, st
     fixture's resistors noiseless, because they are not parts of the filter. step drives the branch
     that reads in the integrating phase (int1's v2 feedback) with a step of that size a side.
     port is int1's current-driven port pair (the second None for a single node) and injection the
-    ac levels of the loop break of int2 and int3.
+    ac levels of the loop break of int2 and int3. wide cuts int2's or int3's added capacitors out
+    (the 1 MHz mode); int1 has none.
     """
     if phase not in PHASES:
         raise ValueError(f"phase {phase!r} is not p1 or p2")
@@ -139,6 +140,7 @@ def deck(name, phase, control=None, load=False, readers=0.0, noiseless=False, st
         else:
             network = network.replace("INPUTP INPUTN", "vcm vcm")
         levels = {"dm_a": 0, "dm_b": 0, "cm": 0, **(injection or {})}
+        network += "vwide wide 0 {vdd}\n" if wide else "vwide wide 0 0\n"
         body = BIAS + PHASES[phase] + network + LOOP.format(bias=bias, quiet=quiet, **levels)
     else:
         raise ValueError(f"no fixture for {name}")

@@ -34,7 +34,7 @@ vfbn fbn 0 {vref}
 xdut vip vin fbp fbn sp sn v1p v1n vref vcmi ib p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss int1
 
 * next stage, with its summing nodes at the virtual ground that its ota holds
-xload v1p v1n vref vref lsp lsn lop lon vref vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss int2_net
+xload v1p v1n vref vref lsp lsn lop lon vref vcmi vss p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss int2_net
 vlsp lsp 0 {vref/3}
 vlsn lsn 0 {vref/3}
 vlop lop 0 {vref}

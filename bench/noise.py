@@ -1,5 +1,8 @@
 """Noise bench: input-referred noise over 1 kHz to 500 kHz, estimated by the ladder model.
 
+The 1 MHz mode's estimate over 1 kHz to 1 MHz follows, from block runs with int2's and int3's
+added capacitors cut out; it is recorded, and no row judges it.
+
 ngspice has no periodic noise analysis, so the figure is an estimate. Each OTA's .noise is
 taken in place in both phases (bench.blocks) and every switched capacitor adds kT/C in both
 phases, with its capacitance read from the simulated netlist; the 2 pF load adds its own at the
@@ -24,8 +27,12 @@ def main():
         caps = capacitors.ladder()
         parameters = model.read_parameters(blocks.run(env, caps, noise=True))
         ladder = model.Ladder(caps, parameters)
-        result = model.noise(ladder, parameters, temperature,
-                             dac_capacitance=capacitors.touching("trimdac", "mainp"))
+        dac = capacitors.touching("trimdac", "mainp")
+        result = model.noise(ladder, parameters, temperature, dac_capacitance=dac)
+        wide_caps = capacitors.ladder(mode="1m")
+        wide_parameters = model.read_parameters(blocks.run(env, wide_caps, noise=True, wide=True))
+        wide = model.noise(model.Ladder(wide_caps, wide_parameters), wide_parameters, temperature,
+                           dac_capacitance=dac, band=model.BAND_1M)
     except KeyError as error:
         print(f"noise: {error} is not set", file=sys.stderr)
         return 1
@@ -37,6 +44,9 @@ def main():
         print(f"{part}_uvrms = {result[part] * 1e6:.2f}")
     for name, value in result["integrators"].items():
         print(f"{name}_uvrms = {value * 1e6:.2f}")
+    print(f"input_noise_1m_uvrms = {wide['total'] * 1e6:.2f}")
+    for part in ("ktc", "load", "ota_white", "ota_flicker", "gate"):
+        print(f"{part}_1m_uvrms = {wide[part] * 1e6:.2f}")
     return 0
 
 

@@ -3,8 +3,8 @@ opaleap ota, open loop and with the int3 and int1 loads
 * each ota at its own ib from the bias block: nine units in int1, five in int2, seven in int3
 .param ib1={ibias*9/3} ib2={ibias*5/3} ib3={ibias*7/3}
 
-* int3 load per side
-.param cf3=7.78p cs3=4.2p cl3=2.72p
+* int3 load per side; cl3 holds 0.99 pF of the joined 96 um mode gates of the 500 kHz mode
+.param cf3=7.78p cs3=4.2p cl3=3.71p
 
 * int1 load per side, from the drawn int1: cint and cdamp_now with 0.16 pF of extracted sp to v1p;
 * cin, cfb and cdamp_late with 0.26 pF of sp wiring and 0.2 pF of dac and switches; 0.48 pF of

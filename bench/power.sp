@@ -21,12 +21,13 @@ vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 {vdd}
 
-xdut inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 vdd vss opaleap
+* 500 kHz mode, as the mode logic's reset leaves it
+xdut inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 vss vss p1 vdd vss opaleap
 
 sldp outp lp xdut.p2 0 sample
 sldn outn ln xdut.p2 0 sample
-srsp lp vref xdut.p1 0 sample
-srsn ln vref xdut.p1 0 sample
+srsp lp vref p1 0 sample
+srsn ln vref p1 0 sample
 clp lp 0 2p
 cln ln 0 2p
 .model sample sw vt={vdd/2} vh=0.05 ron=100 roff=1e12

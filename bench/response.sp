@@ -1,4 +1,5 @@
 opaleap response, three coherent tones at 100 kHz, 500 kHz and 1.5 MHz
+.param wide=0
 .include fixture.sp
 
 * 25, 25 and 50 mV peak a side

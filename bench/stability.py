@@ -77,11 +77,12 @@ RATIOS = {
 }
 
 
-def deck(name, loop, sweep=SWEEP):
+def deck(name, loop, sweep=SWEEP, wide=False):
     """int2 or int3 in its integrating phase with its real loads, Middlebrook's ratios."""
     ratio = RATIOS[loop]
     injection = {"dm_a": 0.5, "dm_b": -0.5} if loop == "dm" else {"cm": 1}
-    body = inplace.deck(name, inplace.INTEGRATING_PHASE[name], load=name == "int3", injection=injection)
+    body = inplace.deck(name, inplace.INTEGRATING_PHASE[name], load=name == "int3", injection=injection,
+                        wide=wide)
     swap = "".join(f"alter @{source}[acmag]=0\n" for source, _ in ratio["sources"])
     swap += "".join(f"alter @{shunt}[acmag]={abs(value)}\nalter @{shunt}[acphase]={0 if value > 0 else 180}\n"
                     for shunt, value in ratio["shunts"])
@@ -108,11 +109,13 @@ def main():
             decks.run(f"int1_{loop}", whole_deck("int1", loop, control), env, top=False)
             frequency, gain = measure.two_port_loop(env["folder"] / f"int1_{loop}.txt")
             margins["int1", loop] = measure.phase_margin(frequency, gain)
+        # int2 and int3 in both modes; int1 has no mode switches
         for name in inplace.NETWORKS:
-            for loop in ("dm", "cm"):
-                decks.run(f"{name}_{loop}", deck(name, loop), env, top=False)
-                frequency, gain = read_loop(env["folder"] / f"{name}_{loop}.txt")
-                margins[name, loop] = measure.phase_margin(frequency, gain)
+            for mode, wide in (("", False), ("_1m", True)):
+                for loop in ("dm", "cm"):
+                    decks.run(f"{name}{mode}_{loop}", deck(name, loop, wide=wide), env, top=False)
+                    frequency, gain = read_loop(env["folder"] / f"{name}_{loop}.txt")
+                    margins[name + mode, loop] = measure.phase_margin(frequency, gain)
     except (decks.SimulationError, measure.MeasureError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
@@ -120,8 +123,8 @@ def main():
         print(f"{name}_{loop}_pm_deg = {pm:.2f}")
         print(f"{name}_{loop}_ugf_mhz = {crossover / 1e6:.3f}")
         print(f"{name}_{loop}_dc_db = {measure.db(abs(dc)):.2f}")
-    dm = [margins[name, "dm"][0] for name in ("int1", *inplace.NETWORKS)]
-    cm = [margins[name, "cm"][0] for name in ("int1", *inplace.NETWORKS)]
+    dm = [pm for (_name, loop), (pm, _crossover, _dc) in margins.items() if loop == "dm"]
+    cm = [pm for (_name, loop), (pm, _crossover, _dc) in margins.items() if loop == "cm"]
     print(f"pm_min_deg = {measure.worst(dm, key=min):.2f}")
     print(f"cm_pm_min_deg = {measure.worst(cm, key=min):.2f}")
     return 0

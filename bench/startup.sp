@@ -24,12 +24,13 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
 
-xdut inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 vdd vss opaleap
+* 500 kHz mode, as the mode logic's reset leaves it
+xdut inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 vss vss p1 vdd vss opaleap
 
 sldp outp lp xdut.p2 0 sample
 sldn outn ln xdut.p2 0 sample
-srsp lp vref xdut.p1 0 sample
-srsn ln vref xdut.p1 0 sample
+srsp lp vref p1 0 sample
+srsn ln vref p1 0 sample
 clp lp 0 2p
 cln ln 0 2p
 .model sample sw vt=0.6 vh=0.05 ron=100 roff=1e12
@@ -38,7 +39,7 @@ cln ln 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 10u uic
+tran 5n 6u uic
 wrdata startup.txt v(vdd) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.p2) v(xdut.p2e)
 .endc
 .end

@@ -4,7 +4,7 @@ Run by the sign-off tool once per mismatch sample. The first transient steps the
 trim pins 0, 31, 32, 63 and reads each code's output from end-of-p2 samples averaged
 over whole periods. The second runs the code that the production search picks on the
 line through the end codes, and a third runs its neighbour only where the residual
-exceeds half an LSB. With --drift yes, two more runs, at -20 and 85 C, hold that code
+exceeds half an LSB. One more runs the chosen code in the 1 MHz mode. With --drift yes, two more runs, at -20 and 85 C, hold that code
 while the supply steps from 1.08 to 1.32 V.
 """
 
@@ -34,6 +34,10 @@ SMALL_SETTLE = 1.5e-6
 # a check of how far the read one still moves
 CODE_SETTLE = 2e-6
 CODE_READ = 3.5e-6
+# the 1 MHz mode's envelope decays twice as fast (0.1 % of a step in 2.7 us against 4.3), so
+# its run at the same code reads from 2 us and keeps 1 us as the check
+WIDE_SETTLE = 1e-6
+WIDE_READ = 2e-6
 # five end-of-p2 samples
 AVERAGE = 0.5e-6
 # supply ramp between drift levels
@@ -54,16 +58,19 @@ def segments(schedule):
     return windows, time
 
 
-def transient(name, schedule, env, supply=None, temperature=None, step="10n", reltol=None, used=None):
-    """Output of each segment of a run whose segments are (code, settle) or (code, settle, vdd)."""
+def transient(name, schedule, env, supply=None, temperature=None, step="10n", reltol=None, used=None, wide=0):
+    """Output of each segment of a run whose segments are (code, settle) or (code, settle, vdd).
+
+    wide = 1 runs the filter in the 1 MHz mode.
+    """
     windows, stop = segments([segment[:2] for segment in schedule])
     starts = [window[1] - segment[1] for window, segment in zip(windows, schedule)]
     codes = decks.code_sources([(start, segment[0]) for start, segment in zip(starts, schedule)], env["vdd"])
     if supply is None:
-        body = decks.fixture(codes=codes)
+        body = decks.fixture(codes=codes, wide=wide)
     else:
         body = decks.fixture(supply_source([(start, segment[2]) for start, segment in zip(starts, schedule)]),
-                             codes=codes)
+                             codes=codes, wide=wide)
     body += QUIET_INPUT
     if reltol:
         body += f".option reltol={reltol}\n"
@@ -154,10 +161,11 @@ def searched_code(v0, v63):
         return min(range(trim.CODES), key=lambda code: abs(v0 + (v63 - v0) * code / (trim.CODES - 1)))
 
 
-def code_level(name, code, env, accuracy):
-    """Output at code read from CODE_READ after a uic start, and its move since CODE_SETTLE."""
-    early, late = transient(name, [(code, CODE_SETTLE), (code, CODE_READ - CODE_SETTLE - AVERAGE)],
-                            env, **accuracy)
+def code_level(name, code, env, accuracy, wide=0):
+    """Output at code read after a uic start (CODE_READ, or WIDE_READ in the 1 MHz mode), and its
+    move since the earlier window."""
+    settle, read = (WIDE_SETTLE, WIDE_READ) if wide else (CODE_SETTLE, CODE_READ)
+    early, late = transient(name, [(code, settle), (code, read - settle - AVERAGE)], env, wide=wide, **accuracy)
     return late, late - early
 
 
@@ -183,6 +191,8 @@ def main(argv=None):
                 other, other_shift = code_level("trim_neighbour", neighbour, env, accuracy)
                 if abs(other) < abs(residual):
                     code, residual, shift = neighbour, other, other_shift
+        # the trim code is found in the 500 kHz mode and must hold in the 1 MHz mode too
+        wide_residual, wide_shift = code_level("trim_code_1m", code, env, accuracy, wide=1)
         drift = [abs(residual)]
         temperatures = []
         for temperature in DRIFT_TEMPERATURES if args.drift == "yes" else ():
@@ -202,6 +212,8 @@ def main(argv=None):
     print(f"code = {code}")
     print(f"offset_trimmed_mv = {abs(residual) * 1e3:.4f}")
     print(f"code_window_shift_mv = {abs(shift) * 1e3:.4f}")
+    print(f"offset_trimmed_1m_mv = {abs(wide_residual) * 1e3:.4f}")
+    print(f"code_window_shift_1m_mv = {abs(wide_shift) * 1e3:.4f}")
     if args.drift == "yes":
         print(f"offset_drift_mv = {max(drift) * 1e3:.4f}")
         for index, temperature in enumerate(temperatures):

@@ -7,7 +7,8 @@ Description
 opaleap is a channel-select low-pass filter for one I or Q path of a low-IF receiver on
 IHP SG13G2. It is a fully differential third-order switched-capacitor leapfrog (LDI)
 ladder, derived from a doubly terminated Butterworth prototype with a 500 kHz cutoff.
-It is clocked at 10 MHz from a 1.2 V supply. The first integrator (int1) holds the
+It is clocked at 10 MHz from a 1.2 V supply, and a static mode pin selects a second
+channel with a 1 MHz cutoff. The first integrator (int1) holds the
 source termination (Rs damping) and the third (int3) the load termination (RL damping),
 while int2 stands for the series inductor. A 6-bit charge-injection DAC at the summing
 node of int1 trims the output offset. Every device is a kit device (sg13_lv_nmos,
@@ -27,6 +28,14 @@ sg13_lv_pmos, cap_cmim, rhigh).
 
 The output is valid at the end of p2, when it is read into a 2 pF sampling load a side.
 The drawn int1 is shown in the Plots section.
+
+The 1 MHz mode cuts part of the integrating capacitors of int2 and int3 out: int2 keeps 66
+of its 175 units and int3 64 of its 109, and int1 keeps all of its own. The branch
+capacitors, the trim DAC and the clock are the same in both modes, so the DC gain and the
+trim code do not move with the mode. The mode logic (rtl/mode_ctrl.sv, three flip-flops of
+the kit's standard cells) takes the mode pin into the clock's domain and changes each
+integrator's switches only while that integrator holds. The hard macro is the subcircuit
+opaleap_top (ip/opaleap_top.spice), the filter opaleap with its mode logic.
 
 Pins
 ----
@@ -56,6 +65,12 @@ Pins
    * - t0 to t5
      - in
      - static trim code, offset binary: the output moves by (code - 31.5) LSB
+   * - mode
+     - in
+     - channel: 0 for 500 kHz, 1 for 1 MHz; static, asynchronous to clk
+   * - rst_n
+     - in
+     - active-low reset of the mode logic, asynchronous; low selects the 500 kHz channel
    * - vdd, vss
      - supply
      - 1.2 V and ground

@@ -1329,3 +1329,97 @@ its gate and source resistance Rb enters the charge equation as Cb (1 + eb) Xb w
 eb = -exp(-t / (Rb Cb)) over the 44 ns phase, plus -j 2 pi f Rb Cb where it tracks the moving
 input. That term is not in opaleap/model.py yet, because Rb at each corner would come from the
 switch bench and its nonlinear part needs the time-domain model.
+
+1 MHz channel mode
+------------------
+
+The 1 MHz mode cuts part of int2's and int3's integrating capacitors out, and keeps the
+branch capacitors, the trim DAC and the clock, so the DC gain and the trim code are those of
+the 500 kHz mode. Halving every Cint, which scales every coefficient by the ratio of the
+prewarped LDI terms (2 sin(pi fc / fs), 0.618 against 0.313), gives the right cutoff but
+only 25.0 to 25.5 dB at 3 MHz relative to 200 kHz in the sampled ladder, against 26 dB. A
+search over whole units of each Cint (opaleap/ladder.py) found a family with int1 whole,
+int2 at about 38 % and int3 at about 59 % of Cint, which meets both rows with margin and
+has no passband peaking:
+
+.. list-table::
+   :header-rows: 1
+
+   * - units kept (int1, int2, int3)
+     - gain at 1 MHz (dB)
+     - at 3 MHz (dB)
+     - passband peak (dB)
+     - peak of V1, V2, V3 against the 500 kHz mode
+   * - 102.7, 88.5, 55.1 (every Cint halved)
+     - -3.0
+     - 25.0
+     - 0
+     - 1.00, 1.00, 1.00
+   * - 203, 66, 64 (chosen)
+     - -2.99
+     - 29.06
+     - 0
+     - 0.73, 1.09, 1.00
+   * - 129, 66, 106
+     - -2.98
+     - 29.53
+     - 0.07
+     - 1.06, 1.52, 1.00
+
+The figures are the ideal ladder's. The chosen split leaves int1, whose OTA has the least
+settling margin, with its loop, its noise gain and its drawn array unchanged, so int1 is
+not drawn again. int2's 175 units are 61.71 fF and int3's 109 are 61.65 fF, the Cint of
+the 500 kHz mode divided into whole units; the schematic draws each part as one square of
+the same capacitance.
+
+Mode switches
+~~~~~~~~~~~~~
+
+Each added part is joined at both plates: at the summing node (0.2 V) by an NMOS, at the
+output by a transmission gate. Over 0.3 to 0.9 V at ss, -20 C, 1.08 V, a transmission gate
+of 100 um a device conducts worst at 539, 232, 193, 221, 265 and 337 ohm for lengths of
+0.13, 0.2, 0.3, 0.5, 0.7 and 1 um, so the static gates are 0.3 um long. Their channel
+makes them heavy: 96 um a device puts 0.99 pF on int3's output and 240 um 2.5 pF on
+int2's (AC simulation at tt), which lowered int2's in-place loop crossover from 75.8 to
+47.3 MHz and int3's from 51.7 to 45.2 MHz in the 500 kHz mode at tt. Because a gate's
+resistance falls as its capacitance rises, the sizes balance the two: the resistance times
+the added capacitance is 0.73 ns (int2) and 0.75 ns (int3), a third to a fifth of the
+loops' time constants. The OTA bench's int3 load gained the 0.99 pF (cl3 3.71 pF). The same
+capacitance band-limits the OTAs' own noise, so the 500 kHz estimate at tt fell from 105.2
+to 97.7 uVrms (int2's share from 50.1 to 39.7, int3's from 57.4 to 52.2 uVrms; noise
+bench at tt on the netlists with and without the switches).
+
+Mode logic and its timing
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mode logic is three flip-flops clocked by the p1 line. A two-flop synchroniser on the
+rising edge of p1 drives int3's switches (wide3) directly, so they change at the start of
+p1, while int3 holds. A flop on the falling edge of p1 retimes the setting for int2
+(wide2), which holds from the end of p1 to the start of the next. No reset synchroniser is
+used: every flop clears to 0, and at release only the first stage's D can differ from its
+Q. The integrators are not held during a change, because the filter settles from the
+charge that a change leaves well inside the mode-change row. In the mode_change run at tt,
+wide3 moved 0.26 ns after p1 rose and wide2 0.26 ns after p1 fell, and int2's local
+switch drivers finished 1.16 ns after p1 fell, 0.5 ns before p2 rose (int2 holds in p2 as
+well). The SDC times p1 at its shortest high time of 44 ns, and the stock flow's global
+route redefines the clock at 50 % duty, so flow/read_sdc.tcl reads the SDC again after it.
+The flow run (flow/run.sh, 3 cores) took 44 s of wall time with 43.2 ns of setup slack at
+the slow corner and 0.12 ns of hold slack at the fast corner, routed with no violation.
+
+Mode change
+~~~~~~~~~~~
+
+bench/mode_change.sp runs opaleap_top, the filter with the synthesised logic as the kit's
+standard cells at transistor level, under a 0.4 Vppd tone at 400 kHz (in the passband of
+both modes). The mode pin rises at 3.5 us and falls at 11 us. The settling time is taken
+from the mode pin's edge to the last end-of-p2 sample that lies more than 1 % of the
+amplitude away from the steady tone, which is fitted (DC, fundamental and third harmonic)
+over the last tone period before the next edge; a sample beyond the band in that period is
+an error. The row's 5 us is about twice the 500 kHz ladder's own 1 % settling of a step
+(3.0 us in the model) and a quarter of the start-up row, and each segment of 7.5 us holds
+the 5 us and the fitted period. With the logic's cells in the deck, the run at tt stopped
+on a time step too small at 0.9 us; a 1e12 ohm shunt on every node (.option rshunt) let it
+through, as gear integration did more slowly. The same check counts every
+edge of the logic's outputs and of the integrators' local switch controls that overlaps the
+integrating phase of its integrator (p2 for int3, p1 for int2), over the 12 edges of the
+two changes.

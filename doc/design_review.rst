@@ -8,7 +8,10 @@ added case N1. Cases R10 to R14 were found by reading the noise model and the bl
 runs against a rerun of the noise bench at tt and a device summary of int1's in-place
 noise deck, and cases T1 to T10 by running the trim command and the plot script as a
 new user would. Cases R15 to R22 were found by reading the scaled design against its
-benches, its notes and the trim command.
+benches, its notes and the trim command. Cases M1 to M6 belong to the 1 MHz channel mode:
+M1 was found by working the plan's capacitor split through the sampled ladder, M2 to M6 by
+a reading of the mode's circuits, logic and benches by reading and arithmetic alone, without
+circuit simulation.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +316,56 @@ benches, its notes and the trim command.
      - hd3 and hd3_stretch rows at every corner (-85.7 dBc at fast_hot, -66.3 at
        slow_cold); make linearity (doc/linearity.txt: full-scale input 0.56 Vppd at
        slow_cold and above 1.2 Vppd at tt and fast_hot)
+   * - M1
+     - The plan halved every Cint for the 1 MHz mode. Scaling every coefficient by one
+       factor gives only 25.0 to 25.5 dB at 3 MHz relative to 200 kHz in the sampled
+       ladder, against 26 dB.
+     - high
+     - int1 keeps its whole Cint, int2 keeps 66 of its 175 units and int3 64 of its 109:
+       gain at 1 MHz -2.99 dB, 29.06 dB at 3 MHz, no passband peaking, V2 peaking 1.09
+       times its 500 kHz value (opaleap/ladder.py, ip/ladder_caps.txt). int1, the OTA with
+       the least settling margin, keeps its loop and its drawn array.
+     - rows gain_1m_tt, gain_1m and atten_3m at every corner and at the crossings;
+       tests/test_response_bench.py
+   * - M2
+     - The new whole-filter decks (response_1m, distortion_1m, mode_change) and the trim
+       bench's 1 MHz run add 45 to 65 CPU-minutes to CI, which then passes 200.
+     - high
+     - The 500 kHz distortion deck reads one tone period after 6 us (11 us in place of
+       15), the 1 MHz one one period after 4 us (6.5 us), the start-up deck runs 6 us in
+       place of 10. The CPU split of the CI run is recorded in doc/design_notes.rst.
+     - CPU time printed by .ci/run
+   * - M3
+     - Join and hold switches come from one inverter chain, so for one inverter delay the
+       summing node is tied to vcmi through the join and hold NMOS when int2 joins its
+       added part, bleeding about 30 fC a side (7 % of int2's state at 0.1 V).
+     - low
+     - Not changed: the error is one-off, inside a transient already 44 % of the
+       amplitude, and adds about 0.05 us to the settling. The drivers were widened to
+       the real 2.4 pF (int2) and 0.9 pF (int3) of gates, which shortens the overlap.
+     - row mode_change_settle at every corner
+   * - M4
+     - rst_n asserted in the middle of p1 in the 1 MHz mode clears wide2 at once, so
+       int2's added part joins while int2 integrates.
+     - low
+     - Not changed: reset is asynchronous by design, so that the logic and the switches
+       are defined from power-up without a clock. The output is not valid while rst_n
+       is low and the filter restarts from its state like a start-up. The datasheet
+       says so.
+     - logic bench (reset checks), datasheet (mode pin)
+   * - M5
+     - distortion_1m read its HD3 3 us after the start, where the start's own transient
+       leaves -86 to -91 dBc in the third-harmonic bin of an ideal ladder, so the -87 dBc
+       it printed was the bench's floor.
+     - low
+     - The 1 MHz deck reads after 4 us (floor about -105 dBc), the 500 kHz deck after
+       6 us.
+     - rows hd3_1m and hd3
+   * - M6
+     - The mode switches' resistance times the added capacitance is 0.73 to 0.9 ns, a
+       third to a fifth of the loops' time constants, not a seventh as written.
+     - low
+     - The comments give the figures. Wider gates were not taken: a 240 um gate already
+       adds 2.5 pF to int2's output, which lowered its in-place crossover from 76 to
+       47 MHz at tt. The stability bench runs int2 and int3 in both modes.
+     - rows loop_phase_margin and cmfb_phase_margin (both modes)

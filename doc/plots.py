@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the response and noise runs at the three corners."""
+"""Datasheet plots from the response, 1 MHz mode response and noise runs at the three corners."""
 
 import argparse
 import datetime
@@ -44,6 +44,7 @@ NOISE_MAX_UVRMS = 150.0
 RESPONSE_FIGURES = ("gain_500k_db", "atten_1m5_db", "model_gain_500k_db", "model_atten_1m5_db", "gain_error_db",
                     "phase_100k_deg", "phase_500k_deg", "phase_1m5_deg", "model_phase_500k_deg")
 PHASE_POINTS = (("100k", 100e3), ("500k", 500e3), ("1m5", 1.5e6))
+RESPONSE_1M_FIGURES = ("gain_1m_db", "atten_3m_db", "model_gain_1m_db", "model_atten_3m_db", "gain_error_1m_db")
 NOISE_FIGURES = ("input_noise_uvrms", "ktc_uvrms", "ota_white_uvrms", "ota_flicker_uvrms")
 
 DPI = 100
@@ -112,10 +113,10 @@ class Run:
             raise RunError(f"run {self.folder} ({self.bench} at {self.corner}): {name} is "
                            f"{self.figures[name]!r} in {self.log}, not a number") from None
 
-    def ladder(self):
+    def ladder(self, mode="500k"):
         capacitors = model.Capacitors.from_netlist(self.required("cells.spice"), self.required("header.spice"))
-        parameters = model.read_parameters(self.required("blocks.json"))
-        return capacitors, parameters, model.Ladder(capacitors.ladder(), parameters)
+        parameters = model.read_parameters(self.required("blocks.json" if mode == "500k" else f"blocks_{mode}.json"))
+        return capacitors, parameters, model.Ladder(capacitors.ladder(mode=mode), parameters)
 
     def conditions(self):
         return f"{self.corner} ({self.process}, {self.vdd:g} V, {self.temperature:g} C)"
@@ -299,6 +300,45 @@ def response_plot(runs):
     return sheet
 
 
+def modes_plot(runs, wide_runs):
+    """Both channel modes, each relative to its own reference tone, model curves and transistor markers."""
+    frequency = np.geomspace(10e3, 5e6, 500)
+    modes = (("500 kHz mode, relative to 100 kHz", runs, "500k", (100e3, 500e3, 1.5e6),
+              ("gain_500k_db", "atten_1m5_db"), "-"),
+             ("1 MHz mode, relative to 200 kHz", wide_runs, "1m", (200e3, 1e6, 3e6),
+              ("gain_1m_db", "atten_3m_db"), "--"))
+    sheet = Sheet(7.6, 3.9, [f"Curves: model ({model_version()}), on each run's netlist capacitors and OTA block "
+                             "parameters of its mode.",
+                             "Markers: transistor simulation printed by the same run (response and response_1m "
+                             "decks).",
+                             *[run.source() for run in runs.values()],
+                             *[run.source() for run in wide_runs.values()]])
+    sheet.title("opaleap gain in both channel modes, model and transistors")
+    axes = sheet.axes(0.62, 0.45, 7.3, 3.45)
+    log_frequency_axis(axes, 10e3, 5e6)
+    axes.set_ylim(-50, 5)
+    axes.set_ylabel("gain (dB)")
+    grid(axes)
+    for label, mode_runs, mode, (reference, cutoff, stop), (gain, attenuation), style in modes:
+        for corner, run in mode_runs.items():
+            _, _, ladder = run.ladder(mode)
+            run.compare(f"model_{gain}", ladder.gain_db(cutoff, reference=reference), 0.005)
+            curve = [ladder.gain_db(f, reference=reference) for f in frequency]
+            axes.plot(frequency, curve, color=COLOURS[corner], linewidth=WIDTHS[corner], linestyle=style)
+            axes.plot([reference, cutoff, stop], [0.0, run.figure(gain), -run.figure(attenuation)],
+                      linestyle="none", **MARKER_STYLE[corner])
+        axes.plot([cutoff, cutoff], GAIN_LIMITS, color=LIMIT_COLOUR, linewidth=3)
+        axes.plot([stop, stop * 1.25], [-ATTENUATION_MIN, -ATTENUATION_MIN], color=LIMIT_COLOUR, linewidth=1,
+                  linestyle="--")
+        axes.text(stop, -ATTENUATION_MIN - 1.5, f"{ATTENUATION_MIN:g} dB min", color=LIMIT_COLOUR, fontsize=8,
+                  va="top", ha="center")
+    handles = [Line2D([], [], color=LIMIT_COLOUR, linestyle=style, label=label)
+               for label, *_rest, style in modes]
+    axes.add_artist(axes.legend(handles=handles, loc="upper right", fontsize=8, framealpha=1))
+    corner_legend(axes, runs)
+    return sheet
+
+
 def unwrapped_near(degrees, reference):
     """degrees shifted by whole turns to lie within half a turn of reference."""
     return degrees - 360 * round((degrees - reference) / 360)
@@ -429,16 +469,21 @@ def main(argv=None):
     parser.add_argument("--response",
                         help="response run folder with {corner} in it (default RUNS/response_{corner})")
     parser.add_argument("--noise", help="noise run folder with {corner} in it (default RUNS/noise_{corner})")
+    parser.add_argument("--response-1m",
+                        help="1 MHz mode response run folder with {corner} in it (default RUNS/response1m_{corner})")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder of the PNG files (default doc)")
     args = parser.parse_args(argv)
     response = args.response or str(pathlib.Path(args.runs) / "response_{corner}")
     noise = args.noise or str(pathlib.Path(args.runs) / "noise_{corner}")
+    wide = args.response_1m or str(pathlib.Path(args.runs) / "response1m_{corner}")
     out = pathlib.Path(args.out)
 
     try:
         response_runs = find_runs(response, "response", RESPONSE_FIGURES)
         noise_runs = find_runs(noise, "noise", NOISE_FIGURES)
+        wide_runs = find_runs(wide, "response_1m", RESPONSE_1M_FIGURES)
         sheets = {"response.png": response_plot(response_runs),
+                  "modes.png": modes_plot(response_runs, wide_runs),
                   "phase.png": phase_plot(response_runs),
                   "trim.png": trim_plot(response_runs["tt"]),
                   "noise.png": noise_plot(noise_runs)}

@@ -1,21 +1,51 @@
 * int3: last integrator of the ladder (C3 with the load termination)
 * integrates in p2 and drives the sampling load that is read at the end of p2
 
-.subckt int3 ap an v3p v3n vref vcmi ib p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss
-xnet ap an sp sn v3p v3n vref vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss int3_net
+.subckt int3 ap an v3p v3n vref vcmi wide ib p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss
+xnet ap an sp sn v3p v3n vref vcmi wide p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss int3_net
 xota sn sp v3p v3n vref ib p1 p2 p1b p2b vdd vss ota
 .ends int3
 
 * switch and capacitor network, summing node sp drives v3p through its cint
-.subckt int3_net ap an sp sn v3p v3n vref vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss
+.subckt int3_net ap an sp sn v3p v3n vref vcmi wide p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss
 * transmission gates are 1 um long, so one device stays 100 mV above threshold at slow_cold,
 * and about 10 um wide per pF they move; the nmos at vcmi and the summing nodes are minimum length
 
-* integrating caps, 6.72 pF a side for the kT/C budget
-xcip sp v3p cap_cmim w=66.88u l=66.88u $ 6720 fF
-xcin sn v3n cap_cmim w=66.88u l=66.88u $ 6720 fF
-xcbip v3p vss cparasitic c=48f
-xcbin v3n vss cparasitic c=48f
+* integrating caps, 6.72 pF a side for the kT/C budget, 109 units of 61.65 fF
+* The 1 MHz mode keeps 64 units, and wide = 1 cuts the other 45 out at both plates.
+xcip sp v3p cap_cmim w=51.23u l=51.23u $ 64 units, 3945 fF
+xcin sn v3n cap_cmim w=51.23u l=51.23u $ 64 units, 3945 fF
+xcbip v3p vss cparasitic c=28f
+xcbin v3n vss cparasitic c=28f
+xcxp xsp xop cap_cmim w=42.95u l=42.95u $ 45 units, 2774 fF
+xcxn xsn xon cap_cmim w=42.95u l=42.95u $ 45 units, 2774 fF
+xcbxp xop vss cparasitic c=20f
+xcbxn xon vss cparasitic c=20f
+
+* mode switches, static between changes
+* They sit inside the integrating loop. At slow_cold their 270 ohm times 2.77 pF is 0.75 ns, a third to a
+* fifth of the loop's time constant (2.2 to 3.5 ns); wider gates would load the OTA output more than
+* they take off.
+* 4u/8u: 0.9 pF of switch gates on each control in about 1 ns at slow_cold
+xmwin wideb wide vss vss sg13_lv_nmos w=4u l=0.13u
+xmwip wideb wide vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xmwdn wided wideb vss vss sg13_lv_nmos w=4u l=0.13u
+xmwdp wided wideb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* 20u: 68 ohm at the 0.2 V summing node, slow_cold
+xmxsp sp wideb xsp vss sg13_lv_nmos w=20u l=0.13u ng=4
+xmxsn sn wideb xsn vss sg13_lv_nmos w=20u l=0.13u ng=4
+* 0.3 um long: the lowest worst-case resistance over 0.3 to 0.9 V, 200 ohm for 96 um each
+xmxonp v3p wideb xop vss sg13_lv_nmos w=96u l=0.3u ng=8
+xmxopp v3p wided xop vdd sg13_lv_pmos w=96u l=0.3u ng=8
+xmxonn v3n wideb xon vss sg13_lv_nmos w=96u l=0.3u ng=8
+xmxopn v3n wided xon vdd sg13_lv_pmos w=96u l=0.3u ng=8
+* hold the cut part's plates at rest, so it keeps no charge for the next change
+xmxhsp vcmi wided xsp vss sg13_lv_nmos w=2u l=0.13u
+xmxhsn vcmi wided xsn vss sg13_lv_nmos w=2u l=0.13u
+xmxhnp vref wided xop vss sg13_lv_nmos w=4u l=0.3u
+xmxhpp vref wideb xop vdd sg13_lv_pmos w=4u l=0.3u
+xmxhnn vref wided xon vss sg13_lv_nmos w=4u l=0.3u
+xmxhpn vref wideb xon vdd sg13_lv_pmos w=4u l=0.3u
 
 * v2 branch, non-delayed in p2 from the opposite side (k3 a2)
 xsv2p tap bap cap_cmim w=40.00u l=40.00u $ 2406 fF

@@ -1,7 +1,9 @@
 * opaleap: third-order switched-capacitor leapfrog low-pass, one i or q path
 * trim code t5..t0 is offset binary, the output moves by (code - 31.5) lsb
+* wide2 and wide3 cut int2's and int3's added capacitors out for the 1 MHz mode; the mode logic
+* (ip/opaleap_top.spice) drives them, clocked by the p1 line brought out here
 
-.subckt opaleap inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 vdd vss
+.subckt opaleap inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 wide2 wide3 p1 vdd vss
 
 * phases and bias
 xclk clk p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss clkgen
@@ -9,8 +11,8 @@ xbias ibias vref ib1 ib2 ib3 vcmi vdd vss bias
 
 * ladder, sign inversions are made by the branch wiring inside each integrator
 xi1 inp inn v2p v2n sp sn v1p v1n vref vcmi ib1 p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss int1
-xi2 v1p v1n outp outn v2p v2n vref vcmi ib2 p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss int2
-xi3 v2p v2n outp outn vref vcmi ib3 p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss int3
+xi2 v1p v1n outp outn v2p v2n vref vcmi wide2 ib2 p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss int2
+xi3 v2p v2n outp outn vref vcmi wide3 ib3 p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss int3
 
 * offset trim into the first summing nodes
 xdac t0 t1 t2 t3 t4 t5 sp sn vref vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss trimdac

@@ -6,6 +6,7 @@ import numpy as np
 
 FS = 10e6
 FC = 500e3
+FC_WIDE = 1e6
 
 # doubly terminated third-order Butterworth, Rs = RL = 1, wc = 1
 PROTOTYPE = {"c1": 1.0, "l2": 2.0, "c3": 1.0}
@@ -22,6 +23,21 @@ TARGET_GAIN_DB = -3.15
 # corners, so k2 and k3 are raised by 1 % after the swing scaling (+0.11 dB at fc). int1's
 # ratios, and so its drawn array, stay as they are.
 CENTRING = 1.01
+
+
+# The 1 MHz mode switches part of int2's and int3's Cint out, in whole units of each Cint. Scaling
+# every k by the same factor gives only 25.0 dB at 3 MHz in the sampled ladder, so int1 is kept
+# whole and int2 keeps the smallest share: gain at 1 MHz -2.99 dB, 29.1 dB at 3 MHz, no peaking.
+CINT_UNITS = {"int2": 175, "int3": 109}
+WIDE_KEPT_UNITS = {"int2": 66, "int3": 64}
+
+
+def wide_coefficients(coefficients):
+    """k1, k2, k3 of the 1 MHz mode from those of the 500 kHz mode."""
+    k1, k2, k3 = coefficients
+    return (k1,
+            k2 * CINT_UNITS["int2"] / WIDE_KEPT_UNITS["int2"],
+            k3 * CINT_UNITS["int3"] / WIDE_KEPT_UNITS["int3"])
 
 
 def prewarped_k(fc=FC, fs=FS):
@@ -97,4 +113,8 @@ def synthesis():
         "int3.cdamp_now": k3 / 2 * CINT3,
         "int3.cdamp_late": k3 / 2 * CINT3,
     }
+    for name in ("int2", "int3"):
+        share = WIDE_KEPT_UNITS[name] / CINT_UNITS[name]
+        caps[f"{name}.cint_kept"] = share * caps[f"{name}.cint"]
+        caps[f"{name}.cint_added"] = (1 - share) * caps[f"{name}.cint"]
     return {"scale": scale, "k": (k1, k2, k3), "a": (a1, a2), "caps": caps}

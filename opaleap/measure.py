@@ -178,10 +178,22 @@ def response(path, vdd, skip=5e-6, count=100, amplitudes=(0.05, 0.05, 0.1)):
             "phase_100k_deg": phase100, "phase_500k_deg": phase500, "phase_1m5_deg": phase1500}
 
 
-def distortion(path, vdd, skip=5e-6, count=100):
-    """Third harmonic of a 200 kHz tone sampled over two whole periods."""
+def response_1m(path, vdd, skip=3e-6, count=50, amplitudes=(0.05, 0.05, 0.1)):
+    """Gain at 1 MHz and attenuation at 3 MHz, both relative to 200 kHz, in the 1 MHz mode."""
+    instants, out = sampled_differential(path, skip, count, vdd)
+    y200, y1000, y3000 = coherent_amplitudes(out, (1, 5, 15)) / np.array(amplitudes)
+    phase200, phase1000, phase3000 = phases(instants, out, (200e3, 1e6, 3e6))
+    return {"gain_1m_db": db(y1000 / y200), "atten_3m_db": db(y200 / y3000),
+            "phase_200k_deg": phase200, "phase_1m_deg": phase1000, "phase_3m_deg": phase3000}
+
+
+def distortion(path, vdd, tone=200e3, skip=6e-6, count=50):
+    """Third harmonic of a tone from count end-of-p2 samples after skip, a whole number of its periods."""
+    periods = tone * count / 10e6
+    if abs(periods - round(periods)) > 1e-9 or round(periods) < 1:
+        raise MeasureError(f"{count} samples hold {periods:g} periods of {tone:g} Hz, not a whole number")
     out = differential_samples(path, skip, count, vdd)
-    fundamental, third = coherent_amplitudes(out, (2, 6))
+    fundamental, third = coherent_amplitudes(out, (round(periods), 3 * round(periods)))
     return {"hd3_dbc": db(third / fundamental), "fundamental_mv": fundamental * 1e3}
 
 
@@ -278,9 +290,113 @@ def startup(path, vdd, target, band=0.01, supply_min=1.08):
     return {"settle_us": (settled - supply_time) * 1e6, "cm_error_mv": error[-1] * 1e3}
 
 
+# mode change: the mode input's edges, the tone, and the share of its amplitude that counts as settled;
+# the switch controls come up from 0 V in the first nanoseconds of the run, which is not a mode change
+MODE_EDGES = (3.5e-6, 11e-6)
+CONTROLS_UP = 0.5e-6
+MODE_TONE = 400e3
+SETTLE_BAND = 0.01
+# each switch-control node with the phase line in which its integrator integrates
+SWITCH_CONTROLS = {
+    "v(xdut.wide3)": "v(xdut.xfilter.p2)",
+    "v(xdut.xfilter.xi3.xnet.wideb)": "v(xdut.xfilter.p2)",
+    "v(xdut.xfilter.xi3.xnet.wided)": "v(xdut.xfilter.p2)",
+    "v(xdut.wide2)": "v(xdut.p1)",
+    "v(xdut.xfilter.xi2.xnet.wideb)": "v(xdut.p1)",
+    "v(xdut.xfilter.xi2.xnet.wided)": "v(xdut.p1)",
+}
+
+
+def steady_fit(instants, samples, frequency):
+    """Least-squares DC, fundamental and third harmonic of samples at a known tone frequency."""
+    angle = 2 * np.pi * frequency * np.asarray(instants)
+    basis = np.column_stack([np.ones_like(angle), np.cos(angle), np.sin(angle), np.cos(3 * angle),
+                             np.sin(3 * angle)])
+    weights, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return weights, lambda times: np.column_stack([
+        np.ones_like(times), np.cos(2 * np.pi * frequency * times), np.sin(2 * np.pi * frequency * times),
+        np.cos(6 * np.pi * frequency * times), np.sin(6 * np.pi * frequency * times)]) @ weights
+
+
+def settling_after(instants, out, edge, end, frequency=MODE_TONE, band=SETTLE_BAND):
+    """Time from a mode edge until the sampled output stays within band of the fitted steady tone.
+
+    The steady tone is fitted over the last whole tone period before end. A sample outside the
+    band inside that period means the segment never settled, which is an error.
+    """
+    window = 1 / frequency
+    chosen = (instants > edge) & (instants <= end)
+    times, values = instants[chosen], out[chosen]
+    fitted = times > end - window
+    if np.count_nonzero(fitted) < 10:
+        raise MeasureError(f"{np.count_nonzero(fitted)} samples in the fitted period before {end * 1e6:.2f} us")
+    weights, steady = steady_fit(times[fitted], values[fitted], frequency)
+    amplitude = math.hypot(weights[1], weights[2])
+    error = np.abs(values - steady(times))
+    outside = np.nonzero(error > band * amplitude)[0]
+    if len(outside) and fitted[outside[-1]]:
+        raise MeasureError(f"the output is still {error[outside[-1]] / amplitude * 100:.2f} % off its steady "
+                           f"tone in the last period before {end * 1e6:.2f} us")
+    settled = times[outside[-1] + 1] if len(outside) else times[0]
+    return settled - edge, amplitude
+
+
+def phase_overlaps(time, control, line, vdd, after=0.0):
+    """(transitions, those that overlap the integrating phase) of one switch-control node.
+
+    A transition runs from its crossing of one rail's 10 % band to its crossing of the other's,
+    and overlaps where the phase line is above half the supply at either crossing or at any
+    time step between them.
+    """
+    low, high = 0.1 * vdd, 0.9 * vdd
+    edges = sorted([(t, "rise") for t in crossings(time, control, low, falling=False)] +
+                   [(t, "rise_end") for t in crossings(time, control, high, falling=False)] +
+                   [(t, "fall") for t in crossings(time, control, high, falling=True)] +
+                   [(t, "fall_end") for t in crossings(time, control, low, falling=True)])
+    transitions = overlaps = 0
+    begin = None
+    for moment, kind in edges:
+        if moment < after:
+            continue
+        if kind in ("rise", "fall"):
+            begin = moment
+        elif begin is not None:
+            transitions += 1
+            inside = (time > begin) & (time < moment)
+            levels = np.concatenate([np.interp([begin, moment], time, line), line[inside]])
+            if np.any(levels > vdd / 2):
+                overlaps += 1
+            begin = None
+    return transitions, overlaps
+
+
+def mode_change(path, vdd, edges=MODE_EDGES):
+    """Settling after each mode edge and the switch-control edges that fall in an integrating phase."""
+    names = ["v(outp)", "v(outn)", "v(xdut.xfilter.p2)", "v(xdut.xfilter.p2e)", *SWITCH_CONTROLS,
+             "v(xdut.p1)"]
+    time, columns = read_wrdata(path, sorted(set(names)))
+    instants = end_of_p2_times(time, columns["v(xdut.xfilter.p2e)"], columns["v(xdut.xfilter.p2)"], vdd / 2)
+    out = sample(time, columns["v(outp)"] - columns["v(outn)"], instants)
+    ends = list(edges[1:]) + [time[-1]]
+    (wide_time, wide_amplitude), (narrow_time, narrow_amplitude) = (
+        settling_after(instants, out, edge, end) for edge, end in zip(edges, ends))
+    transitions = overlaps = 0
+    for control, line in SWITCH_CONTROLS.items():
+        count, overlapping = phase_overlaps(time, columns[control], columns[line], vdd, after=CONTROLS_UP)
+        if count != len(edges):
+            raise MeasureError(f"{control} changes {count} times, not once at each of the {len(edges)} mode edges")
+        transitions += count
+        overlaps += overlapping
+    return {"settle_us": max(wide_time, narrow_time) * 1e6, "settle_1m_us": wide_time * 1e6,
+            "settle_500k_us": narrow_time * 1e6, "amplitude_1m_mv": wide_amplitude * 1e3,
+            "amplitude_500k_mv": narrow_amplitude * 1e3, "switch_changes": transitions,
+            "changes_in_integrating_phase": overlaps}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["response", "distortion", "startup", "int1_loop"])
+    parser.add_argument("bench", choices=["response", "distortion", "distortion_1m", "startup", "int1_loop",
+                                          "mode_change"])
     parser.add_argument("--file", help="waveform file (default: $SIGNOFF_DIR/BENCH.txt)")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -292,8 +408,13 @@ def main(argv=None):
             figures = response(path, vdd)
         elif args.bench == "distortion":
             figures = distortion(path, vdd)
+        elif args.bench == "distortion_1m":
+            # one period of 400 kHz after 4 us, when the start's transient is 105 dB down
+            figures = distortion(path, vdd, tone=400e3, skip=4e-6, count=25)
         elif args.bench == "int1_loop":
             figures = int1_loop(folder)
+        elif args.bench == "mode_change":
+            figures = mode_change(path, vdd)
         else:
             figures = startup(path, vdd, vref)
     except MeasureError as error:

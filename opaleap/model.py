@@ -35,6 +35,8 @@ BOLTZMANN = 1.380649e-23
 # p1 and p2 are high for at least 44 ns (clock_high row), which is the time that an OTA settles in
 SETTLE_TIME = 44e-9
 BAND = (1e3, 500e3)
+# the 1 MHz mode's noise is recorded over its own band, against no limit
+BAND_1M = (1e3, 1e6)
 # the sampling load of the filter's output, each side, reset in p1 and read at the end of p2
 LOAD_CAPACITANCE = 2e-12
 REFERENCE = 100e3
@@ -58,10 +60,13 @@ BRANCHES = {
     "int3.cdamp_late": ("int3", ("tlp", "blp"), 2, -1, 1, "p1"),
 }
 OUTPUTS = {"int1": "v1p", "int2": "v2p", "int3": "v3p"}
+# the part of Cint that the 500 kHz mode adds through the mode switches, (summing plate, output plate)
+ADDED = ("xsp", "xop")
+MODES = ("500k", "1m")
 # the negative side of each net, for mismatch between the halves
 NEGATIVE = {"tip": "tin", "bip": "bin", "tfp": "tfn", "bfp": "bfn", "tnp": "tnn", "bnp": "bnn",
             "tlp": "tln", "blp": "bln", "tap": "tan", "bap": "ban", "tbp": "tbn", "bbp": "bbn",
-            "sp": "sn", "v1p": "v1n", "v2p": "v2n", "v3p": "v3n"}
+            "sp": "sn", "v1p": "v1n", "v2p": "v2n", "v3p": "v3n", "xsp": "xsn", "xop": "xon"}
 
 
 class ModelError(ValueError):
@@ -231,15 +236,24 @@ class Capacitors:
                     total += self.value(device)
         return total
 
-    def ladder(self, scales=None):
+    def has_added(self, cell):
+        return any({leaf(device[0]), leaf(device[1])} == set(ADDED) for device in self.devices[cell])
+
+    def ladder(self, scales=None, mode="500k"):
         """Per-side values of every branch, integrating cap and summing parasitic.
 
-        The two halves are averaged, which is the differential mode's value.
+        The two halves are averaged, which is the differential mode's value. The 500 kHz mode
+        joins each integrator's added part to its Cint, the 1 MHz mode leaves it out.
         """
+        if mode not in MODES:
+            raise ModelError(f"no mode {mode!r}, only {', '.join(MODES)}")
         values = {}
         for cell in INTEGRATORS:
             sides = [self.between(cell, "sp", OUTPUTS[cell], scales),
                      self.between(cell, "sn", NEGATIVE[OUTPUTS[cell]], scales)]
+            if mode == "500k" and self.has_added(cell):
+                sides += [self.between(cell, *ADDED, scales),
+                          self.between(cell, NEGATIVE[ADDED[0]], NEGATIVE[ADDED[1]], scales)]
             values[f"{cell}.cint"] = 0.5 * sum(sides)
         for name, (cell, (top, bottom), *_rest) in BRANCHES.items():
             sides = [self.between(cell, top, bottom, scales),
@@ -304,10 +318,16 @@ def read_parameters(path):
     return data
 
 
-def ideal_caps():
-    """The synthesis's capacitors with no summing-node parasitic."""
+def ideal_caps(mode="500k"):
+    """The synthesis's capacitors with no summing-node parasitic, in one mode."""
+    if mode not in MODES:
+        raise ModelError(f"no mode {mode!r}, only {', '.join(MODES)}")
     caps = dict(synthesis.synthesis()["caps"])
     caps.update({f"{name}.parasitic": 0.0 for name in INTEGRATORS})
+    for name in ("int2", "int3"):
+        kept, added = caps.pop(f"{name}.cint_kept"), caps.pop(f"{name}.cint_added")
+        if mode == "1m":
+            caps[f"{name}.cint"] = kept
     return caps
 
 
@@ -478,8 +498,8 @@ def alias(frequency, density, grid, fs=FS):
     return values.sum(axis=1)
 
 
-def band_grid(points=400):
-    return np.geomspace(BAND[0], BAND[1], points)
+def band_grid(points=400, band=BAND):
+    return np.geomspace(band[0], band[1], points)
 
 
 def in_band(frequency, density, grid):
@@ -500,7 +520,7 @@ def own_branches(caps, name):
     return now, others
 
 
-def noise(ladder, parameters, temperature_c, dac_capacitance=0.0):
+def noise(ladder, parameters, temperature_c, dac_capacitance=0.0, band=BAND):
     """Input-referred noise over the band (Vrms), its parts and each OTA's share.
 
     Every source is put into the ladder as a charge into a row or as an error on a sampled
@@ -530,7 +550,7 @@ def noise(ladder, parameters, temperature_c, dac_capacitance=0.0):
     """
     caps = ladder.caps
     kelvin = temperature_c + 273.15
-    grid = band_grid()
+    grid = band_grid(band=band)
     signal = np.array([abs(ladder.response(f)) for f in grid])
     names = ("ktc", "load", "ota_white", "ota_flicker", "gate")
     parts = {part: np.zeros_like(grid) for part in names}

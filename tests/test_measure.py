@@ -240,3 +240,73 @@ def test_return_ratio_singular_matrix_fails():
 def test_int1_loop_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.int1_loop(tmp_path)
+
+
+def test_response_1m_figures_from_a_record(tmp_path):
+    periods = 100
+    n = np.arange(periods)
+    # tones at 200 kHz, 1 MHz and 3 MHz with gains 1, 0.7 and 0.04
+    held = (0.05 * np.sin(2 * np.pi * n / 50) + 0.7 * 0.05 * np.sin(2 * np.pi * 5 * n / 50)
+            + 0.04 * 0.1 * np.sin(2 * np.pi * 15 * n / 50))
+    time, out, p2, p2e = clocked_record(periods, held)
+    path = tmp_path / "response_1m.txt"
+    write_record(path, time[::4], {"v(outp)": 0.6 + out[::4] / 2, "v(outn)": 0.6 - out[::4] / 2,
+                                   "v(xdut.p2)": p2[::4], "v(xdut.p2e)": p2e[::4]})
+    figures = measure.response_1m(path, VDD, skip=10e-9, count=50)
+    assert figures["gain_1m_db"] == pytest.approx(20 * math.log10(0.7), abs=1e-3)
+    assert figures["atten_3m_db"] == pytest.approx(-20 * math.log10(0.04), abs=1e-2)
+
+
+def test_distortion_window_must_hold_whole_periods(tmp_path):
+    path = tmp_path / "distortion.txt"
+    with pytest.raises(measure.MeasureError, match="not a whole number"):
+        measure.distortion(path, VDD, tone=300e3, count=50)
+
+
+def test_distortion_of_one_period_of_a_tone(tmp_path):
+    periods = 120
+    n = np.arange(periods)
+    held = 0.2 * np.sin(2 * np.pi * n / 50) + 0.002 * np.sin(2 * np.pi * 3 * n / 50)
+    time, out, p2, p2e = clocked_record(periods, held)
+    path = tmp_path / "distortion.txt"
+    write_record(path, time[::4], {"v(outp)": 0.6 + out[::4] / 2, "v(outn)": 0.6 - out[::4] / 2,
+                                   "v(xdut.p2)": p2[::4], "v(xdut.p2e)": p2e[::4]})
+    figures = measure.distortion(path, VDD, tone=200e3, skip=10e-9, count=50)
+    assert figures["hd3_dbc"] == pytest.approx(-40.0, abs=1e-3)
+
+
+def test_switch_edge_inside_the_integrating_phase_is_counted():
+    time = np.arange(0, 400e-9, 0.1e-9)
+    line = phase(time, 2e-9, 48e-9)
+    # one rise while the line is low, one fall while it is high
+    control = VDD * (np.clip((time - 60e-9) / 0.3e-9, 0, 1) - np.clip((time - 210e-9) / 0.3e-9, 0, 1))
+    assert measure.phase_overlaps(time, control, line, VDD) == (2, 1)
+
+
+def test_switch_edge_between_samples_is_still_judged():
+    # the control jumps rail to rail between two time steps while the line is high
+    time = np.array([0, 10e-9, 20e-9, 30e-9, 40e-9])
+    line = np.array([0, VDD, VDD, VDD, 0])
+    control = np.array([0, 0, VDD, VDD, VDD])
+    assert measure.phase_overlaps(time, control, line, VDD) == (1, 1)
+
+
+def settling_record(decay, edge=1e-6, end=9e-6, amplitude=0.1, tone=400e3):
+    instants = np.arange(0.05e-6, end, 100e-9)
+    steady = amplitude * np.sin(2 * np.pi * tone * instants)
+    transient = np.where(instants > edge, 0.5 * amplitude * np.exp(-(instants - edge) / decay), 0.0)
+    return instants, steady + transient
+
+
+def test_settling_after_a_mode_edge():
+    instants, out = settling_record(0.5e-6)
+    settle, amplitude = measure.settling_after(instants, out, 1e-6, 9e-6)
+    # 0.5 exp(-t / 0.5 us) falls below 1 % at 0.5 ln(50) = 1.96 us
+    assert settle == pytest.approx(1.96e-6, abs=0.11e-6)
+    assert amplitude == pytest.approx(0.1, rel=1e-3)
+
+
+def test_a_segment_that_never_settles_fails():
+    instants, out = settling_record(4e-6)
+    with pytest.raises(measure.MeasureError, match="still"):
+        measure.settling_after(instants, out, 1e-6, 9e-6)

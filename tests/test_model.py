@@ -370,3 +370,18 @@ def test_switch_charge_adds_like_an_input_charge():
     assert referred == pytest.approx(charge / caps["int1.cin"], rel=1e-9)
     later = model.offset(network, (0.0, 0.0, 0.0), (0.0, 0.0, charge))[1]
     assert abs(later) != pytest.approx(abs(referred), rel=0.01)
+
+
+def test_the_netlist_gives_both_modes():
+    capacitors = model.Capacitors.from_netlist(ROOT / "ip")
+    narrow, wide = capacitors.ladder(), capacitors.ladder(mode="1m")
+    assert wide["int1.cint"] == narrow["int1.cint"]
+    assert wide["int2.cint"] / narrow["int2.cint"] == pytest.approx(66 / 175, rel=2e-3)
+    assert wide["int3.cint"] / narrow["int3.cint"] == pytest.approx(64 / 109, rel=2e-3)
+    assert {k: v for k, v in wide.items() if not k.endswith("cint")} == \
+        {k: v for k, v in narrow.items() if not k.endswith("cint")}
+
+
+def test_an_unknown_mode_fails():
+    with pytest.raises(model.ModelError, match="no mode"):
+        model.Capacitors.from_netlist(ROOT / "ip").ladder(mode="2m")

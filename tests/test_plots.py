@@ -74,6 +74,17 @@ def runs(tmp_path, monkeypatch):
         text = re.sub(r"^model_phase_500k_deg = .*$", f"model_phase_500k_deg = {ladder.phase_deg(500e3):.3f}", text,
                       flags=re.M)
         run.log.write_text(text)
+        place = folder / f"response1m_{corner}" / "spec" / "response_1m" / corner
+        place.mkdir(parents=True)
+        shutil.copy(FIXTURES / f"response_1m_{corner}" / "command.log", place)
+        shutil.copy(FIXTURES / "blocks_1m.json", place)
+        shutil.copy(folder / f"response_{corner}" / "spec" / "response" / corner / "header.spice", place)
+        (place / "cells.spice").write_text(cells)
+        wide = plots.Run(folder / f"response1m_{corner}", "response_1m", corner)
+        _, _, ladder = wide.ladder("1m")
+        wide.log.write_text(re.sub(r"^model_gain_1m_db = .*$",
+                                   f"model_gain_1m_db = {ladder.gain_db(1e6, reference=200e3):.4f}",
+                                   wide.log.read_text(), flags=re.M))
     monkeypatch.setattr(model, "noise", fake_noise)
     return folder
 
@@ -88,7 +99,7 @@ def test_plots_are_small_pngs_with_their_footers(runs, tmp_path, capsys):
     status, out = draw(runs, tmp_path)
     assert status == 0, capsys.readouterr().err
     for name, width_range in (("response.png", (700, 800)), ("phase.png", (700, 800)), ("trim.png", (600, 700)),
-                              ("noise.png", (900, 1000))):
+                              ("noise.png", (900, 1000)), ("modes.png", (700, 800))):
         data = (out / name).read_bytes()
         assert data.startswith(PNG)
         width, height = struct.unpack(">II", data[16:24])
@@ -100,6 +111,7 @@ def test_plots_are_small_pngs_with_their_footers(runs, tmp_path, capsys):
     assert b"bench response" in (out / "response.png").read_bytes()
     assert b"bench response" in (out / "phase.png").read_bytes()
     assert b"bench noise" in (out / "noise.png").read_bytes()
+    assert b"bench response_1m" in (out / "modes.png").read_bytes()
     assert str(runs / "response_tt").encode() in (out / "trim.png").read_bytes()
 
 
