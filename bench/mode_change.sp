@@ -14,9 +14,9 @@ shigh vdd clk tick 0 driver
 slow clk 0 tickb 0 driver
 .model driver sw vt=0.5 vh=0.01 ron=200 roff=1e12
 
-* reset released after 0.2 us, mode to 1 MHz at 3.5 us and back at 11 us, 1 ns edges
+* reset released after 0.2 us, mode to 1 MHz at 3 us and back at 9.5 us, 1 ns edges
 vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})
-vmode mode 0 pwl(0 0 3.5u 0 3.501u {vdd} 11u {vdd} 11.001u 0)
+vmode mode 0 pwl(0 0 3u 0 3.001u {vdd} 9.5u {vdd} 9.501u 0)
 
 * 0.4 Vppd differential at 400 kHz, in the passband of both modes, from 1 kohm a side
 vcm cm 0 {vref}
@@ -46,6 +46,8 @@ cln ln 0 2p
 * With the logic's cells in the deck, a clock edge at 0.9 us stopped the run on a time step
 * too small at tt; a 1e12 ohm shunt on every node, 1.3 pA at the supply, lets it through.
 .option rshunt=1e12
+* the settling is judged to 1 % of the tone, so the trim bench's looser tolerance serves
+.option reltol=2e-3
 
 .save v(outp) v(outn) v(xdut.xfilter.p2) v(xdut.xfilter.p2e) v(xdut.p1) v(xdut.wide2) v(xdut.wide3)
 + v(xdut.xfilter.xi2.xnet.wideb) v(xdut.xfilter.xi2.xnet.wided)
@@ -55,7 +57,7 @@ cln ln 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 18.5u uic
+tran 5n 16u uic
 wrdata mode_change.txt v(outp) v(outn) v(xdut.xfilter.p2) v(xdut.xfilter.p2e) v(xdut.p1) v(xdut.wide2) v(xdut.wide3) v(xdut.xfilter.xi2.xnet.wideb) v(xdut.xfilter.xi2.xnet.wided) v(xdut.xfilter.xi3.xnet.wideb) v(xdut.xfilter.xi3.xnet.wided)
 .endc
 .end

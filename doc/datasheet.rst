@@ -549,6 +549,44 @@ A first-order pole at 500 kHz falls just short of 26 dB at 9.5 MHz and takes a f
 3 dB off the band edge, which the filter's gain row does not include. A second-order
 prefilter at 2 MHz meets the rule with almost no passband loss.
 
+In the 1 MHz mode the band that folds into the passband is 9 to 11 MHz (fs plus or minus
+1 MHz), so the prefilter must attenuate by at least 26 dB over it. A second-order
+Butterworth prefilter at 2 MHz gives 26.1 dB at 9 MHz and 29.6 dB at 11 MHz and takes
+0.26 dB off 1 MHz. A third-order Butterworth at 2.5 MHz serves both modes, with 33.4 dB at
+9 MHz, 38.6 dB at 11 MHz and 0.02 dB of loss at 1 MHz.
+
+Mode pin
+--------
+
+mode selects the channel and may change at any time; rst_n low holds the 500 kHz channel.
+Both are asynchronous to clk. The mode logic samples mode on the rising edge of p1 (the
+phase that follows the high half of clk) through a two-stage synchroniser.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 48
+
+   * - event
+     - time
+   * - int3's added capacitors cut or joined (wide3), after mode changes
+     - the second rising edge of p1, 100 to 200 ns (one period more for a change within
+       about 0.5 ns of an edge)
+   * - int2's added capacitors cut or joined (wide2)
+     - half a period after int3's, just after p1 falls
+   * - clock to output of the logic, and the switch drivers in int2 (extracted, tt)
+     - 0.26 ns, and 1.16 ns after p1 falls
+   * - output within 1 % of its new steady tone (0.4 Vppd at 400 kHz)
+     - see the mode change rows below, at most 5 us
+   * - rst_n low
+     - both groups in the 500 kHz setting at once, in whichever phase rst_n falls
+
+Each group changes only while its integrator holds: int3 in p1 and int2 in p2 and the gap
+before it. No integrator is held during a change, because the filter settles from the
+charge that the change leaves within the mode change row. A reset is not a mode change:
+it is asynchronous, so that the logic is defined from power-up without a clock, and the
+output is not valid while rst_n is low. The trim code found in the 500 kHz mode holds in
+the 1 MHz mode (row offset_trimmed_1m).
+
 Linearity
 ---------
 

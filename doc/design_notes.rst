@@ -1007,7 +1007,10 @@ a miss; the bench now leaves out only that figure and prints the transistors' ga
 (tests/test_response_bench.py). The fault is aimed at the
 row gain_500k_tt, which runs at tt alone, because aimed at gain_500k it reran the response
 bench at three corners and took the CI run to 198.9 CPU-minutes. The patch of the DAC fault
-(bridge nodes reset to vcmi) was written again for the scaled trimdac.spice.
+(bridge nodes reset to vcmi) was written again for the scaled trimdac.spice. Since the
+1 MHz mode, the fault is aimed at gain_1m_tt: in that mode int3 keeps 64 of its 109 units,
+so the same error moves the model's gain at 1 MHz from -3.00 to -3.89 dB, and the 1 MHz
+response deck runs 8 us against 15.
 
 Benches at each block's own current
 -----------------------------------

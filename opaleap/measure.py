@@ -292,7 +292,7 @@ def startup(path, vdd, target, band=0.01, supply_min=1.08):
 
 # mode change: the mode input's edges, the tone, and the share of its amplitude that counts as settled;
 # the switch controls come up from 0 V in the first nanoseconds of the run, which is not a mode change
-MODE_EDGES = (3.5e-6, 11e-6)
+MODE_EDGES = (3e-6, 9.5e-6)
 CONTROLS_UP = 0.5e-6
 MODE_TONE = 400e3
 SETTLE_BAND = 0.01
