@@ -21,7 +21,8 @@ xload2 mid p2 mid 0 sg13_lv_nmos w=407.52u l=1u ng=42 $ 407.52 um of 1 um nmos g
 xload1b mid p1b mid vdd sg13_lv_pmos w=408u l=1u ng=42 $ 408 um of 1 um pmos gates on p1b
 xload2b mid p2b mid vdd sg13_lv_pmos w=432u l=1u ng=44 $ 432 um of 1 um pmos gates on p2b
 xwire1 p1 0 cparasitic c=0.48p
-xlogic1 p1 0 cparasitic c=11.2f $ mode logic's clock: two flop clock pins and one inverter input, typical liberty
+xlogic1 p1 0 cparasitic c=5.54f $ mode logic: two flop clock pins, typical liberty
+xlogic2 p2 0 cparasitic c=2.77f $ mode logic: one flop clock pin, typical liberty
 xwire2 p2 0 cparasitic c=0.48p
 xwire1b p1b 0 cparasitic c=0.48p
 xwire2b p2b 0 cparasitic c=0.48p

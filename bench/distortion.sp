@@ -12,6 +12,6 @@ van sign cm sin(0 {tone_vppd/4} 200k 0 0 180)
 set wr_singlescale
 set wr_vecnames
 tran 1n 11u uic
-wrdata distortion.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)
+wrdata distortion.txt v(outp) v(outn) v(p2) v(xdut.p2e)
 .endc
 .end

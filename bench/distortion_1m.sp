@@ -12,6 +12,6 @@ van sign cm sin(0 {tone_vppd/4} 400k 0 0 180)
 set wr_singlescale
 set wr_vecnames
 tran 1n 6.5u uic
-wrdata distortion_1m.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)
+wrdata distortion_1m.txt v(outp) v(outn) v(p2) v(xdut.p2e)
 .endc
 .end

@@ -31,17 +31,17 @@ vt5 t5 0 {vdd}
 bwide2 wide2 0 v={wide}*v(vdd)
 bwide3 wide3 0 v={wide}*v(vdd)
 
-xdut inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 wide2 wide3 p1 vdd vss opaleap
+xdut inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 wide2 wide3 p1 p2 vdd vss opaleap
 
 * 2 pF sampling load a side, connected in p2 and reset to vref in p1
-sldp outp lp xdut.p2 0 sample
-sldn outn ln xdut.p2 0 sample
+sldp outp lp p2 0 sample
+sldn outn ln p2 0 sample
 srsp lp vref p1 0 sample
 srsn ln vref p1 0 sample
 clp lp 0 2p
 cln ln 0 2p
 .model sample sw vt={vdd/2} vh=0.05 ron=100 roff=1e12
 
-.save v(outp) v(outn) v(xdut.p2) v(xdut.p2e)
+.save v(outp) v(outn) v(p2) v(xdut.p2e)
 * the switched-capacitor nodes have no dc path, so every run starts from a set state
 .ic v(outp)={vref} v(outn)={vref} v(xdut.v1p)={vref} v(xdut.v1n)={vref} v(xdut.v2p)={vref} v(xdut.v2n)={vref}

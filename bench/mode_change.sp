@@ -35,8 +35,8 @@ vt5 t5 0 {vdd}
 
 xdut inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 mode rst_n vdd vss opaleap_top
 
-sldp outp lp xdut.xfilter.p2 0 sample
-sldn outn ln xdut.xfilter.p2 0 sample
+sldp outp lp xdut.p2 0 sample
+sldn outn ln xdut.p2 0 sample
 srsp lp vref xdut.p1 0 sample
 srsn ln vref xdut.p1 0 sample
 clp lp 0 2p
@@ -49,7 +49,7 @@ cln ln 0 2p
 * the settling is judged to 1 % of the tone, so the trim bench's looser tolerance serves
 .option reltol=2e-3
 
-.save v(outp) v(outn) v(xdut.xfilter.p2) v(xdut.xfilter.p2e) v(xdut.p1) v(xdut.wide2) v(xdut.wide3)
+.save v(outp) v(outn) v(xdut.p2) v(xdut.xfilter.p2e) v(xdut.p1) v(xdut.wide2) v(xdut.wide3)
 + v(xdut.xfilter.xi2.xnet.wideb) v(xdut.xfilter.xi2.xnet.wided)
 + v(xdut.xfilter.xi3.xnet.wideb) v(xdut.xfilter.xi3.xnet.wided)
 .ic v(outp)={vref} v(outn)={vref} v(xdut.xfilter.v1p)={vref} v(xdut.xfilter.v1n)={vref}
@@ -58,6 +58,6 @@ cln ln 0 2p
 set wr_singlescale
 set wr_vecnames
 tran 5n 16u uic
-wrdata mode_change.txt v(outp) v(outn) v(xdut.xfilter.p2) v(xdut.xfilter.p2e) v(xdut.p1) v(xdut.wide2) v(xdut.wide3) v(xdut.xfilter.xi2.xnet.wideb) v(xdut.xfilter.xi2.xnet.wided) v(xdut.xfilter.xi3.xnet.wideb) v(xdut.xfilter.xi3.xnet.wided)
+wrdata mode_change.txt v(outp) v(outn) v(xdut.p2) v(xdut.xfilter.p2e) v(xdut.p1) v(xdut.wide2) v(xdut.wide3) v(xdut.xfilter.xi2.xnet.wideb) v(xdut.xfilter.xi2.xnet.wided) v(xdut.xfilter.xi3.xnet.wideb) v(xdut.xfilter.xi3.xnet.wided)
 .endc
 .end

@@ -22,10 +22,10 @@ vt4 t4 0 0
 vt5 t5 0 {vdd}
 
 * 500 kHz mode, as the mode logic's reset leaves it
-xdut inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 vss vss p1 vdd vss opaleap
+xdut inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 vss vss p1 p2 vdd vss opaleap
 
-sldp outp lp xdut.p2 0 sample
-sldn outn ln xdut.p2 0 sample
+sldp outp lp p2 0 sample
+sldn outn ln p2 0 sample
 srsp lp vref p1 0 sample
 srsn ln vref p1 0 sample
 clp lp 0 2p

@@ -14,6 +14,6 @@ vcn sign b2 sin(0 50m 1.5meg 0 0 180)
 set wr_singlescale
 set wr_vecnames
 tran 1n 15u uic
-wrdata response.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)
+wrdata response.txt v(outp) v(outn) v(p2) v(xdut.p2e)
 .endc
 .end

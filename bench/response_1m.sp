@@ -14,6 +14,6 @@ vcn sign b2 sin(0 50m 3meg 0 0 180)
 set wr_singlescale
 set wr_vecnames
 tran 1n 8u uic
-wrdata response_1m.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)
+wrdata response_1m.txt v(outp) v(outn) v(p2) v(xdut.p2e)
 .endc
 .end

@@ -25,21 +25,21 @@ vt3 t3 0 0
 vt4 t4 0 0
 
 * 500 kHz mode, as the mode logic's reset leaves it
-xdut inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 vss vss p1 vdd vss opaleap
+xdut inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 vss vss p1 p2 vdd vss opaleap
 
-sldp outp lp xdut.p2 0 sample
-sldn outn ln xdut.p2 0 sample
+sldp outp lp p2 0 sample
+sldn outn ln p2 0 sample
 srsp lp vref p1 0 sample
 srsn ln vref p1 0 sample
 clp lp 0 2p
 cln ln 0 2p
 .model sample sw vt=0.6 vh=0.05 ron=100 roff=1e12
 
-.save v(vdd) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.p2) v(xdut.p2e)
+.save v(vdd) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(p2) v(xdut.p2e)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 5n 6u uic
-wrdata startup.txt v(vdd) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.p2) v(xdut.p2e)
+wrdata startup.txt v(vdd) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(p2) v(xdut.p2e)
 .endc
 .end

@@ -81,7 +81,7 @@ def transient(name, schedule, env, supply=None, temperature=None, step="10n", re
         report = "meas tran temperature_used find v(used) at=10n\n"
     body += (".control\nset wr_singlescale\nset wr_vecnames\n"
              f"tran {step} {stop:.9g} uic\n{report}"
-             f"wrdata {name}.txt v(outp) v(outn) v(xdut.p2) v(xdut.p2e)\n.endc\n")
+             f"wrdata {name}.txt v(outp) v(outn) v(p2) v(xdut.p2e)\n.endc\n")
     log = decks.run(name, body, env, top=False)
     if temperature is not None:
         ran = re.search(r"^temperature_used\s*=\s*(\S+)", log, re.M)
@@ -91,8 +91,8 @@ def transient(name, schedule, env, supply=None, temperature=None, step="10n", re
         if used is not None:
             used.append(float(ran.group(1)))
     time, columns = measure.read_wrdata(env["folder"] / f"{name}.txt",
-                                        ["v(outp)", "v(outn)", "v(xdut.p2)", "v(xdut.p2e)"])
-    instants = measure.end_of_p2_times(time, columns["v(xdut.p2e)"], columns["v(xdut.p2)"], env["vdd"] / 2)
+                                        ["v(outp)", "v(outn)", "v(p2)", "v(xdut.p2e)"])
+    instants = measure.end_of_p2_times(time, columns["v(xdut.p2e)"], columns["v(p2)"], env["vdd"] / 2)
     out = columns["v(outp)"] - columns["v(outn)"]
     levels = []
     for code, begin, end in windows:

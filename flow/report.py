@@ -7,6 +7,9 @@ from pathlib import Path
 
 STAGE = Path("ihp-sg13g2") / "mode_ctrl" / "base"
 
+# waveform of p1 (clk) and p2 (clk2) in constraint.sdc
+CLOCKS = [("clk", 0, 44), ("clk2", 45, 89)]
+
 
 class ReportError(Exception):
     pass
@@ -55,10 +58,12 @@ def figures(run):
 
     report = read(run / "reports" / STAGE / "6_mode_ctrl.rpt")
 
-    # global route redefines the clock at 50 % duty, which read_sdc.tcl undoes
+    # global route redefines the clocks at 50 % duty, which read_sdc.tcl undoes
     sdc = read(run / "results" / STAGE / "6_final.sdc")
-    if not re.search(r"create_clock .*-waveform \{0\.0+ 44\.0+\}", sdc):
-        raise ReportError("6_final.sdc has lost the clock's 44 ns high time")
+    for name, rise, fall in CLOCKS:
+        waveform = rf"-waveform \{{{rise}\.0+ {fall}\.0+\}}"
+        if not re.search(rf"create_clock -name {name} .*{waveform}", sdc):
+            raise ReportError(f"6_final.sdc has lost the 44 ns high time of {name}")
 
     return {
         "violations": drc + count(report, "antenna violations") + count(report, "unrouted nets"),

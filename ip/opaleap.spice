@@ -1,9 +1,9 @@
 * opaleap: third-order switched-capacitor leapfrog low-pass, one i or q path
 * trim code t5..t0 is offset binary, the output moves by (code - 31.5) lsb
 * wide2 and wide3 cut int2's and int3's added capacitors out for the 1 MHz mode; the mode logic
-* (ip/opaleap_top.spice) drives them, clocked by the p1 line brought out here
+* (ip/opaleap_top.spice) drives them, clocked by the p1 and p2 lines brought out here
 
-.subckt opaleap inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 wide2 wide3 p1 vdd vss
+.subckt opaleap inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 wide2 wide3 p1 p2 vdd vss
 
 * phases and bias
 xclk clk p1 p1e p2 p2e p1b p1eb p2b p2eb vdd vss clkgen

@@ -2,6 +2,6 @@
 * the logic is the synthesised netlist of rtl/mode_ctrl.sv in the kit's standard cells
 
 .subckt opaleap_top inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 mode rst_n vdd vss
-xfilter inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 wide2 wide3 p1 vdd vss opaleap
-xlogic p1 rst_n mode wide3 wide2 vdd vss mode_ctrl
+xfilter inp inn outp outn clk ibias vref t0 t1 t2 t3 t4 t5 wide2 wide3 p1 p2 vdd vss opaleap
+xlogic p1 p2 rst_n mode wide3 wide2 vdd vss mode_ctrl
 .ends opaleap_top

@@ -141,9 +141,9 @@ def differential_samples(path, skip, count, vdd):
 
 def sampled_differential(path, skip, count, vdd):
     """End-of-p2 samples of the differential output after skip, with the instants they were taken at."""
-    names = ["v(outp)", "v(outn)", "v(xdut.p2)", "v(xdut.p2e)"]
+    names = ["v(outp)", "v(outn)", "v(p2)", "v(xdut.p2e)"]
     time, columns = read_wrdata(path, names)
-    instants = end_of_p2_times(time, columns["v(xdut.p2e)"], columns["v(xdut.p2)"], vdd / 2)
+    instants = end_of_p2_times(time, columns["v(xdut.p2e)"], columns["v(p2)"], vdd / 2)
     instants = instants[instants > skip]
     if len(instants) < count:
         raise MeasureError(f"{len(instants)} samples after {skip * 1e6:.2f} us, {count} wanted")
@@ -269,14 +269,14 @@ def startup(path, vdd, target, band=0.01, supply_min=1.08):
     """Time from the supply reaching supply_min until every OTA's output common mode
     stays within band of target, from end-of-p2 samples."""
     pairs = [("v(xdut.v1p)", "v(xdut.v1n)"), ("v(xdut.v2p)", "v(xdut.v2n)"), ("v(outp)", "v(outn)")]
-    names = ["v(vdd)", "v(xdut.p2)", "v(xdut.p2e)"] + [name for pair in pairs for name in pair]
+    names = ["v(vdd)", "v(p2)", "v(xdut.p2e)"] + [name for pair in pairs for name in pair]
     time, columns = read_wrdata(path, names)
     supply = columns["v(vdd)"]
     reached = np.nonzero(supply >= supply_min - 1e-6)[0]
     if len(reached) == 0:
         raise MeasureError(f"the supply never reaches {supply_min} V")
     supply_time = time[reached[0]]
-    instants = end_of_p2_times(time, columns["v(xdut.p2e)"], columns["v(xdut.p2)"], vdd / 2, after=supply_time)
+    instants = end_of_p2_times(time, columns["v(xdut.p2e)"], columns["v(p2)"], vdd / 2, after=supply_time)
     if len(instants) < 2:
         raise MeasureError("fewer than two samples after the supply is up")
     error = np.zeros(len(instants))
@@ -298,9 +298,9 @@ MODE_TONE = 400e3
 SETTLE_BAND = 0.01
 # each switch-control node with the phase line in which its integrator integrates
 SWITCH_CONTROLS = {
-    "v(xdut.wide3)": "v(xdut.xfilter.p2)",
-    "v(xdut.xfilter.xi3.xnet.wideb)": "v(xdut.xfilter.p2)",
-    "v(xdut.xfilter.xi3.xnet.wided)": "v(xdut.xfilter.p2)",
+    "v(xdut.wide3)": "v(xdut.p2)",
+    "v(xdut.xfilter.xi3.xnet.wideb)": "v(xdut.p2)",
+    "v(xdut.xfilter.xi3.xnet.wided)": "v(xdut.p2)",
     "v(xdut.wide2)": "v(xdut.p1)",
     "v(xdut.xfilter.xi2.xnet.wideb)": "v(xdut.p1)",
     "v(xdut.xfilter.xi2.xnet.wided)": "v(xdut.p1)",
@@ -372,10 +372,10 @@ def phase_overlaps(time, control, line, vdd, after=0.0):
 
 def mode_change(path, vdd, edges=MODE_EDGES):
     """Settling after each mode edge and the switch-control edges that fall in an integrating phase."""
-    names = ["v(outp)", "v(outn)", "v(xdut.xfilter.p2)", "v(xdut.xfilter.p2e)", *SWITCH_CONTROLS,
+    names = ["v(outp)", "v(outn)", "v(xdut.p2)", "v(xdut.xfilter.p2e)", *SWITCH_CONTROLS,
              "v(xdut.p1)"]
     time, columns = read_wrdata(path, sorted(set(names)))
-    instants = end_of_p2_times(time, columns["v(xdut.xfilter.p2e)"], columns["v(xdut.xfilter.p2)"], vdd / 2)
+    instants = end_of_p2_times(time, columns["v(xdut.xfilter.p2e)"], columns["v(xdut.p2)"], vdd / 2)
     out = sample(time, columns["v(outp)"] - columns["v(outn)"], instants)
     ends = list(edges[1:]) + [time[-1]]
     (wide_time, wide_amplitude), (narrow_time, narrow_amplitude) = (

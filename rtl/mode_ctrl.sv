@@ -1,5 +1,6 @@
 module mode_ctrl (
   input  logic clk,
+  input  logic clk2,
   input  logic rst_n,
   input  logic mode,
   output logic wide3,
@@ -21,8 +22,9 @@ module mode_ctrl (
     end
   end
 
-  // retimed to p1 falling, where int2 stops integrating and holds until p1 rises again
-  always_ff @(negedge clk or negedge rst_n) begin
+  // retimed to p2 rising, where int2 holds until p1 rises again; p2 rises a non-overlap gap after
+  // p1 falls, so the switches never move while int2 still integrates
+  always_ff @(posedge clk2 or negedge rst_n) begin
     if (!rst_n)
       wide2 <= 1'b0;
     else

@@ -4,22 +4,24 @@ module mode_ctrl_reset_tb;
 
   localparam real PERIOD = 100.0;
   localparam real HIGH = 47.5;
+  localparam real GAP = 2.0;
   localparam int CYCLES = 40;
 
   logic clk = 1'b0;
+  logic clk2 = 1'b0;
   logic rst_n = 1'b1;
   logic mode = 1'b1;
   wire wide3;
   wire wide2;
 
-  mode_ctrl dut (.clk, .rst_n, .mode, .wide3, .wide2);
+  mode_ctrl dut (.clk, .clk2, .rst_n, .mode, .wide3, .wide2);
 
   int unknown_outputs = 0;
   int samples = 0;
   bit released = 1'b0;
   bit [1:0] unknown_in_cycle = 2'b00;
 
-  // the clock starts only after the first release, as at power-up, so no edge during reset
+  // the clocks start only after the first release, as at power-up, so no edge during reset
   // defines a flop that the reset misses
   initial begin
     #520.0;
@@ -27,12 +29,23 @@ module mode_ctrl_reset_tb;
       clk = 1'b1;
       #(HIGH);
       clk = 1'b0;
-      #(PERIOD - HIGH);
+      #(GAP);
+      clk2 = 1'b1;
+      #(PERIOD - HIGH - 2.0 * GAP);
+      clk2 = 1'b0;
+      #(GAP);
     end
   end
 
   // every output sampled just after each edge and in the middle of each phase
   always @(clk) begin
+    #2.0;
+    sample();
+    #20.0;
+    sample();
+  end
+
+  always @(clk2) begin
     #2.0;
     sample();
     #20.0;

@@ -5,6 +5,8 @@ module mode_ctrl_tb;
   localparam real PERIOD = 100.0;
   localparam real HIGH = 47.5;
   localparam real FIRST_RISE = 20.0;
+  localparam real GAP = 2.0;
+  localparam real SHORT_GAP = 1.0;
   // a change of D or a release of rst_n this close to an edge may or may not be taken
   localparam real WINDOW = 0.5;
   localparam real SETTLE = 2.0;
@@ -12,12 +14,13 @@ module mode_ctrl_tb;
   localparam int HISTORY = 4096;
 
   logic clk = 1'b0;
+  logic clk2 = 1'b0;
   logic rst_n;
   logic mode;
   wire wide3;
   wire wide2;
 
-  mode_ctrl dut (.clk, .rst_n, .mode, .wide3, .wide2);
+  mode_ctrl dut (.clk, .clk2, .rst_n, .mode, .wide3, .wide2);
 
   integer seed = 20261225;
   int failures = 0;
@@ -39,16 +42,24 @@ module mode_ctrl_tb;
   logic model_wide2 = 1'b0;
 
   real last_rise = -1.0;
-  real last_fall = -1.0;
+  real last_rise2 = -1.0;
   real last_reset = -1.0;
 
+  // p1 and p2 without overlap; the gap is taken once a period, so a change of it keeps the period
+  real gap = GAP;
+  real period_gap;
   initial begin
     #(FIRST_RISE);
     forever begin
+      period_gap = gap;
       clk = 1'b1;
       #(HIGH);
       clk = 1'b0;
-      #(PERIOD - HIGH);
+      #(period_gap);
+      clk2 = 1'b1;
+      #(PERIOD - HIGH - 2.0 * period_gap);
+      clk2 = 1'b0;
+      #(period_gap);
     end
   end
 
@@ -106,7 +117,7 @@ module mode_ctrl_tb;
     end
   endtask
 
-  // rising edge: both synchroniser stages move, wide2 holds
+  // rising edge of clk: both synchroniser stages move, wide2 holds
   real rise_time;
   logic [1:0] rise_meta;
   logic [1:0] rise_wide3;
@@ -125,16 +136,16 @@ module mode_ctrl_tb;
     end
   end
 
-  // falling edge: wide2 takes wide3, wide3 holds
-  real fall_time;
-  logic [1:0] fall_wide2;
-  always @(negedge clk) begin
-    fall_time = $realtime;
+  // rising edge of clk2: wide2 takes wide3, wide3 holds
+  real rise2_time;
+  logic [1:0] rise2_wide2;
+  always @(posedge clk2) begin
+    rise2_time = $realtime;
     #(SETTLE);
     if (checking) begin
-      fall_wide2 = capture(fall_time, level_mask(model_wide3));
-      check("wide2", wide2, fall_wide2);
-      model_wide2 = allowed(wide2, fall_wide2) ? wide2 : !fall_wide2[0];
+      rise2_wide2 = capture(rise2_time, level_mask(model_wide3));
+      check("wide2", wide2, rise2_wide2);
+      model_wide2 = allowed(wide2, rise2_wide2) ? wide2 : !rise2_wide2[0];
       if (level_at(1'b1, $realtime) == 1'b0) begin
         model_wide3 = 1'b0;
         model_meta = 2'b01;
@@ -156,7 +167,7 @@ module mode_ctrl_tb;
 
   // edges at which each output may change
   always @(posedge clk) last_rise = $realtime;
-  always @(negedge clk) last_fall = $realtime;
+  always @(posedge clk2) last_rise2 = $realtime;
   always @(negedge rst_n) last_reset = $realtime;
 
   always @(wide3)
@@ -166,9 +177,9 @@ module mode_ctrl_tb;
     end
 
   always @(wide2)
-    if (checking && $realtime != last_fall && $realtime != last_reset) begin
+    if (checking && $realtime != last_rise2 && $realtime != last_reset) begin
       failures++;
-      $display("%0t ns: wide2 changed away from a falling edge of clk", $realtime);
+      $display("%0t ns: wide2 changed away from a rising edge of clk2", $realtime);
     end
 
   // stimulus
@@ -194,6 +205,10 @@ module mode_ctrl_tb;
     return FIRST_RISE + $ceil((t - FIRST_RISE) / PERIOD) * PERIOD;
   endfunction
 
+  function automatic real next_rise2(input real t);
+    return next_rise(t - HIGH - gap) + HIGH + gap;
+  endfunction
+
   task automatic wait_until(input real t);
     if (t > $realtime)
       #(t - $realtime);
@@ -203,15 +218,7 @@ module mode_ctrl_tb;
     #(periods * PERIOD);
   endtask
 
-  initial begin
-    drive_mode(1'b0);
-    drive_reset(1'b1);
-    #10.0;
-    drive_reset(1'b0);
-    #227.3;
-    drive_reset(1'b1);
-    wait_periods(3.0);
-
+  task automatic run_cases();
     // a plain change each way
     #13.7;
     drive_mode(1'b1);
@@ -227,12 +234,24 @@ module mode_ctrl_tb;
     drive_reset(1'b1);
     wait_periods(5.0);
 
-    // reset between the two outputs' changes, released right at a rising edge
+    // reset between the two outputs' changes, released right at a rising edge of clk
     drive_mode(1'b0);
     wait_until(next_rise($realtime) + PERIOD + 10.0);
     drive_reset(1'b0);
     wait_until(next_rise($realtime) + PERIOD);
     drive_reset(1'b1);
+    wait_periods(5.0);
+
+    // reset asserted right at the rising edge of clk2 that would pass the change to wide2
+    drive_mode(1'b1);
+    wait_until(next_rise($realtime) + PERIOD + 10.0);
+    wait_until(next_rise2($realtime));
+    drive_reset(1'b0);
+    wait_periods(2.0);
+    wait_until(next_rise2($realtime));
+    drive_reset(1'b1);
+    wait_periods(5.0);
+    drive_mode(1'b0);
     wait_periods(5.0);
 
     // pulses shorter than the synchroniser: across a rising edge, between two, and on one
@@ -267,6 +286,23 @@ module mode_ctrl_tb;
       end
     end
     wait_periods(5.0);
+  endtask
+
+  initial begin
+    drive_mode(1'b0);
+    drive_reset(1'b1);
+    #10.0;
+    drive_reset(1'b0);
+    #227.3;
+    drive_reset(1'b1);
+    wait_periods(3.0);
+
+    run_cases();
+
+    // the same cases again at the shortest gap
+    gap = SHORT_GAP;
+    wait_periods(2.0);
+    run_cases();
 
     $display("checks = %0d", checks);
     $display("checks_allowing_either = %0d", either);

@@ -95,3 +95,9 @@ def test_unconnected_pin_fails(cells):
 def test_numbered_net_is_not_ground():
     assert spice.spice_name("_0_") == "_0_"
     assert spice.spice_name("\\0 ") == "n0"
+
+
+def test_mode_ctrl_pin_order():
+    # the filter's netlists instantiate the subcircuit by position
+    text = (ROOT / "ip" / "mode_ctrl.spice").read_text()
+    assert ".subckt mode_ctrl clk clk2 rst_n mode wide3 wide2 vdd vss" in text.splitlines()

@@ -88,7 +88,7 @@ def test_response_figures_from_a_record(tmp_path):
     time, out, p2, p2e = clocked_record(periods, held)
     path = tmp_path / "response.txt"
     write_record(path, time[::4], {"v(outp)": 0.6 + out[::4] / 2, "v(outn)": 0.6 - out[::4] / 2,
-                                   "v(xdut.p2)": p2[::4], "v(xdut.p2e)": p2e[::4]})
+                                   "v(p2)": p2[::4], "v(xdut.p2e)": p2e[::4]})
     figures = measure.response(path, VDD, skip=10e-9, count=100)
     assert figures["gain_500k_db"] == pytest.approx(20 * math.log10(0.7), abs=1e-3)
     assert figures["atten_1m5_db"] == pytest.approx(-20 * math.log10(0.04), abs=1e-2)
@@ -144,7 +144,7 @@ def startup_record(tmp_path, common_mode):
     index = np.minimum((time // PERIOD).astype(int), periods - 1)
     level = np.asarray(common_mode)[index]
     vdd = np.minimum(time / 200e-9, 1.0) * VDD
-    columns = {"v(vdd)": vdd, "v(xdut.p2)": p2, "v(xdut.p2e)": p2e}
+    columns = {"v(vdd)": vdd, "v(p2)": p2, "v(xdut.p2e)": p2e}
     for name in ("xdut.v1", "xdut.v2", "out"):
         columns[f"v({name}p)"] = level + 0.01
         columns[f"v({name}n)"] = level - 0.01
@@ -251,7 +251,7 @@ def test_response_1m_figures_from_a_record(tmp_path):
     time, out, p2, p2e = clocked_record(periods, held)
     path = tmp_path / "response_1m.txt"
     write_record(path, time[::4], {"v(outp)": 0.6 + out[::4] / 2, "v(outn)": 0.6 - out[::4] / 2,
-                                   "v(xdut.p2)": p2[::4], "v(xdut.p2e)": p2e[::4]})
+                                   "v(p2)": p2[::4], "v(xdut.p2e)": p2e[::4]})
     figures = measure.response_1m(path, VDD, skip=10e-9, count=50)
     assert figures["gain_1m_db"] == pytest.approx(20 * math.log10(0.7), abs=1e-3)
     assert figures["atten_3m_db"] == pytest.approx(-20 * math.log10(0.04), abs=1e-2)
@@ -270,7 +270,7 @@ def test_distortion_of_one_period_of_a_tone(tmp_path):
     time, out, p2, p2e = clocked_record(periods, held)
     path = tmp_path / "distortion.txt"
     write_record(path, time[::4], {"v(outp)": 0.6 + out[::4] / 2, "v(outn)": 0.6 - out[::4] / 2,
-                                   "v(xdut.p2)": p2[::4], "v(xdut.p2e)": p2e[::4]})
+                                   "v(p2)": p2[::4], "v(xdut.p2e)": p2e[::4]})
     figures = measure.distortion(path, VDD, tone=200e3, skip=10e-9, count=50)
     assert figures["hd3_dbc"] == pytest.approx(-40.0, abs=1e-3)
 
