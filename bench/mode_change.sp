@@ -46,8 +46,6 @@ cln ln 0 2p
 * With the logic's cells in the deck, a clock edge at 0.9 us stopped the run on a time step
 * too small at tt; a 1e12 ohm shunt on every node, 1.3 pA at the supply, lets it through.
 .option rshunt=1e12
-* the settling is judged to 1 % of the tone, so the trim bench's looser tolerance serves
-.option reltol=2e-3
 
 .save v(outp) v(outn) v(xdut.p2) v(xdut.xfilter.p2e) v(xdut.p1) v(xdut.wide2) v(xdut.wide3)
 + v(xdut.xfilter.xi2.xnet.wideb) v(xdut.xfilter.xi2.xnet.wided)

@@ -569,20 +569,19 @@ phase that follows the high half of clk) through a two-stage synchroniser.
    * - event
      - time
    * - int3's added capacitors cut or joined (wide3), after mode changes
-     - the second rising edge of p1, 100 to 200 ns (one period more for a change within
-       about 0.5 ns of an edge)
+     - 0.35 ns after the second rising edge of p1, 100 to 200 ns (one period more for a
+       change within about 0.5 ns of an edge)
    * - int2's added capacitors cut or joined (wide2)
-     - half a period after int3's, just after p1 falls
-   * - clock to output of the logic, and the switch drivers in int2 (extracted, tt)
-     - 0.26 ns, and 1.16 ns after p1 falls
+     - 0.34 ns after the next rising edge of p2, half a period after int3's
    * - output within 1 % of its new steady tone (0.4 Vppd at 400 kHz)
-     - see the mode change rows below, at most 5 us
+     - at most 4 us (mode change rows below)
    * - rst_n low
      - both groups in the 500 kHz setting at once, in whichever phase rst_n falls
 
-Each group changes only while its integrator holds: int3 in p1 and int2 in p2 and the gap
-before it. No integrator is held during a change, because the filter settles from the
-charge that the change leaves within the mode change row. A reset is not a mode change:
+The delays are those of the synthesised cells at tt with 20 fF loads (schematic). Each
+group changes only while its integrator holds: int3 in p1 and int2 in p2. No integrator is
+held during a change, because the filter settles from the charge that the change leaves
+within the mode change row. A reset is not a mode change:
 it is asynchronous, so that the logic is defined from power-up without a clock, and the
 output is not valid while rst_n is low. The trim code found in the 500 kHz mode holds in
 the 1 MHz mode (row offset_trimmed_1m).

@@ -1395,19 +1395,25 @@ bench at tt on the netlists with and without the switches).
 Mode logic and its timing
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The mode logic is three flip-flops clocked by the p1 line. A two-flop synchroniser on the
-rising edge of p1 drives int3's switches (wide3) directly, so they change at the start of
-p1, while int3 holds. A flop on the falling edge of p1 retimes the setting for int2
-(wide2), which holds from the end of p1 to the start of the next. No reset synchroniser is
-used: every flop clears to 0, and at release only the first stage's D can differ from its
-Q. The integrators are not held during a change, because the filter settles from the
-charge that a change leaves well inside the mode-change row. In the mode_change run at tt,
-wide3 moved 0.26 ns after p1 rose and wide2 0.26 ns after p1 fell, and int2's local
-switch drivers finished 1.16 ns after p1 fell, 0.5 ns before p2 rose (int2 holds in p2 as
-well). The SDC times p1 at its shortest high time of 44 ns, and the stock flow's global
-route redefines the clock at 50 % duty, so flow/read_sdc.tcl reads the SDC again after it.
-The flow run (flow/run.sh, 3 cores) took 44 s of wall time with 43.2 ns of setup slack at
-the slow corner and 0.12 ns of hold slack at the fast corner, routed with no violation.
+The mode logic is three flip-flops clocked by the phase lines. A two-flop synchroniser on
+the rising edge of p1 drives int3's switches (wide3) directly, so they change at the start
+of p1, while int3 holds. A flop on the rising edge of p2 takes wide3 and drives int2's
+switches (wide2), which therefore change at the start of p2, at least one non-overlap gap
+after p1 falls, while int2 holds. A first cut took wide2 from the falling edge of p1: it
+changed 0.26 ns after p1 fell, which the mode change bench could tell from int2's
+integrating phase only at reltol = 1e-3, where the run took twice as long. No reset
+synchroniser is used: every flop clears to 0, and at release only the first stage's D can
+differ from its Q. The integrators are not held during a change, because the filter settles
+from the charge that a change leaves well inside the mode change row.
+
+The SDC gives p1 its shortest high time of 44 ns and p2 a rise 45 ns after p1's (44 ns and
+the shortest gap of 1 ns), wide3 must settle before p1 falls and wide2 before p2 falls, and
+the path from wide3 to the wide2 flop is timed from p1 to p2. The stock flow's global route
+redefines the clocks at 50 % duty, so flow/read_sdc.tcl reads the SDC again after it and
+flow/report.py refuses a final SDC that has lost either waveform. The flow (flow/run.sh, 3
+cores) took 49 s of wall time, with 43.23 ns of setup slack at the slow corner (wide3 against
+p1 falling) and 0.116 ns of hold slack at the fast corner (the synchroniser's own path),
+routed with no violation. The testbench runs every case with a 2 ns and a 1 ns gap.
 
 Mode change
 ~~~~~~~~~~~
@@ -1422,7 +1428,10 @@ an error. The row's 5 us is about twice the 500 kHz ladder's own 1 % settling of
 (3.0 us in the model) and a quarter of the start-up row, and each segment of 7.5 us holds
 the 5 us and the fitted period. With the logic's cells in the deck, the run at tt stopped
 on a time step too small at 0.9 us; a 1e12 ohm shunt on every node (.option rshunt) let it
-through, as gear integration did more slowly. The same check counts every
+through, as gear integration did more slowly. The run keeps the configuration's reltol of
+1e-3: at 2e-3 the logic's flip-flops toggled with no edge on their inputs at tt and
+fast_hot (wide3 fell and rose again in the middle of the 1 MHz segment), and at 1e-3 every
+corner gives the two changes and nothing else. The same check counts every
 edge of the logic's outputs and of the integrators' local switch controls that overlaps the
 integrating phase of its integrator (p2 for int3, p1 for int2), over the 12 edges of the
 two changes.
