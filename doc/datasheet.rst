@@ -170,27 +170,25 @@ schematic.
    * - run
      - what ran
    * - datasheet
-     - ``make -j3 datasheet linearity`` at commit d500bab, 2026-12-25: ``signoff sim
-       signoff/opaleap.toml`` of the response, noise and power benches at each corner, then
-       doc/plots.py
+     - ``make -j2 datasheet`` started at commit 76c2fab, 2026-12-25: ``signoff sim
+       signoff/opaleap.toml`` of the response, response_1m, noise and power benches at each
+       corner, then doc/plots.py. Every run of this table simulates the filter netlist of
+       commit 7ed6761, which later commits change only by bringing p2 out as a port.
+   * - final
+     - ``signoff sim`` of the distortion, distortion_1m, start-up, stability, clkgen and
+       mode_change benches and of ``signoff/int1.toml int1_loop`` at each corner, and of the
+       OTA bench at each corner with 8 mismatch samples, at commit 4d19990, into build/final
    * - trim
-     - ``signoff sim signoff/opaleap.toml trim --corner tt`` at commit d500bab, 20 mismatch
-       samples, into build/records/trim_tt
-   * - loops
-     - ``signoff sim signoff/opaleap.toml stability startup`` and ``signoff sim
-       signoff/int1.toml int1_loop`` at the three corners, commit d500bab
-   * - ota
-     - ``signoff sim signoff/opaleap.toml ota`` at each corner with its 8 mismatch samples,
-       on the netlist of commit 582d034 (the OTA, the bias block and the bench are the same
-       at d500bab)
+     - ``signoff sim signoff/opaleap.toml trim -D trim_wide=yes`` (make trim-1m) at commit
+       4d19990, 20 mismatch samples
    * - linearity
-     - ``make linearity`` in the same make run: the distortion deck at 0.2, 0.4, 0.8 and
-       1.2 Vppd at each corner, then doc/linearity.py
+     - ``make linearity`` at commit d500bab, before the mode switches: the distortion deck at
+       0.2, 0.4, 0.8 and 1.2 Vppd at each corner, then doc/linearity.py
    * - drift
      - ``make drift`` (the trim bench with its drift transients, 20 mismatch samples) at
-       commit d500bab, 2026-12-25; every sample finished
+       commit d500bab, before the mode switches; every sample finished
 
-Figures at the three corners:
+Figures at the three corners, 500 kHz mode:
 
 .. list-table::
    :header-rows: 1
@@ -206,64 +204,64 @@ Figures at the three corners:
    * - gain at 500 kHz relative to 100 kHz (dB)
      - -3.5 to -2.5
      - -3.07
-     - -3.13
-     - -3.04
+     - -3.15
+     - -3.06
      - extracted, datasheet
      - met
    * - attenuation at 1.5 MHz relative to 100 kHz (dB)
      - at least 26
-     - 28.05
-     - 28.19
-     - 28.00
+     - 28.07
+     - 28.21
+     - 28.02
      - extracted, datasheet
      - met
    * - phase at 500 kHz, output at the end of p2 against the input tone (deg)
      -
      - -139.3
-     - -140.0
-     - -138.9
+     - -140.1
+     - -139.0
      - extracted, datasheet
      -
    * - HD3 of a 0.4 Vppd tone at 200 kHz (dBc)
      - at most -50, stretch -60
-     - -104.4
-     - -66.3
-     - -85.7
-     - extracted, linearity
+     - -95.2
+     - -65.8
+     - -80.1
+     - extracted, final
      - met, stretch met
-   * - smallest integrator loop phase margin (deg)
+   * - smallest integrator loop phase margin, both modes (deg)
      - at least 60
-     - 98.6
-     - 96.8
-     - 91.3
-     - extracted, loops
+     - 94.5
+     - 102.8
+     - 90.3
+     - extracted, final
      - met
-   * - smallest CMFB loop phase margin (deg)
+   * - smallest CMFB loop phase margin, both modes (deg)
      - at least 45
-     - 85.5
-     - 86.4
-     - 85.7
-     - extracted, loops
+     - 84.8
+     - 85.0
+     - 85.1
+     - extracted, final
      - met
    * - int1 alone, loop phase margin (deg)
      - at least 60
      - 99.2
      - 90.1
      - 91.3
-     - extracted, loops
+     - extracted, final
      - met
    * - start-up, supply ramp to every OTA output common mode within 10 mV (us)
      - at most 20
      - 0.90
      - 1.80
      - 0.88
-     - extracted, loops
+     - extracted, final
      - met
    * - input-referred noise, 1 kHz to 500 kHz (uVrms)
      - at most 150
-     - 105.2
-     - 98.0
-     - 119.7
+     - 97.7
+     - 91.6
+     - 110.7
      - model, datasheet
      - met
    * - of which sampled kT/C, with the 2 pF load's (uVrms)
@@ -275,9 +273,9 @@ Figures at the three corners:
      -
    * - of which OTA white noise (uVrms)
      -
-     - 82.3
-     - 78.3
-     - 93.8
+     - 72.5
+     - 70.1
+     - 81.9
      - model, datasheet
      -
    * - of which OTA flicker noise (uVrms)
@@ -296,14 +294,14 @@ Figures at the three corners:
      - met
    * - model against transistors, magnitude of the difference of the gain at 500 kHz (dB)
      - at most 0.3
-     - 0.017
-     - 0.077
-     - 0.017
+     - 0.023
+     - 0.092
+     - 0.002
      - model and extracted, datasheet
      - met
    * - least DC gain of the three OTAs with which the model keeps both gain rows (dB)
      -
-     - 35.3
+     - 35.2
      - 35.3
      - 35.2
      - model, datasheet
@@ -317,31 +315,127 @@ Figures at the three corners:
      -
    * - lowest OTA open-loop DC gain, each OTA at its own current (dB)
      - at least 60
-     - 70.4
-     - 66.8
-     - 69.9
-     - schematic, ota (8 samples)
+     - 70.7
+     - 67.2
+     - 70.1
+     - schematic, final (OTA bench)
+     - met
+   * - int3's 0.2 V step, 0.1 % settling with the int3 load and the joined mode gates (ns)
+     - at most 40
+     - 23.8
+     - 25.1
+     - 30.9
+     - schematic, final (OTA bench)
      - met
    * - int1's 0.2 V step, 0.1 % settling with the int1 load (ns)
      - at most 40
-     - 28.6
-     - 31.1
-     - 31.0
-     - schematic, ota (8 samples)
+     - 27.7
+     - 30.4
+     - 30.5
+     - schematic, final (OTA bench)
      - met
-   * - output common-mode error left by the clocked CMFB (mV)
+   * - output common-mode error left by the clocked CMFB, worst of 8 samples (mV)
      - at most 5
-     - 4.55
-     - 3.66
-     - 4.71
-     - schematic, ota (8 samples)
+     - 4.49
+     - 3.68
+     - 4.41
+     - schematic, final (OTA bench)
      - met
 
-The OTAs have 65 to 71 dB of DC gain in place and cross over at 35 to 140 MHz (response
+Figures at the three corners, 1 MHz mode:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 8 9 9 16 12
+
+   * - parameter
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - source, run
+     - status
+   * - gain at 1 MHz relative to 200 kHz (dB)
+     - -3.5 to -2.5
+     - -3.06
+     - -3.17
+     - -3.03
+     - extracted, datasheet
+     - met
+   * - attenuation at 3 MHz relative to 200 kHz (dB)
+     - at least 26
+     - 29.26
+     - 29.47
+     - 29.22
+     - extracted, datasheet
+     - met
+   * - phase at 1 MHz, output at the end of p2 against the input tone (deg)
+     -
+     - -163.2
+     - -164.6
+     - -162.7
+     - extracted, datasheet
+     -
+   * - HD3 of a 0.4 Vppd tone at 400 kHz (dBc)
+     - at most -50
+     - -90.1
+     - -65.3
+     - -83.2
+     - extracted, final
+     - met
+   * - model against transistors, magnitude of the difference of the gain at 1 MHz (dB)
+     - at most 0.3
+     - 0.039
+     - 0.149
+     - 0.004
+     - model and extracted, datasheet
+     - met
+   * - input-referred noise, 1 kHz to 1 MHz (uVrms)
+     -
+     - 154.5
+     - 141.3
+     - 177.5
+     - model, datasheet
+     -
+   * - of which sampled kT/C, OTA white, OTA flicker (uVrms)
+     -
+     - 86.0, 122.6, 38.0
+     - 75.8, 113.8, 35.5
+     - 98.5, 141.4, 42.5
+     - model, datasheet
+     -
+   * - output within 1 % of its new steady tone after a mode change, either way (us)
+     - at most 4
+     - 2.50
+     - 2.50
+     - 2.50
+     - extracted, final
+     - met
+   * - of which 500 kHz to 1 MHz, and 1 MHz to 500 kHz (us)
+     -
+     - 2.10, 2.50
+     - 2.10, 2.50
+     - 2.10, 2.50
+     - extracted, final
+     -
+   * - mode switch-control edges inside their integrator's integrating phase
+     - 0
+     - 0 of 12
+     - 0 of 12
+     - 0 of 12
+     - extracted, final
+     - met
+
+The OTAs have 62 to 72 dB of DC gain in place and cross over at 35 to 98 MHz (response
 runs), so the response keeps about 30 dB of margin on the OTA gain and about a factor of
-three on the crossover. The transistors' phase trails the model's by 0.3, 1.6 and 4.5 deg at
-100 kHz, 500 kHz and 1.5 MHz at tt, about 9 ns of delay, of which the 1 kOhm source into the
-4.8 pF input branch gives 4.8 ns.
+three on the crossover in both modes. The transistors' phase trails the model's by 0.3, 1.6
+and 4.6 deg at 100 kHz, 500 kHz and 1.5 MHz at tt, about 9 ns of delay, of which the 1 kOhm
+source into the 4.8 pF input branch gives 4.8 ns. The power does not depend on the mode,
+because the mode only switches capacitors. The 1 MHz mode's noise has no limit in the
+specification; its band is twice as wide and int2 and int3 keep less of their Cint, so
+their OTAs' noise gain rises. HD3 readings below about -80 dBc lie near the floor that each
+distortion deck's start leaves in the third-harmonic bin (about -80 dB at 6 us in the
+500 kHz mode, -105 dB at 4 us in the 1 MHz mode).
 
 Single figures:
 
@@ -357,37 +451,49 @@ Single figures:
      - status
    * - trimmed output offset (mV)
      - at most 1.5
-     - 0.042 to 0.475
+     - 0.025 to 0.460
      - tt, 20 samples
      - extracted, trim
      - met
+   * - trimmed output offset in the 1 MHz mode, code found in the 500 kHz mode (mV)
+     - at most 1.5
+     - 0.018 to 0.410
+     - tt, 20 samples
+     - extracted, trim (make trim-1m, not in CI)
+     - met
    * - trim LSB, end codes' difference over 63 (mV)
      - at most 1.0
-     - 0.972 to 0.975
+     - 0.973 to 0.975
      - tt, 20 samples
      - extracted, trim
      - met
    * - trim reach, half the end codes' difference (mV)
      - at least 30
-     - 30.63 to 30.71
+     - 30.64 to 30.72
      - tt, 20 samples
      - extracted, trim
      - met
    * - headroom of the untrimmed offset inside the reach (mV)
      - at least 0
-     - 24.6 to 30.5
+     - 27.6 to 30.7
      - tt, 20 samples
      - extracted, trim
      - met
    * - 31 to 32 carry step (LSB)
      - 0.5 to 1.5
-     - 0.89 to 1.09
+     - 0.83 to 1.07
      - tt, 20 samples
      - extracted, trim
      - met
    * - move of the trimmed level from 2 us to 3.5 us after the start (mV)
      -
-     - 0.001 to 0.227
+     - 0.009 to 0.327
+     - tt, 20 samples
+     - extracted, trim
+     -
+   * - move of the 1 MHz mode's level from 1 us to 2 us after the start (mV)
+     -
+     - 0.012 to 0.882
      - tt, 20 samples
      - extracted, trim
      -
@@ -395,12 +501,16 @@ Single figures:
      - at most 3 (stretch)
      - 1.068 (samples 0.139 to 1.068)
      - code found at tt, 27 C, then 1.08 to 1.32 V at -20 C and at 85 C, 20 samples
-     - extracted, drift
+     - extracted, drift (before the mode switches)
      - stretch met
 
-The logs of the drift run report that ngspice ran at -20 C and at 85 C.
+The 1 MHz mode's level still moves by up to 0.88 mV between its two windows, so its reading
+at 2 us can lie about a tenth of that, 0.1 mV, from its settled value (the mode's envelope
+decays with about 0.45 us). The logs of the drift run report that ngspice ran at -20 C and
+at 85 C.
 
-Layout of int1 alone (int1 is the only block drawn yet; the layout run of ``make extract``):
+Layout of int1 alone (int1 is the only block drawn yet, and the 1 MHz mode leaves it
+unchanged; the layout run of ``make extract``):
 
 .. list-table::
    :header-rows: 1
@@ -414,6 +524,11 @@ Layout of int1 alone (int1 is the only block drawn yet; the layout run of ``make
      - 0
    * - LVS
      - match (109 devices, 21 ports)
+
+Mode logic through the stock OpenROAD flow (flow/run.sh, slow and fast corners with a 5 %
+derate): 0 routing DRC, antenna and unrouted-net violations, setup slack 43.23 ns at the slow
+corner, hold slack 0.116 ns at the fast corner; 3 flip-flops of sg13g2_dfrbpq_1. Its
+testbench (18,150 checks) gives 0 failures and its reset test 0 unknown outputs.
 
 Production trim
 ---------------
@@ -630,8 +745,10 @@ differential rms over the input-referred noise of the same corner.
      - 119.7
      - above 71.0
 
-HD3 comes from ``make linearity`` at commit d500bab (transistors) and the noise from the
-model estimate of the noise runs of the same make run. doc/linearity.py wrote
+HD3 comes from ``make linearity`` at commit d500bab (transistors), before the mode
+switches were added to int2 and int3 and before the distortion deck was shortened, and the
+noise from the model estimate of the noise runs of the same make run; it has not been run
+again on this revision, whose HD3 at 0.4 Vppd is in the table above. doc/linearity.py wrote
 doc/linearity.txt and the plot below. Where HD3 stays below -60 dBc over the whole sweep,
 the full-scale input and the dynamic range are lower bounds. At slow_cold the weakly driven
 1 um transmission gates at 1.08 V, -20 C set HD3 (doc/design_notes.rst), and a tone of
@@ -649,26 +766,36 @@ estimate, because ngspice has no periodic noise analysis: the model takes each O
 .noise in place in both phases, with flicker, white noise and the summing-node gate
 current kept apart and the switch network's own sources left to the kT/C terms, sums the
 images of each spectrum into 0 to fs/2, and adds the sampled kT/C of every switched
-capacitor and of the 2 pF load. The rows of the 1 MHz channel mode and its mode logic are
-not built yet and stand in signoff/pending.
+capacitor and of the 2 pF load.
+
+The 1 MHz mode's trimmed offset (row offset_trimmed_1m) is met in ``make trim-1m`` and not
+run in CI: its run at the found code adds 2.5 us of the whole filter to every one of the 20
+samples, which would take CI past its budget of 200 CPU-minutes. signoff/pending lists it.
 
 Both stretch rows, HD3 and the trimmed offset over supply and temperature, are met.
 HD3 is worst at slow_cold and fast_hot (Linearity). The drift transients of the second
-row would double the length of the trim bench, so they run in ``make drift`` and not in CI.
+row would double the length of the trim bench, so they run in ``make drift`` and not in CI;
+the drift run is of commit d500bab, before the mode switches.
 
 Plots
 -----
 
-``make datasheet`` runs the response, noise and power benches at the three corners into
-build/datasheet/ (they can run in parallel with ``make -j``) and then
-``python3 doc/plots.py build/datasheet``, which draws the four plots below with
+``make datasheet`` runs the response, response_1m, noise and power benches at the three
+corners into build/datasheet/ (they can run in parallel with ``make -j``) and then
+``python3 doc/plots.py build/datasheet``, which draws the five plots below with
 matplotlib. The footer of each plot names the model's commit and, for every corner, the
 bench, the run folder, the date and the netlist. A missing file or figure, or a model that
 disagrees with a run's printed figures, stops the generator with an error, and no plot is
 written.
 
-The plots of this revision were drawn from the runs of ``make datasheet`` at commit
-d500bab (build/datasheet/).
+The plots of this revision were drawn from the runs of ``make datasheet`` started at
+commit 76c2fab (build/datasheet/), on the filter netlist of commit 7ed6761.
+
+.. figure:: modes.png
+
+   Gain of both channel modes, each relative to its own reference tone (100 kHz and
+   200 kHz). Curves are the model at the three corners on each mode's capacitors and block
+   runs, and markers the transistor simulation of the response and response_1m runs.
 
 .. figure:: response.png
 

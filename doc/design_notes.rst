@@ -726,6 +726,15 @@ mismatch) held all 120 rows. The gain at 500 kHz keeps at least 0.318 dB from it
 38.05 ns at F. The same run without the capacitors in int2 (commit 582d034) also held all
 120 rows, with HD3 at D of -84.3 dBc where the capacitors give -82.9.
 
+With the 1 MHz mode, make crossings also runs the response_1m and distortion_1m benches.
+The run at commit 7ed6761 (``make -j3 crossings``, int1 extracted, other blocks schematic,
+no mismatch; the distortion run at D again at commit d3011b3, because the first one
+stopped when the p2 node was renamed under it) held all 150 rows. The gain keeps at least
+0.243 dB from its limits (gain at 1 MHz -3.258 dB at F; at 500 kHz -3.207 dB at F), HD3
+is -71.0 dBc or lower in the 500 kHz mode and -70.4 dBc or lower in the 1 MHz mode, the
+model agrees within 0.152 dB at 500 kHz and 0.232 dB at 1 MHz (both at F), int3's step
+with the joined mode gates settles in 38.25 ns at F, and int1's in 38.05 ns.
+
 .. include:: crossings_table.rst
 
 Response bench
@@ -1420,18 +1429,69 @@ Mode change
 
 bench/mode_change.sp runs opaleap_top, the filter with the synthesised logic as the kit's
 standard cells at transistor level, under a 0.4 Vppd tone at 400 kHz (in the passband of
-both modes). The mode pin rises at 3.5 us and falls at 11 us. The settling time is taken
-from the mode pin's edge to the last end-of-p2 sample that lies more than 1 % of the
-amplitude away from the steady tone, which is fitted (DC, fundamental and third harmonic)
-over the last tone period before the next edge; a sample beyond the band in that period is
-an error. The row's 5 us is about twice the 500 kHz ladder's own 1 % settling of a step
-(3.0 us in the model) and a quarter of the start-up row, and each segment of 7.5 us holds
-the 5 us and the fitted period. With the logic's cells in the deck, the run at tt stopped
-on a time step too small at 0.9 us; a 1e12 ohm shunt on every node (.option rshunt) let it
-through, as gear integration did more slowly. The run keeps the configuration's reltol of
-1e-3: at 2e-3 the logic's flip-flops toggled with no edge on their inputs at tt and
-fast_hot (wide3 fell and rose again in the middle of the 1 MHz segment), and at 1e-3 every
-corner gives the two changes and nothing else. The same check counts every
-edge of the logic's outputs and of the integrators' local switch controls that overlaps the
-integrating phase of its integrator (p2 for int3, p1 for int2), over the 12 edges of the
-two changes.
+both modes). rst_n is released at 0.2 us, the mode pin rises at 3 us and falls at 9.5 us,
+and the run ends at 16 us. The settling time is taken from the mode pin's edge to the last
+end-of-p2 sample that lies more than 1 % of the amplitude away from the steady tone, which
+is fitted (DC, fundamental and third harmonic) over the last tone period before the next
+edge; a sample beyond the band in that period is an error. The row's 4 us is about 1.3
+times the 500 kHz ladder's own 1 % settling of a step (3.0 us in the model) and a fifth of
+the start-up row, and each segment of 6.5 us holds the 4 us and the fitted period. The same
+check counts every edge of the logic's outputs and of the integrators' local switch controls
+that overlaps the integrating phase of its integrator (p2 for int3, p1 for int2), over the
+12 edges of the two changes; fewer or more edges than 12 are an error.
+
+The runs at the three corners (commit 4d19990, build/final) settled in 2.10 us after the
+change to 1 MHz and 2.50 us after the change back, and no control edge overlapped an
+integrating phase. The settling times are the same at every corner to within a sample,
+because the ladder's ratios set them. wide3 moved 0.28 ns after p1 rose and wide2 0.30 ns
+after p2 rose at tt, 1.95 ns after p1 fell (0.20 and 0.22 ns at fast_hot). The output
+amplitude is 195 mV in the 1 MHz mode and 178 mV in the 500 kHz mode, whose gain at
+400 kHz is -1.0 dB.
+
+With the logic's cells in the deck, the run at tt stopped on a time step too small at
+0.9 us; a 1e12 ohm shunt on every node (.option rshunt) let it through, as gear integration
+did more slowly. The run keeps the configuration's reltol of 1e-3: at 2e-3 the logic's
+flip-flops toggled with no edge on their inputs at tt and fast_hot (wide3 fell and rose
+again in the middle of the 1 MHz segment), and at 1e-3 every corner gives the two changes
+and nothing else. The largest time step is 5 ns; the clock's edges set the step anyway.
+
+CI time of the 1 MHz mode
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mode adds three whole-filter benches at three corners, the 1 MHz noise estimate and
+stability loops, the logic's bench and flow, and its fault. The run folders of 2026-12-25,
+with six to nine runs sharing the eight cores as in CI, give these run times a corner (the
+CI run of 2026-12-24 took about 1.7 times as long a run for the response bench, at full
+load):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - seconds a corner, one core
+   * - response (15 us and block runs)
+     - 330 to 340
+   * - response_1m (8 us and block runs)
+     - 190 to 195
+   * - distortion (11 us, was 15)
+     - 235 to 250
+   * - distortion_1m (6.5 us)
+     - 150 to 170
+   * - mode_change (16 us, with the logic)
+     - 390 at tt with three runs at once, 500 to 550 with nine
+   * - start-up (6 us, was 10)
+     - 107 to 111
+   * - noise (both modes' block runs)
+     - 40 to 45
+   * - trim, a sample (500 kHz mode only)
+     - about 190; the 1 MHz run adds 30
+   * - logic bench, flow
+     - 2, and 50 of CPU for the flow (49 s on 3 cores)
+
+The 1 MHz mode's run of the trim bench (20 samples) would add about 12 CPU-minutes to a
+CI run that the other new benches already bring near 200 CPU-minutes, so it runs in
+``make trim-1m`` (vars trim_wide in signoff/opaleap.toml) and its row stands in
+signoff/pending with the figures of that run. To make room, the 500 kHz distortion deck
+reads one period of its tone after 6 us (11 us in place of 15), the start-up deck runs
+6 us in place of 10 (its figure is at most 1.9 us at the crossings), and the response
+fault is aimed at the 1 MHz mode's gain row (8 us in place of 15).

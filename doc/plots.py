@@ -330,8 +330,8 @@ def modes_plot(runs, wide_runs):
         axes.plot([cutoff, cutoff], GAIN_LIMITS, color=LIMIT_COLOUR, linewidth=3)
         axes.plot([stop, stop * 1.25], [-ATTENUATION_MIN, -ATTENUATION_MIN], color=LIMIT_COLOUR, linewidth=1,
                   linestyle="--")
-        axes.text(stop, -ATTENUATION_MIN - 1.5, f"{ATTENUATION_MIN:g} dB min", color=LIMIT_COLOUR, fontsize=8,
-                  va="top", ha="center")
+        axes.text(stop * 1.12, -ATTENUATION_MIN + 0.8, f"{ATTENUATION_MIN:g} dB min", color=LIMIT_COLOUR,
+                  fontsize=8, va="bottom", ha="center")
     handles = [Line2D([], [], color=LIMIT_COLOUR, linestyle=style, label=label)
                for label, *_rest, style in modes]
     axes.add_artist(axes.legend(handles=handles, loc="upper right", fontsize=8, framealpha=1))

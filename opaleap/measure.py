@@ -169,22 +169,25 @@ def phases(instants, samples, frequencies):
     return np.array(result)
 
 
+def tone_response(path, vdd, tones, labels, skip, count, amplitudes):
+    """Gain at the second tone and attenuation at the third, both relative to the first, and
+    the phase of each; the record holds one period of the first tone and bins 1, 5 and 15."""
+    instants, out = sampled_differential(path, skip, count, vdd)
+    reference, cutoff, stop = coherent_amplitudes(out, (1, 5, 15)) / np.array(amplitudes)
+    figures = {f"gain_{labels[1]}_db": db(cutoff / reference), f"atten_{labels[2]}_db": db(reference / stop)}
+    for label, angle in zip(labels, phases(instants, out, tones)):
+        figures[f"phase_{label}_deg"] = angle
+    return figures
+
+
 def response(path, vdd, skip=5e-6, count=100, amplitudes=(0.05, 0.05, 0.1)):
     """Gain at 500 kHz and attenuation at 1.5 MHz, both relative to 100 kHz, and the phase of each tone."""
-    instants, out = sampled_differential(path, skip, count, vdd)
-    y100, y500, y1500 = coherent_amplitudes(out, (1, 5, 15)) / np.array(amplitudes)
-    phase100, phase500, phase1500 = phases(instants, out, (100e3, 500e3, 1.5e6))
-    return {"gain_500k_db": db(y500 / y100), "atten_1m5_db": db(y100 / y1500),
-            "phase_100k_deg": phase100, "phase_500k_deg": phase500, "phase_1m5_deg": phase1500}
+    return tone_response(path, vdd, (100e3, 500e3, 1.5e6), ("100k", "500k", "1m5"), skip, count, amplitudes)
 
 
 def response_1m(path, vdd, skip=3e-6, count=50, amplitudes=(0.05, 0.05, 0.1)):
     """Gain at 1 MHz and attenuation at 3 MHz, both relative to 200 kHz, in the 1 MHz mode."""
-    instants, out = sampled_differential(path, skip, count, vdd)
-    y200, y1000, y3000 = coherent_amplitudes(out, (1, 5, 15)) / np.array(amplitudes)
-    phase200, phase1000, phase3000 = phases(instants, out, (200e3, 1e6, 3e6))
-    return {"gain_1m_db": db(y1000 / y200), "atten_3m_db": db(y200 / y3000),
-            "phase_200k_deg": phase200, "phase_1m_deg": phase1000, "phase_3m_deg": phase3000}
+    return tone_response(path, vdd, (200e3, 1e6, 3e6), ("200k", "1m", "3m"), skip, count, amplitudes)
 
 
 def distortion(path, vdd, tone=200e3, skip=6e-6, count=50):

@@ -79,19 +79,22 @@ def test_coherent_amplitudes_of_known_tones():
     assert measure.db(amplitudes[1] / amplitudes[0]) == pytest.approx(-6.0206, abs=1e-3)
 
 
-def test_response_figures_from_a_record(tmp_path):
-    periods = 150
+@pytest.mark.parametrize("function, periods, first, names", [
+    (measure.response, 150, 100, ("gain_500k_db", "atten_1m5_db")),
+    (measure.response_1m, 100, 50, ("gain_1m_db", "atten_3m_db")),
+])
+def test_response_figures_from_a_record(tmp_path, function, periods, first, names):
     n = np.arange(periods)
-    # tones at 100 kHz, 500 kHz and 1.5 MHz with gains 1, 0.7 and 0.04
-    held = (0.05 * np.sin(2 * np.pi * n / 100) + 0.7 * 0.05 * np.sin(2 * np.pi * 5 * n / 100)
-            + 0.04 * 0.1 * np.sin(2 * np.pi * 15 * n / 100))
+    # reference, cutoff and stop tones (bins 1, 5 and 15) with gains 1, 0.7 and 0.04
+    held = (0.05 * np.sin(2 * np.pi * n / first) + 0.7 * 0.05 * np.sin(2 * np.pi * 5 * n / first)
+            + 0.04 * 0.1 * np.sin(2 * np.pi * 15 * n / first))
     time, out, p2, p2e = clocked_record(periods, held)
     path = tmp_path / "response.txt"
     write_record(path, time[::4], {"v(outp)": 0.6 + out[::4] / 2, "v(outn)": 0.6 - out[::4] / 2,
                                    "v(p2)": p2[::4], "v(xdut.p2e)": p2e[::4]})
-    figures = measure.response(path, VDD, skip=10e-9, count=100)
-    assert figures["gain_500k_db"] == pytest.approx(20 * math.log10(0.7), abs=1e-3)
-    assert figures["atten_1m5_db"] == pytest.approx(-20 * math.log10(0.04), abs=1e-2)
+    figures = function(path, VDD, skip=10e-9, count=first)
+    assert figures[names[0]] == pytest.approx(20 * math.log10(0.7), abs=1e-3)
+    assert figures[names[1]] == pytest.approx(-20 * math.log10(0.04), abs=1e-2)
 
 
 def test_distortion_sign_and_scale():
@@ -240,21 +243,6 @@ def test_return_ratio_singular_matrix_fails():
 def test_int1_loop_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.int1_loop(tmp_path)
-
-
-def test_response_1m_figures_from_a_record(tmp_path):
-    periods = 100
-    n = np.arange(periods)
-    # tones at 200 kHz, 1 MHz and 3 MHz with gains 1, 0.7 and 0.04
-    held = (0.05 * np.sin(2 * np.pi * n / 50) + 0.7 * 0.05 * np.sin(2 * np.pi * 5 * n / 50)
-            + 0.04 * 0.1 * np.sin(2 * np.pi * 15 * n / 50))
-    time, out, p2, p2e = clocked_record(periods, held)
-    path = tmp_path / "response_1m.txt"
-    write_record(path, time[::4], {"v(outp)": 0.6 + out[::4] / 2, "v(outn)": 0.6 - out[::4] / 2,
-                                   "v(p2)": p2[::4], "v(xdut.p2e)": p2e[::4]})
-    figures = measure.response_1m(path, VDD, skip=10e-9, count=50)
-    assert figures["gain_1m_db"] == pytest.approx(20 * math.log10(0.7), abs=1e-3)
-    assert figures["atten_3m_db"] == pytest.approx(-20 * math.log10(0.04), abs=1e-2)
 
 
 def test_distortion_window_must_hold_whole_periods(tmp_path):

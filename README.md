@@ -48,7 +48,8 @@ that the logic holds between changes; bench/mode_change.sp runs opaleap_top itse
     make crossings # each block's shortest bench at the six crossings, and doc/crossings_table.rst (outside CI)
     make drift     # the trim bench with the drift transients of the stretch row (outside CI)
     make records   # the model's response, gain spread over 300 capacitor samples and trim transfer
-    make datasheet # the datasheet's plots, from response, noise and power runs at the three corners
+    make datasheet # the datasheet's plots, from response (both modes), noise and power runs at the three corners
+    make trim-1m   # the trim bench with the 1 MHz mode's run at the found code, 20 samples (outside CI)
     make linearity # HD3 against tone amplitude at the three corners, for the datasheet (outside CI)
     make logic     # the mode logic's testbench and reset test in Icarus (iverilog -g2012)
     make flow      # the mode logic through the stock OpenROAD flow (ORFS, ihp-sg13g2), into build/flow
@@ -82,49 +83,62 @@ runs `make test`, then prints signoff/pending, its wall time and its CPU time.
 
 int1 is drawn (doc/int1_layout.png) by layout/int1.py from the kit's PCells, with zero
 DRC errors and an LVS match. Its own drawn area is 192,824 um2. It is the only block drawn
-yet, so that figure is int1's alone and not the filter's. The source column says where each
-figure comes from: "extracted" is a transistor simulation of the whole filter with int1 from
-its C-only extraction (Magic's, with parallel fingers and capacitor units merged) and every
-other block as its schematic with the kit's junction areas and estimated wire loads;
-"model" is opaleap/model.py, built from the capacitors of that netlist and from each OTA's
-gain, crossover, slew rate and noise measured in place at the same corner; "schematic" is a
-block's own bench. The figures come from runs of 2026-12-25 at commit d500bab, whose
-netlist is the one of this revision: `make -j3 datasheet linearity` (response, noise, power
-and HD3 at the three corners), the trim bench with its 20 mismatch samples, the stability,
-start-up and int1 loop benches at the three corners, and the OTA bench with its 8 samples
-(run at commit 582d034, whose OTA, bias block and bench are the same). The drift figure is
-from `make drift` at commit d500bab, whose 20 samples all finished.
-doc/datasheet.rst names the run of each figure and has the full tables and plots.
+yet, so that figure is int1's alone and not the filter's; the 1 MHz mode leaves int1
+unchanged. The source column says where each figure comes from: "extracted" is a transistor
+simulation of the whole filter with int1 from its C-only extraction (Magic's, with parallel
+fingers and capacitor units merged) and every other block as its schematic with the kit's
+junction areas and estimated wire loads; "model" is opaleap/model.py, built from the
+capacitors of that netlist and from each OTA's gain, crossover, slew rate and noise measured
+in place at the same corner; "schematic" is a block's own bench. The figures come from runs
+of 2026-12-25 on the filter netlist of commit 7ed6761 (later commits change it only by
+bringing p2 out as a port): `make -j2 datasheet` (response, response_1m, noise and power),
+the distortion, distortion_1m, start-up, stability, clock, mode change, int1 loop and OTA
+benches at commit 4d19990 (the OTA bench with 8 samples), and `make trim-1m` (the trim bench
+with the 1 MHz run, 20 samples) at commit 4d19990. The drift figure is from `make drift` at
+commit d500bab, before the mode switches. doc/datasheet.rst names the run of each figure and
+has the full tables and plots.
 
 | figure | limit | source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| gain at 500 kHz rel. 100 kHz | -3.5 to -2.5 dB | extracted | -3.07 | -3.13 | -3.04 |
-| attenuation at 1.5 MHz rel. 100 kHz | at least 26 dB | extracted | 28.05 | 28.19 | 28.00 |
-| HD3, 0.4 Vppd at 200 kHz | at most -50 dBc (stretch -60) | extracted | -104.4 | -66.3 | -85.7 |
-| input-referred noise, 1 kHz to 500 kHz | at most 150 uVrms | model | 105.2 | 98.0 | 119.7 |
-| of it kT/C, OTA white, OTA flicker | | model | 55.4, 82.3, 35.1 | 48.9, 78.3, 32.9 | 63.3, 93.8, 39.1 |
-| supply power, clock running | at most 4 mW at tt | extracted | 3.28 | 2.82 | 3.77 |
-| trimmed offset, 20 samples | at most 1.5 mV | extracted | 0.042 to 0.475 | | |
-| trim LSB, 20 samples | at most 1.0 mV | extracted | 0.972 to 0.975 | | |
-| trim reach, 20 samples | at least 30 mV | extracted | 30.63 to 30.71 | | |
-| headroom of the untrimmed offset, 20 samples | at least 0 mV | extracted | 24.6 to 30.5 | | |
-| 31 to 32 carry step, 20 samples | 0.5 to 1.5 LSB | extracted | 0.89 to 1.09 | | |
-| smallest integrator loop phase margin | at least 60 deg | extracted | 98.6 | 96.8 | 91.3 |
-| smallest CMFB loop phase margin | at least 45 deg | extracted | 85.5 | 86.4 | 85.7 |
+| gain at 500 kHz rel. 100 kHz | -3.5 to -2.5 dB | extracted | -3.07 | -3.15 | -3.06 |
+| attenuation at 1.5 MHz rel. 100 kHz | at least 26 dB | extracted | 28.07 | 28.21 | 28.02 |
+| 1 MHz mode: gain at 1 MHz rel. 200 kHz | -3.5 to -2.5 dB | extracted | -3.06 | -3.17 | -3.03 |
+| 1 MHz mode: attenuation at 3 MHz rel. 200 kHz | at least 26 dB | extracted | 29.26 | 29.47 | 29.22 |
+| HD3, 0.4 Vppd at 200 kHz | at most -50 dBc (stretch -60) | extracted | -95.2 | -65.8 | -80.1 |
+| 1 MHz mode: HD3, 0.4 Vppd at 400 kHz | at most -50 dBc | extracted | -90.1 | -65.3 | -83.2 |
+| input-referred noise, 1 kHz to 500 kHz | at most 150 uVrms | model | 97.7 | 91.6 | 110.7 |
+| of it kT/C, OTA white, OTA flicker | | model | 55.4, 72.5, 35.1 | 48.9, 70.1, 32.9 | 63.3, 81.9, 39.1 |
+| 1 MHz mode: noise, 1 kHz to 1 MHz | | model | 154.5 | 141.3 | 177.5 |
+| supply power, clock running, either mode | at most 4 mW at tt | extracted | 3.28 | 2.82 | 3.77 |
+| mode change, output within 1 % of its new tone | at most 4 us | extracted | 2.50 | 2.50 | 2.50 |
+| mode switch edges in an integrating phase | 0 | extracted | 0 of 12 | 0 of 12 | 0 of 12 |
+| trimmed offset, 20 samples | at most 1.5 mV | extracted | 0.025 to 0.460 | | |
+| 1 MHz mode: trimmed offset at the same code, 20 samples (make trim-1m) | at most 1.5 mV | extracted | 0.018 to 0.410 | | |
+| trim LSB, 20 samples | at most 1.0 mV | extracted | 0.973 to 0.975 | | |
+| trim reach, 20 samples | at least 30 mV | extracted | 30.64 to 30.72 | | |
+| headroom of the untrimmed offset, 20 samples | at least 0 mV | extracted | 27.6 to 30.7 | | |
+| 31 to 32 carry step, 20 samples | 0.5 to 1.5 LSB | extracted | 0.83 to 1.07 | | |
+| smallest integrator loop phase margin, both modes | at least 60 deg | extracted | 94.5 | 102.8 | 90.3 |
+| smallest CMFB loop phase margin, both modes | at least 45 deg | extracted | 84.8 | 85.0 | 85.1 |
 | int1 alone, loop phase margin | at least 60 deg | extracted | 99.2 | 90.1 | 91.3 |
 | start-up to output common mode within 10 mV | at most 20 us | extracted | 0.90 | 1.80 | 0.88 |
-| lowest OTA open-loop gain, 8 samples | at least 60 dB | schematic (OTA bench) | 70.4 | 66.8 | 69.9 |
-| int1's step, 0.1 % settling, 8 samples | at most 40 ns | schematic (OTA bench) | 28.6 | 31.1 | 31.0 |
-| OTA output common-mode error, 8 samples | at most 5 mV | schematic (OTA bench) | 4.55 | 3.66 | 4.71 |
-| trimmed offset over supply and temperature, 20 samples (stretch, make drift) | at most 3 mV | extracted | 0.139 to 1.068 | | |
-| model against transistors, gain at 500 kHz | at most 0.3 dB | model and extracted | 0.017 | 0.077 | 0.017 |
-| least OTA gain that keeps the gain rows | (ota_gain row: 60 dB) | model | 35.3 | 35.3 | 35.2 |
+| lowest OTA open-loop gain | at least 60 dB | schematic (OTA bench) | 70.7 | 67.2 | 70.1 |
+| int1's step, 0.1 % settling | at most 40 ns | schematic (OTA bench) | 27.7 | 30.4 | 30.5 |
+| OTA output common-mode error, worst of 8 samples | at most 5 mV | schematic (OTA bench) | 4.49 | 3.68 | 4.41 |
+| trimmed offset over supply and temperature, 20 samples (stretch, make drift at d500bab) | at most 3 mV | extracted | 0.139 to 1.068 | | |
+| model against transistors, gain at 500 kHz | at most 0.3 dB | model and extracted | 0.023 | 0.092 | 0.002 |
+| model against transistors, gain at 1 MHz | at most 0.3 dB | model and extracted | 0.039 | 0.149 | 0.004 |
 
-The same netlist held all 120 rows of the project and of the specification at six crossings
-of the ranges (ff, 85 C, 1.08 V; ss, -20 C, 1.32 V; ss, 85 C, 1.08 V with wcs passives among
-them) in `make -j3 crossings` at commit d500bab, with at least 0.318 dB of gain margin, as the
-table that make crossings writes (doc/crossings_table.rst) records. What is not met or not
-built yet (the 1 MHz channel mode and its logic) is listed with its reason in
+The mode logic (three flip-flops) passes its Icarus testbench with 0 failures and its reset
+test with 0 unknown outputs, and the stock OpenROAD flow routes it with no violation, 43.23 ns
+of setup slack at the slow corner and 0.116 ns of hold slack at the fast corner.
+
+The same filter netlist held all 150 rows of the project and of the specification, both
+modes included, at six crossings of the ranges (ff, 85 C, 1.08 V; ss, -20 C, 1.32 V; ss,
+85 C, 1.08 V with wcs passives among them) in `make -j3 crossings` at commit 7ed6761, with at
+least 0.243 dB of gain margin, as the table that make crossings writes
+(doc/crossings_table.rst) records. What is not met in CI (the 1 MHz mode's trimmed offset,
+which make trim-1m runs, and the drift run of make drift) is listed with its reason in
 signoff/pending.
 
 One unit test is a listed miss, kept in and marked as an expected failure:
@@ -141,7 +155,7 @@ procedure).
 | rtl/ | the mode logic (mode_ctrl.sv) and its Icarus testbench and reset test |
 | flow/ | the stock OpenROAD flow's configuration, SDC and script for the mode logic, the reader of its reports, and the writer of ip/mode_ctrl.spice |
 | layout/ | the script that draws int1 from the kit's PCells, the merge of its extraction for simulation, the project's own LU.b and wide-metal spacing measurement, the PNG writer |
-| bench/ | every testbench: plain ngspice decks with one shared fixture (fixture.sp), and the command benches (response, trim, stability, noise) with the in-place fixture (inplace.py) and block runs that give the model its parameters |
+| bench/ | every testbench: plain ngspice decks with one shared fixture (fixture.sp) and the mode change deck, and the command benches (response in both modes, trim, stability, noise, logic) with the in-place fixture (inplace.py) and block runs that give the model its parameters |
 | opaleap/ | product code: measurements, ladder synthesis, the ladder model (model.py) and the production trim procedure (trim.py) |
 | signoff/ | sign-off configurations (opaleap.toml of kind models, int1.toml of kind analog), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run, outside CI, and the writer of its table (doc/crossings_table.rst) |
