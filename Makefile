@@ -3,7 +3,7 @@ CONFIG := signoff/opaleap.toml
 CORNER ?= tt
 BENCH ?= response
 
-.PHONY: run sim test unit rules signoff caps clean drift trim-check crossings layout extract layout-png records datasheet linearity logic flow mode-spice trim-1m
+.PHONY: run sim test unit rules signoff caps clean drift trim-check crossings layout extract layout-png records datasheet linearity logic flow mode-spice
 
 # response bench at the typical corner on the extracted int1, which make extract writes first;
 # the bench's steps are shown from its log while it runs, and its figures at the end
@@ -92,10 +92,6 @@ flow:
 # subcircuit of the synthesised mode logic in the kit's cells, from the flow's netlist
 mode-spice: flow
 	$(PYTHON) flow/spice.py build/flow/results/ihp-sg13g2/mode_ctrl/base/1_2_yosys.v --out ip/mode_ctrl.spice
-
-# the trim bench with the 1 MHz mode's run at the found code, 20 samples, outside CI
-trim-1m:
-	signoff sim $(CONFIG) trim -D trim_wide=yes --out build/signoff/trim_1m
 
 # trim bench once with half the time step and a tenth of the tolerance
 trim-check:

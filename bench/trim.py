@@ -4,7 +4,7 @@ Run by the sign-off tool once per mismatch sample. The first transient steps the
 trim pins 0, 31, 32, 63 and reads each code's output from end-of-p2 samples averaged
 over whole periods. The second runs the code that the production search picks on the
 line through the end codes, and a third runs its neighbour only where the residual
-exceeds half an LSB. With --wide yes one more runs the chosen code in the 1 MHz mode. With --drift yes, two more runs, at -20 and 85 C, hold that code
+exceeds half an LSB. One more runs the chosen code in the 1 MHz mode. With --drift yes, two more runs, at -20 and 85 C, hold that code
 while the supply steps from 1.08 to 1.32 V.
 """
 
@@ -173,8 +173,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--drift", choices=["yes", "no"], default="yes",
                         help="run the two drift transients of the stretch row")
-    parser.add_argument("--wide", choices=["yes", "no"], default="yes",
-                        help="run the searched code in the 1 MHz mode as well")
     parser.add_argument("--step", default="10n", help="largest time step")
     parser.add_argument("--reltol", help="tolerance in place of the configuration's")
     args = parser.parse_args(argv)
@@ -194,8 +192,7 @@ def main(argv=None):
                 if abs(other) < abs(residual):
                     code, residual, shift = neighbour, other, other_shift
         # the trim code is found in the 500 kHz mode and must hold in the 1 MHz mode too
-        if args.wide == "yes":
-            wide_residual, wide_shift = code_level("trim_code_1m", code, env, accuracy, wide=1)
+        wide_residual, wide_shift = code_level("trim_code_1m", code, env, accuracy, wide=1)
         drift = [abs(residual)]
         temperatures = []
         for temperature in DRIFT_TEMPERATURES if args.drift == "yes" else ():
@@ -215,9 +212,8 @@ def main(argv=None):
     print(f"code = {code}")
     print(f"offset_trimmed_mv = {abs(residual) * 1e3:.4f}")
     print(f"code_window_shift_mv = {abs(shift) * 1e3:.4f}")
-    if args.wide == "yes":
-        print(f"offset_trimmed_1m_mv = {abs(wide_residual) * 1e3:.4f}")
-        print(f"code_window_shift_1m_mv = {abs(wide_shift) * 1e3:.4f}")
+    print(f"offset_trimmed_1m_mv = {abs(wide_residual) * 1e3:.4f}")
+    print(f"code_window_shift_1m_mv = {abs(wide_shift) * 1e3:.4f}")
     if args.drift == "yes":
         print(f"offset_drift_mv = {max(drift) * 1e3:.4f}")
         for index, temperature in enumerate(temperatures):

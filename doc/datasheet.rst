@@ -179,8 +179,8 @@ schematic.
        mode_change benches and of ``signoff/int1.toml int1_loop`` at each corner, and of the
        OTA bench at each corner with 8 mismatch samples, at commit 4d19990, into build/final
    * - trim
-     - ``signoff sim signoff/opaleap.toml trim -D trim_wide=yes`` (make trim-1m) at commit
-       4d19990, 20 mismatch samples
+     - ``signoff sim signoff/opaleap.toml trim`` with its run of the found code in the 1 MHz
+       mode at commit 4d19990, 20 mismatch samples
    * - linearity
      - ``make linearity`` at commit d500bab, before the mode switches: the distortion deck at
        0.2, 0.4, 0.8 and 1.2 Vppd at each corner, then doc/linearity.py
@@ -459,7 +459,7 @@ Single figures:
      - at most 1.5
      - 0.018 to 0.410
      - tt, 20 samples
-     - extracted, trim (make trim-1m, not in CI)
+     - extracted, trim
      - met
    * - trim LSB, end codes' difference over 63 (mV)
      - at most 1.0
@@ -767,10 +767,6 @@ estimate, because ngspice has no periodic noise analysis: the model takes each O
 current kept apart and the switch network's own sources left to the kT/C terms, sums the
 images of each spectrum into 0 to fs/2, and adds the sampled kT/C of every switched
 capacitor and of the 2 pF load.
-
-The 1 MHz mode's trimmed offset (row offset_trimmed_1m) is met in ``make trim-1m`` and not
-run in CI: its run at the found code adds 2.5 us of the whole filter to every one of the 20
-samples, which would take CI past its budget of 200 CPU-minutes. signoff/pending lists it.
 
 Both stretch rows, HD3 and the trimmed offset over supply and temperature, are met.
 HD3 is worst at slow_cold and fast_hot (Linearity). The drift transients of the second

@@ -1459,39 +1459,45 @@ CI time of the 1 MHz mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The mode adds three whole-filter benches at three corners, the 1 MHz noise estimate and
-stability loops, the logic's bench and flow, and its fault. The run folders of 2026-12-25,
-with six to nine runs sharing the eight cores as in CI, give these run times a corner (the
-CI run of 2026-12-24 took about 1.7 times as long a run for the response bench, at full
-load):
+stability loops, the trim bench's 1 MHz run, the logic's bench and flow, and its fault.
+Before the first CI run of the mode the new benches were estimated at 45 to 65
+CPU-minutes, with the trim bench's 1 MHz run taking CI past 200, so that run first went to
+a make target of its own, and the older decks were shortened: the 500 kHz distortion deck
+reads one period of its tone after 6 us (11 us in place of 15), the start-up deck runs 6 us
+in place of 10 (its figure is at most 1.9 us at the crossings), and the response fault is
+aimed at the 1 MHz mode's gain row (8 us in place of 15).
+
+That CI run (a clean clone of commit 16203e5 with an empty HOME, trim without its 1 MHz
+run) took 1676 s on the eight cores and 162.1 CPU-minutes, so the trim bench's 1 MHz run
+went back into CI. By the run folders' first and last file times the benches took these
+minutes of one core:
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - seconds a corner, one core
-   * - response (15 us and block runs)
-     - 330 to 340
-   * - response_1m (8 us and block runs)
-     - 190 to 195
-   * - distortion (11 us, was 15)
-     - 235 to 250
-   * - distortion_1m (6.5 us)
-     - 150 to 170
-   * - mode_change (16 us, with the logic)
-     - 390 at tt with three runs at once, 500 to 550 with nine
-   * - start-up (6 us, was 10)
-     - 107 to 111
-   * - noise (both modes' block runs)
-     - 40 to 45
-   * - trim, a sample (500 kHz mode only)
-     - about 190; the 1 MHz run adds 30
-   * - logic bench, flow
-     - 2, and 50 of CPU for the flow (49 s on 3 cores)
+     - minutes of one core
+   * - trim (20 samples, 500 kHz mode only)
+     - 73.6
+   * - mode_change (3 corners, 16 us with the logic)
+     - 19.5
+   * - response (3 corners, block runs included)
+     - 17.1
+   * - distortion (3 corners, 11 us)
+     - 12.2
+   * - response_1m (3 corners, block runs included)
+     - 10.7
+   * - distortion_1m (3 corners, 6.5 us)
+     - 7.5
+   * - start-up (3 corners, 6 us)
+     - 5.9
+   * - ota (11 runs), noise, power, stability, trimdac, clkgen, switch
+     - 8.5 together
+   * - flow, logic
+     - 0.9
+   * - faults (the 1 MHz response at tt, the DAC bench, the logic bench)
+     - about 3 of wall time
 
-The 1 MHz mode's run of the trim bench (20 samples) would add about 12 CPU-minutes to a
-CI run that the other new benches already bring near 200 CPU-minutes, so it runs in
-``make trim-1m`` (vars trim_wide in signoff/opaleap.toml) and its row stands in
-signoff/pending with the figures of that run. To make room, the 500 kHz distortion deck
-reads one period of its tone after 6 us (11 us in place of 15), the start-up deck runs
-6 us in place of 10 (its figure is at most 1.9 us at the crossings), and the response
-fault is aimed at the 1 MHz mode's gain row (8 us in place of 15).
+The 1 MHz run of the trim bench took about 30 s of the 220 s of a sample in the runs of
+2026-12-25 (the trim bench with its 1 MHz run at commit 4d19990), so it adds about 10
+CPU-minutes.

@@ -333,7 +333,9 @@ circuit simulation.
      - high
      - The 500 kHz distortion deck reads one tone period after 6 us (11 us in place of
        15), the 1 MHz one one period after 4 us (6.5 us), the start-up deck runs 6 us in
-       place of 10. The CPU split of the CI run is recorded in doc/design_notes.rst.
+       place of 10, and the response fault is aimed at the 1 MHz mode's gain row. A CI run
+       without the trim bench's 1 MHz run took 162.1 CPU-minutes, so that run is in CI.
+       The CPU split is recorded in doc/design_notes.rst.
      - CPU time printed by .ci/run
    * - M3
      - Join and hold switches come from one inverter chain, so for one inverter delay the

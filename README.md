@@ -49,7 +49,6 @@ that the logic holds between changes; bench/mode_change.sp runs opaleap_top itse
     make drift     # the trim bench with the drift transients of the stretch row (outside CI)
     make records   # the model's response, gain spread over 300 capacitor samples and trim transfer
     make datasheet # the datasheet's plots, from response (both modes), noise and power runs at the three corners
-    make trim-1m   # the trim bench with the 1 MHz mode's run at the found code, 20 samples (outside CI)
     make linearity # HD3 against tone amplitude at the three corners, for the datasheet (outside CI)
     make logic     # the mode logic's testbench and reset test in Icarus (iverilog -g2012)
     make flow      # the mode logic through the stock OpenROAD flow (ORFS, ihp-sg13g2), into build/flow
@@ -93,8 +92,8 @@ in place at the same corner; "schematic" is a block's own bench. The figures com
 of 2026-12-25 on the filter netlist of commit 7ed6761 (later commits change it only by
 bringing p2 out as a port): `make -j2 datasheet` (response, response_1m, noise and power),
 the distortion, distortion_1m, start-up, stability, clock, mode change, int1 loop and OTA
-benches at commit 4d19990 (the OTA bench with 8 samples), and `make trim-1m` (the trim bench
-with the 1 MHz run, 20 samples) at commit 4d19990. The drift figure is from `make drift` at
+benches at commit 4d19990 (the OTA bench with 8 samples), and the trim bench with its 1 MHz
+run (20 samples) at commit 4d19990. The drift figure is from `make drift` at
 commit d500bab, before the mode switches. doc/datasheet.rst names the run of each figure and
 has the full tables and plots.
 
@@ -113,7 +112,7 @@ has the full tables and plots.
 | mode change, output within 1 % of its new tone | at most 4 us | extracted | 2.50 | 2.50 | 2.50 |
 | mode switch edges in an integrating phase | 0 | extracted | 0 of 12 | 0 of 12 | 0 of 12 |
 | trimmed offset, 20 samples | at most 1.5 mV | extracted | 0.025 to 0.460 | | |
-| 1 MHz mode: trimmed offset at the same code, 20 samples (make trim-1m) | at most 1.5 mV | extracted | 0.018 to 0.410 | | |
+| 1 MHz mode: trimmed offset at the same code, 20 samples | at most 1.5 mV | extracted | 0.018 to 0.410 | | |
 | trim LSB, 20 samples | at most 1.0 mV | extracted | 0.973 to 0.975 | | |
 | trim reach, 20 samples | at least 30 mV | extracted | 30.64 to 30.72 | | |
 | headroom of the untrimmed offset, 20 samples | at least 0 mV | extracted | 27.6 to 30.7 | | |
@@ -137,9 +136,8 @@ The same filter netlist held all 150 rows of the project and of the specificatio
 modes included, at six crossings of the ranges (ff, 85 C, 1.08 V; ss, -20 C, 1.32 V; ss,
 85 C, 1.08 V with wcs passives among them) in `make -j3 crossings` at commit 7ed6761, with at
 least 0.243 dB of gain margin, as the table that make crossings writes
-(doc/crossings_table.rst) records. What is not met in CI (the 1 MHz mode's trimmed offset,
-which make trim-1m runs, and the drift run of make drift) is listed with its reason in
-signoff/pending.
+(doc/crossings_table.rst) records. What is not run in CI (the drift run of make drift) is
+listed with its reason in signoff/pending.
 
 One unit test is a listed miss, kept in and marked as an expected failure:
 tests/test_trim.py::test_step_response_is_short_after_20_periods expected the ladder's
