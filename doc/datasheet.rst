@@ -188,6 +188,50 @@ schematic.
      - ``make drift`` (the trim bench with its drift transients, 20 mismatch samples) at
        commit d500bab, before the mode switches; every sample finished
 
+Both channel modes at a glance (tt, slow_cold and fast_hot; runs as named in the tables
+below):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 24 24
+
+   * - parameter
+     - limit
+     - 500 kHz mode
+     - 1 MHz mode
+   * - gain at the cutoff, relative to a fifth of it (dB)
+     - -3.5 to -2.5
+     - -3.07, -3.15, -3.06
+     - -3.06, -3.17, -3.03
+   * - attenuation at three times the cutoff, same reference (dB)
+     - at least 26
+     - 28.07, 28.21, 28.02
+     - 29.26, 29.47, 29.22
+   * - HD3 of a 0.4 Vppd tone (200 kHz and 400 kHz) (dBc)
+     - at most -50
+     - -95.2, -65.8, -80.1
+     - -90.1, -65.3, -83.2
+   * - model against transistors at the cutoff (dB)
+     - at most 0.3
+     - 0.023, 0.092, 0.002
+     - 0.039, 0.149, 0.004
+   * - input-referred noise over the band, 1 kHz to the cutoff (uVrms)
+     - at most 150 (500 kHz mode)
+     - 97.7, 91.6, 110.7
+     - 154.5, 141.3, 177.5
+   * - supply power (mW)
+     - at most 4 at tt
+     - 3.28, 2.82, 3.77
+     - 3.28 at tt (the power bench with both mode controls at vdd, on a copy of commit
+       f9bab1b); the mode switches capacitors only
+   * - trimmed offset at the code found in the 500 kHz mode, tt, 20 samples (mV)
+     - at most 1.5
+     - 0.025 to 0.460
+     - 0.018 to 0.410
+
+The 500 kHz mode's reference is 100 kHz and the 1 MHz mode's 200 kHz. The specification
+bounds the noise of the 500 kHz band only.
+
 Figures at the three corners, 500 kHz mode:
 
 .. list-table::
@@ -430,8 +474,9 @@ The OTAs have 62 to 72 dB of DC gain in place and cross over at 35 to 98 MHz (re
 runs), so the response keeps about 30 dB of margin on the OTA gain and about a factor of
 three on the crossover in both modes. The transistors' phase trails the model's by 0.3, 1.6
 and 4.6 deg at 100 kHz, 500 kHz and 1.5 MHz at tt, about 9 ns of delay, of which the 1 kOhm
-source into the 4.8 pF input branch gives 4.8 ns. The power does not depend on the mode,
-because the mode only switches capacitors. The 1 MHz mode's noise has no limit in the
+source into the 4.8 pF input branch gives 4.8 ns. The power bench runs the 500 kHz mode;
+the 1 MHz mode switches capacitors and no bias, and the same bench with both mode controls
+at vdd read 3.276 mW at tt as well. The 1 MHz mode's noise has no limit in the
 specification; its band is twice as wide and int2 and int3 keep less of their Cint, so
 their OTAs' noise gain rises. HD3 readings below about -80 dBc lie near the floor that each
 distortion deck's start leaves in the third-harmonic bin (about -80 dB at 6 us in the

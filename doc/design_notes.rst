@@ -1499,5 +1499,8 @@ minutes of one core:
      - about 3 of wall time
 
 The 1 MHz run of the trim bench took about 30 s of the 220 s of a sample in the runs of
-2026-12-25 (the trim bench with its 1 MHz run at commit 4d19990), so it adds about 10
-CPU-minutes.
+2026-12-25 (the trim bench with its 1 MHz run at commit 4d19990). With it, CI on a clean
+clone of commit f9bab1b (empty HOME) took 1697 s and 164.4 CPU-minutes, with SIGNOFF PASS
+for int1 and opaleap; the trim bench took 77.4 minutes of one core (73.6 without the 1 MHz
+run), mode_change 19.7, response 18.5, distortion 13.1, response_1m 10.1, distortion_1m 7.0
+and start-up 5.3.

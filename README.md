@@ -108,7 +108,7 @@ has the full tables and plots.
 | input-referred noise, 1 kHz to 500 kHz | at most 150 uVrms | model | 97.7 | 91.6 | 110.7 |
 | of it kT/C, OTA white, OTA flicker | | model | 55.4, 72.5, 35.1 | 48.9, 70.1, 32.9 | 63.3, 81.9, 39.1 |
 | 1 MHz mode: noise, 1 kHz to 1 MHz | | model | 154.5 | 141.3 | 177.5 |
-| supply power, clock running, either mode | at most 4 mW at tt | extracted | 3.28 | 2.82 | 3.77 |
+| supply power, clock running (500 kHz mode; 1 MHz mode 3.28 at tt) | at most 4 mW at tt | extracted | 3.28 | 2.82 | 3.77 |
 | mode change, output within 1 % of its new tone | at most 4 us | extracted | 2.50 | 2.50 | 2.50 |
 | mode switch edges in an integrating phase | 0 | extracted | 0 of 12 | 0 of 12 | 0 of 12 |
 | trimmed offset, 20 samples | at most 1.5 mV | extracted | 0.025 to 0.460 | | |
