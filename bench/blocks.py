@@ -255,16 +255,21 @@ def noise_spectrum(name, phase, env, control, readers=0.0, drawn=None, wide=Fals
     return noise_parts(env["folder"] / f"{tag}.raw", drawn)
 
 
-def run(env, caps, noise=False, wide=False):
+def run(env, caps, noise=False, wide=False, known=None):
     """Parameters of the three OTAs at the run's corner, as the model reads them.
 
     caps are the model's capacitors of the same netlist, for the loads of the holding phase.
-    wide runs int2 and int3 with their added capacitors cut out, as in the 1 MHz mode.
+    wide runs int2 and int3 with their added capacitors cut out, as in the 1 MHz mode. known
+    holds blocks already run in this bench, which are taken as they are (int1, which has no
+    mode switches, from the other mode's run).
     """
     control = stability.control_node(env["netlist"])
     drawn = drawn_parts(env["netlist"]) if noise else {}
     integrators = {}
     for name in model.INTEGRATORS:
+        if known and name in known:
+            integrators[name] = known[name]
+            continue
         frequency, gain = loop_gain(name, env, control, wide)
         _margin, crossover, _dc = measure.phase_margin(frequency, gain)
         block = {"dc_gain": abs(gain[0]) / DC_FEEDBACK, "crossover_hz": crossover,

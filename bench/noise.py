@@ -30,7 +30,9 @@ def main():
         dac = capacitors.touching("trimdac", "mainp")
         result = model.noise(ladder, parameters, temperature, dac_capacitance=dac)
         wide_caps = capacitors.ladder(mode="1m")
-        wide_parameters = model.read_parameters(blocks.run(env, wide_caps, noise=True, wide=True))
+        # int1 has no mode switches, so its block runs serve both modes
+        wide_parameters = model.read_parameters(
+            blocks.run(env, wide_caps, noise=True, wide=True, known={"int1": parameters["integrators"]["int1"]}))
         wide = model.noise(model.Ladder(wide_caps, wide_parameters), wide_parameters, temperature,
                            dac_capacitance=dac, band=model.BAND_1M)
     except KeyError as error:

@@ -1455,6 +1455,12 @@ flip-flops toggled with no edge on their inputs at tt and fast_hot (wide3 fell a
 again in the middle of the 1 MHz segment), and at 1e-3 every corner gives the two changes
 and nothing else. The largest time step is 5 ns; the clock's edges set the step anyway.
 
+The first run's measure counted the local switch controls coming up from 0 V in the first
+nanoseconds as a change, and stopped on three changes of int3's wideb where two were
+expected; the count now starts at 0.5 us, after the controls are up. Renaming the phase
+node p2 (brought out of opaleap) while runs were in flight left one crossings run and one
+trim sample with a deck and a measure of different names; both were run again.
+
 CI time of the 1 MHz mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -13,6 +13,9 @@ import sys
 
 import numpy as np
 
+# one end-of-p2 sample a clock period
+SAMPLE_RATE = 10e6
+
 
 class MeasureError(ValueError):
     """A waveform file or a signal that no figure can be taken from."""
@@ -192,7 +195,7 @@ def response_1m(path, vdd, skip=3e-6, count=50, amplitudes=(0.05, 0.05, 0.1)):
 
 def distortion(path, vdd, tone=200e3, skip=6e-6, count=50):
     """Third harmonic of a tone from count end-of-p2 samples after skip, a whole number of its periods."""
-    periods = tone * count / 10e6
+    periods = tone * count / SAMPLE_RATE
     if abs(periods - round(periods)) > 1e-9 or round(periods) < 1:
         raise MeasureError(f"{count} samples hold {periods:g} periods of {tone:g} Hz, not a whole number")
     out = differential_samples(path, skip, count, vdd)
