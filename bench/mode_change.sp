@@ -44,9 +44,8 @@ cln ln 0 2p
 .model sample sw vt={vdd/2} vh=0.05 ron=100 roff=1e12
 
 * With the logic's cells in the deck, a clock edge at 0.9 us stopped the run on a time step
-* too small at tt, and with a 1e12 ohm shunt on every node (1.3 pA at the supply) still at
-* ss, -20 C, 1.32 V; damping the trapezoidal rule (xmu) lets both through.
-.option rshunt=1e12 xmu=0.4
+* too small at tt; a 1e12 ohm shunt on every node, 1.3 pA at the supply, lets it through.
+.option rshunt=1e12
 
 .save v(outp) v(outn) v(xdut.p2) v(xdut.xfilter.p2e) v(xdut.p1) v(xdut.wide2) v(xdut.wide3)
 + v(xdut.xfilter.xi2.xnet.wideb) v(xdut.xfilter.xi2.xnet.wided)

@@ -470,6 +470,11 @@ Figures at the three corners, 1 MHz mode:
      - extracted, final
      - met
 
+The mode change is met at the crossing ff, 85 C, 1.08 V with bcs passives too, but not at
+ss, -20 C, 1.32 V with wcs passives, where the run stops on a time step or, with the
+trapezoidal rule damped, the flip-flop that drives wide2 glitches with no input change
+(signoff/pending, doc/design_notes.rst).
+
 The OTAs have 62 to 72 dB of DC gain in place and cross over at 35 to 98 MHz (response
 runs), so the response keeps about 30 dB of margin on the OTA gain and about a factor of
 three on the crossover in both modes. The transistors' phase trails the model's by 0.3, 1.6

@@ -1450,7 +1450,22 @@ amplitude is 195 mV in the 1 MHz mode and 178 mV in the 500 kHz mode, whose gain
 
 With the logic's cells in the deck, the run at tt stopped on a time step too small at
 0.9 us; a 1e12 ohm shunt on every node (.option rshunt) let it through, as gear integration
-did more slowly. The run keeps the configuration's reltol of 1e-3: at 2e-3 the logic's
+did more slowly.
+
+The mode change is not met at the crossing ss, -20 C, 1.32 V with wcs passives (B); it is
+met at the three corners and at ff, 85 C, 1.08 V with bcs passives (A), with 2.50 us and
+no control edge in an integrating phase. At B the run with the shunt stopped on a time step
+too small at 0.9 us, as at tt without it (a 1.2 us run of the same deck went through). With
+the trapezoidal rule damped (xmu = 0.4) the run went through, but wide2, the flop on p2,
+fell and rose again with no change on its D input at several rising edges of p2 (for 1 ns,
+or for a period), so the output was still 9 % off its tone at the end of the 1 MHz segment.
+A stock-cell buffer (sg13g2_buf_2) between each phase line and the logic's clock pins, as the
+routed block's clock tree has, did not remove the glitches (5.9 % off without xmu, 34.8 %
+with it). The same kind of glitch of wide2 came at tt with reltol = 2e-3 and went at 1e-3, so
+the flip-flops' internal nodes may want a tighter tolerance than the filter at B; that run
+and a reading of the cell's transistors against the slow models at -20 C are the next steps.
+The rows stay met in CI, which runs the three corners; this crossing stands in
+signoff/pending. The run keeps the configuration's reltol of 1e-3: at 2e-3 the logic's
 flip-flops toggled with no edge on their inputs at tt and fast_hot (wide3 fell and rose
 again in the middle of the 1 MHz segment), and at 1e-3 every corner gives the two changes
 and nothing else. The largest time step is 5 ns; the clock's edges set the step anyway.

@@ -136,8 +136,10 @@ The same filter netlist held all 150 rows of the project and of the specificatio
 modes included, at six crossings of the ranges (ff, 85 C, 1.08 V; ss, -20 C, 1.32 V; ss,
 85 C, 1.08 V with wcs passives among them) in `make -j3 crossings` at commit 7ed6761, with at
 least 0.243 dB of gain margin, as the table that make crossings writes
-(doc/crossings_table.rst) records. What is not run in CI (the drift run of make drift) is
-listed with its reason in signoff/pending.
+(doc/crossings_table.rst) records. The mode change bench, run by hand at two crossings,
+held at ff, 85 C, 1.08 V but not at ss, -20 C, 1.32 V, where its run stops on a time step
+or its logic's flip-flop glitches (doc/design_notes.rst, Mode change). That, and what is
+not run in CI (the drift run of make drift), is listed with its reason in signoff/pending.
 
 One unit test is a listed miss, kept in and marked as an expected failure:
 tests/test_trim.py::test_step_response_is_short_after_20_periods expected the ladder's
