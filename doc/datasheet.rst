@@ -61,7 +61,8 @@ Pins
      - 10 uA bias current into the pin
    * - vref
      - in
-     - 0.6 V reference, the output common mode
+     - 0.6 V reference and output common mode, to be driven from a low-impedance source
+       (Operating conditions)
    * - t0 to t5
      - in
      - static trim code, offset binary: the output moves by (code - 31.5) LSB
@@ -122,6 +123,14 @@ Operating conditions
      - 2
      -
      - pF
+
+The source at vref supplies 5 uA to the vcmi divider of the bias block (0.6 V across three
+nominal 40 kOhm rhigh units) and, every clock period, the switched charge of the trim DAC,
+whose plates switch between vref and vss, of the branch resets and of the OTAs' common-mode
+feedback. vref must therefore be driven from a low-impedance source. Every figure of this
+datasheet is for vref held at 0.6 V by an ideal source. The trim LSB and reach scale with the
+voltage at vref, and a sag of about 2 % at the pin takes the lowest measured reach below its
+limit.
 
 The figures below are given at three corners, which are the extremes of these ranges
 paired for headroom (slow and cold) and for noise and leakage (fast and hot).

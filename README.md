@@ -31,7 +31,7 @@ between the blocks.
 | outp, outn | out | differential output, read at the end of p2 into a 2 pF sampling load a side |
 | clk | in | 10 MHz clock, p1 follows its high half |
 | ibias | in | 10 uA bias current into the pin |
-| vref | in | 0.6 V reference, the output common mode |
+| vref | in | 0.6 V reference and output common mode, to be driven from a low-impedance source (doc/datasheet.rst, Operating conditions) |
 | t0 to t5 | in | static trim code, offset binary: the output moves by (code - 31.5) LSB |
 | mode | in | channel: 0 for 500 kHz, 1 for 1 MHz; static, asynchronous to clk |
 | rst_n | in | active-low asynchronous reset of the mode logic, which selects the 500 kHz channel |
